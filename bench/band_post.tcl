@@ -1,0 +1,70 @@
+#!/usr/bin/env tclsh
+# Figures of the band bench from its waveform file, cycles 30 to 40
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set rundir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [lindex $argv 0]}]
+if {$rundir eq {}} {
+    puts stderr "band_post: no run folder"
+    exit 1
+}
+
+if {[catch {
+    set table [measure::read_table [file join $rundir band.dat]]
+    set parameters [measure::read_parameters [file join $rundir band.par]]
+    set frequency [dict get $parameters fcarrier]
+    set vdd [dict get $parameters vdd]
+    set vdrain [dict get $parameters vdrain]
+    set t0 [expr {30.0 / $frequency}]
+    set t1 [expr {40.0 / $frequency}]
+    set times [measure::column $table time]
+
+    # output and supplies
+    set output [measure::phasor $times [measure::column $table v(rfout)] $frequency $t0 $t1]
+    set pout_dbm [measure::dbm [measure::magnitude $output] 50.0]
+    set pout_mw [expr {pow(10.0, $pout_dbm / 10.0)}]
+    set drain_mw [expr {-1000.0 * $vdrain * [measure::mean $times [measure::column $table i(vvdrain)] $t0 $t1]}]
+    set logic_mw [expr {-1000.0 * $vdd * [measure::mean $times [measure::column $table i(vvdd)] $t0 $t1]}]
+    if {$drain_mw <= 0.0} {
+        error "drain supply delivers no power"
+    }
+
+    # drains of every way
+    set phasors {}
+    set drain_peak 0.0
+    set cm_2f 0.0
+    foreach way {0 1 2 3} {
+        set dp [measure::column $table v(xdut.xpa.dp$way)]
+        set dn [measure::column $table v(xdut.xpa.dn$way)]
+        lappend phasors [measure::phasor $times [measure::difference $dp $dn] $frequency $t0 $t1]
+        set drain_peak [expr {max($drain_peak, [measure::peak $times $dp $t0 $t1], [measure::peak $times $dn $t0 $t1])}]
+        set common [measure::phasor $times [measure::average $dp $dn] $frequency $t0 $t1 2]
+        set cm_2f [expr {max($cm_2f, [measure::magnitude $common])}]
+    }
+
+    # thin-oxide switch drains
+    set switch_peak 0.0
+    foreach name [dict keys $table] {
+        if {[string match *xarray.* $name]} {
+            set switch_peak [expr {max($switch_peak, [measure::peak $times [dict get $table $name] $t0 $t1])}]
+        }
+    }
+    if {$switch_peak == 0.0} {
+        error "waveform has no switch drain"
+    }
+} message]} {
+    puts stderr "band_post: $message"
+    exit 1
+}
+
+puts [format "pout_dbm = %.4f" $pout_dbm]
+puts [format "drain_eff_pct = %.3f" [expr {100.0 * $pout_mw / $drain_mw}]]
+puts [format "supply_mw = %.3f" [expr {$drain_mw + $logic_mw}]]
+puts [format "vdd_mw = %.3f" $logic_mw]
+puts [format "drain_peak_v = %.4f" $drain_peak]
+puts [format "switch_peak_v = %.4f" $switch_peak]
+puts [format "balance_pct = %.3f" [measure::balance_pct $phasors]]
+puts [format "cm_2f_v = %.4f" $cm_2f]
+foreach way {0 1 2 3} phasor $phasors {
+    puts [format "way%d_amplitude_v = %.4f" $way [measure::magnitude $phasor]]
+}
