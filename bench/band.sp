@@ -2,7 +2,7 @@
 
 .param fcarrier=1.6e9
 .param period={1/fcarrier} tedge=60p
-.param tstart={29*period} tstop={40*period} tstep={period/64}
+.param tstart={29*period} tstop={40.25*period} tstep={period/64}
 .csparam fcarrier={fcarrier}
 .csparam vdrain={vdrain}
 .csparam vdd={vdd}

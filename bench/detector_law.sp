@@ -1,12 +1,9 @@
 * detector_law: one way's detector, the replica and the mux against drain amplitude
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/hustel_detector.spice
-.include ../spice/hustel_replica.spice
-.include ../spice/hustel_mux.spice
+.include spice/hustel_detector.spice
+.include spice/hustel_replica.spice
+.include spice/hustel_mux.spice
 
-.param vdd=1.8
-.param vdrain=2.5
 .param fc=1.6e9
 .param code=63
 .param amp={2.1*code/63}

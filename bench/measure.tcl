@@ -73,7 +73,9 @@ proc measure::window {times values t0 t1} {
     if {$t1 <= $t0} {
         error "empty window $t0 to $t1"
     }
-    if {[lindex $times 0] > $t0 || [lindex $times end] < $t1} {
+    # wrdata rounds times to 11 digits, so the ends may fall short by a hair
+    set slack [expr {1e-9 * abs($t1)}]
+    if {[lindex $times 0] > $t0 + $slack || [lindex $times end] < $t1 - $slack} {
         error "waveform from [lindex $times 0] to [lindex $times end] does not cover $t0 to $t1"
     }
     set outTimes {}
@@ -90,7 +92,7 @@ proc measure::window {times values t0 t1} {
                 }
             }
         }
-        if {$time >= $t0 && $time <= $t1} {
+        if {$time >= $t0 - $slack && $time <= $t1 + $slack} {
             lappend outTimes $time
             lappend outValues $value
         }

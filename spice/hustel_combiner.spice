@@ -92,5 +92,5 @@ XCIN3 DP3 DN3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
 XCOUT RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8.79 l=8.79 $ 160 fF
 
 * C_bc in series at the ground end
-XCBC S4 VSS sky130_fd_pr__cap_mim_m3_1 w=37.1 l=37.1 m=9 $ 25 pF, equations (1) to (3) then swept
+XCBC S4 VSS sky130_fd_pr__cap_mim_m3_1 w=37.1 l=37.1 m=4 $ 11 pF from equations (1) to (3), then swept
 .ends hustel_combiner

@@ -4,23 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench measure.tcl]
 
-set passed 0
-set failed 0
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-proc near {value expected tolerance} {
-    return [expr {abs($value - $expected) <= $tolerance}]
-}
-proc raises {script} {
-    return [catch {uplevel 1 $script}]
-}
+source [file join $root tests check.tcl]
 
 # uneven time steps, as ngspice writes them
 proc sampled {frequency cycles expression} {
@@ -147,5 +131,4 @@ set empty [file join $scratch band_empty]
 file mkdir $empty
 check band_missing_fails {[raises {exec tclsh [file join $root bench band_post.tcl] $empty}]}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+report

@@ -1,0 +1,48 @@
+# Hustel: build, simulate and sign off
+
+TCLSH ?= tclsh
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/hustel_seq.sv rtl/hustel_seq_cosim.sv
+
+.PHONY: all rtl sim test check trim sweep-cbc cbc clean
+
+all: rtl
+
+# sequencer for ngspice d_cosim
+rtl: build/rtl/hustel_seq.vvp
+
+build/rtl/hustel_seq.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s hustel_seq_cosim $(RTL)
+
+# whole amplifier at tt, 1.6 GHz, code 63
+sim: rtl
+	$(TCLSH) bench/run_deck.tcl bench/band.sp build/sim/band tt fcarrier=1.6e9
+	$(TCLSH) bench/band_post.tcl build/sim/band
+
+# measurement and model tests
+test:
+	$(TCLSH) tests/run.tcl
+
+# tests, then every sign-off configuration, whole
+check: rtl
+	$(TCLSH) tests/run.tcl
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# test-pin law and gain, written to model/testpin_trim.tcl
+trim: rtl
+	$(TCLSH) bench/trim.tcl
+
+# recorded C_bc sweep, written to doc/sweeps/cbc.txt
+sweep-cbc: rtl
+	$(TCLSH) bench/sweep_cbc.tcl
+
+# C_bc from equations (1) to (3)
+cbc:
+	$(TCLSH) model/cbc_size.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+Design failures
+===============
+
+Each entry is a failure met while building Hustel, with its cause and the fix.
+Figures are from the schematic unless an entry says otherwise.
+
+Array bench coupled the wrong way
+---------------------------------
+The first array bench wrote both primary halves from VDRAIN with a positive
+coupling, so the halves aided for common mode and opposed for differential
+current. DP and DN rang together at twice the carrier with 5.2 V peaks.
+The first half is now written from its drain end, as in one centre-tapped
+winding, and the combiner follows the same convention.
+
+Array current read in the tank
+------------------------------
+Current sense sources placed between the primary and the drain nodes read
+the circulating tank current (69 mA peak, wrong DC). They were moved between
+the drain nodes and the array pins.
+
+Cell current spread over corners
+--------------------------------
+A cascode-limited cell with VCAS near 0.5 VDRAIN gave a ff_cold over ss_hot
+current ratio of about 2.5, against the 1.75 budget. A narrow switch that sets
+the current by its resistance, under a cascode 32 times wider, with VCAS at
+0.72 VDRAIN, brought it to 2.0. No size tried reached 1.75, so the dynamic
+range and drain peak rows carry the difference.
+
+Not enough power at 2.0 GHz
+---------------------------
+With about 22 mA a side the whole chip gave 16.1 dBm at 2.0 GHz and tt, where
+the combiner impedance is lowest and the cells are not voltage limited. The
+switches were widened 1.4 times (0.5 mA a unit), which gave 18.3 dBm there.
+
+Primary resonance inside the band
+---------------------------------
+With about 0.95 pF from each drain to VSS (array 0.89 pF, detector taps, wire)
+the open-circuit resonance of each 22 nH primary falls near 1.45 GHz. The
+four primaries then form coupled resonators whose modes between ways sit in
+the band, and any asymmetry of the secondary chain is amplified. Way 0, at
+the output end, swings 25 to 30% more than way 3 at 2.0 GHz, and way balance
+is 13 to 20% at tt. C_bc centres the chain voltage but moves the balance
+only by a few points in this design. No fix yet: the way_balance row stays
+pending. A lower segment inductance with a larger C_out balances better in the
+linear model but loses the band edges, so the next attempt has to trade
+bandwidth for balance in the combiner itself.
+
+Detector models not found
+-------------------------
+Kit MOSFETs are subcircuits, so instances written with M failed with "could
+not find a valid modelname". Every device is now an X instance.
+
+Detector gate over 1.98 V
+-------------------------
+The first follower bias put VDB at 0.84 V and the gate at 2.18 V at code 63.
+VDB was lowered to 0.69 V with wider followers and the tap ratio trimmed to
+0.58 at code 16. The gate still reaches 2.03 V at -40 C, which is open.
+
+Test-pin readings still rising in the window
+--------------------------------------------
+Mux gates of 8 and 16 um gave ATEST a time constant near 7 ns, and readings
+rose 20 mV within the window (+0.8 dB at -40 C). The mux gates went to 40 and
+80 um and the followers to 40 um.
+
+Test-pin readings falling after DISCH
+-------------------------------------
+Follower channel charge disturbed the tap bias and VDB when DISCH ended, and
+they took 4 to 8 ns to recover. The tap resistors went from 29 to 10 kohm and
+the VDB reference to 400 uA with 4 pF.
+
+Hold ripple at the end of DISCH
+-------------------------------
+With the followers' drain switch open, the tap swing couples through the
+follower channels into the hold (31 mV peak). A 1 pF hold and a 32 um reset
+brought it to 18 mV at tt and 20.4 mV at ss_hot, just over the 20 mV budget.
+
+Sequencer saw two STROBE edges
+------------------------------
+With the adc_bridge thresholds at 0.6 and 1.2 V, every STROBE edge went
+0 to X to 1 in the RTL, and both steps count as a posedge, so the sequencer
+advanced twice a STROBE. Both thresholds now sit at VDD/2.
+
+Sequencer bits reversed
+-----------------------
+d_cosim maps a port vector most significant bit first, so CODE came out bit
+reversed. The d_cosim instance now lists its nodes from the top bit down.
+
+Whole-chip transient took over 10 minutes
+-----------------------------------------
+ngspice limits the step to the print step, and a 1 ps print step made the
+whole-chip run take over 10 CPU-minutes. The benches now print at a 64th of
+the carrier period and let the step control place the edges.
+
+Scratch runs without the kit's ngspice settings
+-----------------------------------------------
+Scratch decks run in a folder without the kit's .spiceinit read a multi-finger
+width as the width of one finger, and some widths stopped BSIM4 with "u0 is
+not positive". Every run folder now gets a .spiceinit with ngbehavior=hsa.
+
+Band edge at 1.2 GHz not measured
+---------------------------------
+wrdata rounds times to 11 digits, so the last sample at 1.2 GHz fell short of
+cycle 40 by a fraction of a femtosecond and the window check refused it. The
+band deck now runs a quarter cycle past cycle 40 and the window allows a
+relative slack of 1e-9.
