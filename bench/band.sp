@@ -55,6 +55,7 @@ RATEST atest 0 1meg
 + v(xdut.xpa.xway0.xarray.p0) v(xdut.xpa.xway0.xarray.p3) v(xdut.xpa.xway0.xarray.n0) v(xdut.xpa.xway0.xarray.n3)
 + v(xdut.xpa.xway3.xarray.p0) v(xdut.xpa.xway3.xarray.p3) v(xdut.xpa.xway3.xarray.n0) v(xdut.xpa.xway3.xarray.n3)
 
+.options klu
 .tran {tstep} {tstop} {tstart}
 
 .control

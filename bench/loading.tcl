@@ -85,6 +85,7 @@ proc chip_run {name top testHigh} {
         set lines [concat $lines [levels_without_detectors]]
     }
     lappend lines \
+        ".options klu" \
         ".model hustel_seq_model d_cosim delay=10p simulation=\"ivlng\" sim_args=\[\"$deck::root/build/rtl/hustel_seq.vvp\"\]" \
         "VVDD vdd 0 $vdd" \
         "VVDRAIN vdrain 0 $vdrain" \

@@ -71,6 +71,7 @@ if {$signoff} {
 }
 set lines [concat $lines [deck::level_includes]]
 lappend lines \
+    ".options klu" \
     ".model hustel_seq_model d_cosim delay=10p simulation=\"ivlng\" sim_args=\[\"$deck::root/build/rtl/hustel_seq.vvp\"\]" \
     "VVDD vdd 0 $vdd" \
     "VVDRAIN vdrain 0 $vdrain" \
