@@ -45,7 +45,7 @@ if {[catch {
         }
         lappend ratios [expr {pow(10.0, -$error / 20.0)}]
     }
-    set gain [expr {([join $ratios +]) / 4.0}]
+    set gain [expr {[tcl::mathop::+ {*}$ratios] / 4.0}]
     write_trim $target $law [format %.5f $gain] "law from bench/detector_law.sp at tt, gain from bench/testpin.tcl at code 40, tt"
 } message]} {
     puts stderr "trim: $message"
