@@ -1,13 +1,11 @@
 * hustel_array bench: one way's array into a tuned centre-tapped primary
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/hustel_array.spice
+.include spice/hustel_array.spice
 
-.param code=63 vdd=1.8 vdrain=2.5 fcas=0.72 fc=1.6e9 tedge=60p
+.param code=63 fcas=0.72 fc=1.6e9 tedge=60p
 .param period={1/fc} width={period/2-tedge} omega={6.283185307*fc}
 * array drain capacitance at 2.5 V and 1.6 GHz, code 63
 .param cdrain=0.89p
 .param ctune={1/(omega**2*2*1.7n*1.75)-cdrain/2}
-.temp 27
 
 * cell enables from the code
 .param unary={floor(code/8)}

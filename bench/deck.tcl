@@ -89,3 +89,80 @@ proc deck::run_ngspice {folder deckname} {
         }
     }
 }
+
+# Run folder, corner and supplies: from sign-off's environment, or from the
+# command line after the standalone arguments that the bench names
+proc deck::setup {usage names} {
+    set setting [dict create signoff [info exists ::env(SIGNOFF_DIR)]]
+    if {[dict get $setting signoff]} {
+        foreach name $names {
+            if {$name ni {rundir corner}} {
+                dict set setting $name $::env(SIGNOFF_[string toupper $name])
+            }
+        }
+        dict set setting rundir $::env(SIGNOFF_DIR)
+        dict set setting corner $::env(SIGNOFF_CORNER)
+        dict set setting vdd $::env(SIGNOFF_VDD)
+        dict set setting vdrain $::env(SIGNOFF_VDRAIN)
+        return $setting
+    }
+    if {[llength $::argv] != [llength $names]} {
+        puts stderr "usage: $usage"
+        exit 1
+    }
+    foreach name $names value $::argv {
+        dict set setting $name $value
+    }
+    dict set setting vdd [corner_value [dict get $setting corner] vdd]
+    dict set setting vdrain [corner_value [dict get $setting corner] vdrain]
+    return $setting
+}
+
+# Whole chip in a deck: models and cells, supplies, carrier, inputs and loads.
+# test and strobe are the source values of TEST and STROBE.
+proc deck::chip {title setting top fcarrier test strobe {extra {}}} {
+    variable root
+    set vdd [dict get $setting vdd]
+    set cycle [expr {1.0 / $fcarrier}]
+    set edge 60e-12
+    set lines [list "* $title"]
+    if {[dict get $setting signoff]} {
+        lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
+    } else {
+        set lines [concat $lines [standalone_header [dict get $setting corner]] [leaf_includes]]
+    }
+    set lines [concat $lines [level_includes] $extra]
+    lappend lines \
+        ".options klu" \
+        ".model hustel_seq_model d_cosim delay=10p simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/hustel_seq.vvp\"\]" \
+        "VVDD vdd 0 $vdd" \
+        "VVDRAIN vdrain 0 [dict get $setting vdrain]" \
+        "VCARP carp_s 0 pulse(0 $vdd 0 $edge $edge [expr {$cycle / 2 - $edge}] $cycle)" \
+        "VCARN carn_s 0 pulse($vdd 0 0 $edge $edge [expr {$cycle / 2 - $edge}] $cycle)" \
+        "RCARP carp_s carp 50" \
+        "RCARN carn_s carn 50" \
+        "VAMP amp_s 0 $vdd" \
+        "VTEST test_s 0 $test" \
+        "VSTROBE strobe_s 0 $strobe" \
+        "RTEST test_s test 50" \
+        "RSTROBE strobe_s strobe 50"
+    foreach bit {0 1 2 3 4 5} {
+        lappend lines "RAMP$bit amp_s amp$bit 50"
+    }
+    lappend lines \
+        "XDUT carp carn amp0 amp1 amp2 amp3 amp4 amp5 test strobe rfout atest vdd vdrain 0 $top fcarrier=$fcarrier" \
+        "RLOAD rfout 0 50" \
+        "CATEST atest 0 5p" \
+        "RATEST atest 0 1meg"
+    return $lines
+}
+
+# STROBE pulses as PWL points, each {start high}, with 60 ps edges
+proc deck::pulses {vdd pulses} {
+    set points [list 0 0]
+    foreach pulse $pulses {
+        lassign $pulse start high
+        lappend points $start 0 [expr {$start + 60e-12}] $vdd [expr {$start + $high}] $vdd [expr {$start + $high + 60e-12}] 0
+    }
+    return "pwl([join $points { }])"
+}

@@ -12,21 +12,8 @@ set here [file dirname [info script]]
 source [file join $here deck.tcl]
 source [file join $here measure.tcl]
 
-set signoff [info exists ::env(SIGNOFF_DIR)]
-if {$signoff} {
-    set rundir $::env(SIGNOFF_DIR)
-    set vdd $::env(SIGNOFF_VDD)
-    set vdrain $::env(SIGNOFF_VDRAIN)
-} else {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh bench/loading.tcl RUNDIR CORNER"
-        exit 1
-    }
-    lassign $argv rundir corner
-    set vdd [deck::corner_value $corner vdd]
-    set vdrain [deck::corner_value $corner vdrain]
-}
-
+set setting [deck::setup "tclsh bench/loading.tcl RUNDIR CORNER" {rundir corner}]
+set vdd [dict get $setting vdd]
 set fcarrier 1.6e9
 set cycle [expr {1.0 / $fcarrier}]
 set edge 60e-12
@@ -53,65 +40,37 @@ proc levels_without_detectors {} {
     return $lines
 }
 
-# one chip run: top cell, TEST high or low; returns the run folder
+# one chip run: output power and the code it ran
 proc chip_run {name top testHigh} {
-    global rundir signoff corner vdd vdrain cycle edge
-    set strobes 10
-    set testRise [expr {2.0e-9}]
-    set strobe [list 0 0]
-    set t [expr {$testRise + 1.0e-9}]
+    global setting vdd fcarrier cycle edge
+    set testRise 2.0e-9
     if {$testHigh} {
-        for {set i 0} {$i < $strobes} {incr i} {
-            lappend strobe $t 0 [expr {$t + $edge}] $vdd [expr {$t + 1.0e-9}] $vdd [expr {$t + 1.0e-9 + $edge}] 0
+        set pulses {}
+        set t [expr {$testRise + 1.0e-9}]
+        for {set i 0} {$i < 10} {incr i} {
+            lappend pulses [list $t 1.0e-9]
             set t [expr {$t + 2.0e-9}]
         }
         set reference [expr {$t - 1.0e-9 + $edge}]
         set test "pwl(0 0 $testRise 0 [expr {$testRise + $edge}] $vdd)"
+        set strobe [deck::pulses $vdd $pulses]
     } else {
         set reference 0.0
-        set test "0"
+        set test 0
+        set strobe 0
     }
     set t0 [expr {$reference + 30 * $cycle}]
     set t1 [expr {$reference + 40 * $cycle}]
 
-    set lines [list "* loading: $name"]
-    if {$signoff} {
-        lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
-    } else {
-        set lines [concat $lines [deck::standalone_header $corner] [deck::leaf_includes]]
-    }
-    set lines [concat $lines [deck::level_includes]]
-    if {$top eq "hustel_notap"} {
-        set lines [concat $lines [levels_without_detectors]]
-    }
-    lappend lines \
-        ".options klu" \
-        ".model hustel_seq_model d_cosim delay=10p simulation=\"ivlng\" sim_args=\[\"$deck::root/build/rtl/hustel_seq.vvp\"\]" \
-        "VVDD vdd 0 $vdd" \
-        "VVDRAIN vdrain 0 $vdrain" \
-        "VCARP carp_s 0 pulse(0 $vdd 0 $edge $edge [expr {$cycle / 2 - $edge}] $cycle)" \
-        "VCARN carn_s 0 pulse($vdd 0 0 $edge $edge [expr {$cycle / 2 - $edge}] $cycle)" \
-        "RCARP carp_s carp 50" \
-        "RCARN carn_s carn 50" \
-        "VAMP amp_s 0 $vdd" \
-        "VTEST test_s 0 $test" \
-        "VSTROBE strobe_s 0 pwl([join $strobe { }])" \
-        "RTEST test_s test 50" \
-        "RSTROBE strobe_s strobe 50"
-    foreach bit {0 1 2 3 4 5} {
-        lappend lines "RAMP$bit amp_s amp$bit 50"
-    }
+    set extra [expr {$top eq "hustel_notap" ? [levels_without_detectors] : {}}]
+    set lines [deck::chip "loading: $name" $setting $top $fcarrier $test $strobe $extra]
     set vectors {v(rfout)}
     foreach bit {0 1 2 3 4 5} {
         lappend vectors v(xdut.code$bit)
     }
     lappend lines \
-        "XDUT carp carn amp0 amp1 amp2 amp3 amp4 amp5 test strobe rfout atest vdd vdrain 0 $top fcarrier=$::fcarrier" \
-        "RLOAD rfout 0 50" \
-        "CATEST atest 0 5p" \
-        "RATEST atest 0 1meg" \
         ".save [join $vectors { }]" \
-        ".tran [expr {$cycle / 64}] $t1 [expr {$t0 - $cycle}]" \
+        ".tran [expr {$cycle / 64}] [expr {$t1 + 0.25 * $cycle}] [expr {$t0 - $cycle}]" \
         ".control" \
         "run" \
         "set wr_singlescale" \
@@ -119,7 +78,7 @@ proc chip_run {name top testHigh} {
         "wrdata $name.dat [join $vectors { }]" \
         ".endc" \
         ".end"
-    set folder [file join $rundir $name]
+    set folder [file join [dict get $setting rundir] $name]
     file mkdir $folder
     deck::write [file join $folder $name.sp] $lines
     deck::spiceinit $folder
@@ -127,7 +86,7 @@ proc chip_run {name top testHigh} {
 
     set table [measure::read_table [file join $folder $name.dat]]
     set times [measure::column $table time]
-    set output [measure::phasor $times [measure::column $table v(rfout)] $::fcarrier $t0 $t1]
+    set output [measure::phasor $times [measure::column $table v(rfout)] $fcarrier $t0 $t1]
     set seen 0
     foreach bit {0 1 2 3 4 5} {
         if {[measure::mean $times [measure::column $table v(xdut.code$bit)] $t0 $t1] > 0.5 * $vdd} {

@@ -9,21 +9,10 @@ source [file join $here deck.tcl]
 source [file join $here measure.tcl]
 source [file join $here testpin_law.tcl]
 
-set signoff [info exists ::env(SIGNOFF_DIR)]
-if {$signoff} {
-    set code $::env(SIGNOFF_CODE)
-    set rundir $::env(SIGNOFF_DIR)
-    set vdd $::env(SIGNOFF_VDD)
-    set vdrain $::env(SIGNOFF_VDRAIN)
-} else {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh bench/testpin.tcl CODE RUNDIR CORNER"
-        exit 1
-    }
-    lassign $argv code rundir corner
-    set vdd [deck::corner_value $corner vdd]
-    set vdrain [deck::corner_value $corner vdrain]
-}
+set setting [deck::setup "tclsh bench/testpin.tcl CODE RUNDIR CORNER" {code rundir corner}]
+set code [dict get $setting code]
+set rundir [dict get $setting rundir]
+set vdd [dict get $setting vdd]
 
 # STROBEs from TEST rising to the code's first reading
 set strobes [dict create 16 0 40 5 63 10]
@@ -32,22 +21,19 @@ if {![dict exists $strobes $code]} {
     exit 1
 }
 
-# timeline, in seconds
+# timeline, in seconds: 30 cycles at TEST low, fast STROBEs of 1 ns, then a
+# reading window at cycles 30 to 40 after each DISCH and a 2 ns STROBE after it
 set fcarrier 1.6e9
 set cycle [expr {1.0 / $fcarrier}]
 set edge 60e-12
 set testRise [expr {30 * $cycle}]
-set fastHigh 1.0e-9
-set fastLow 1.0e-9
-set readHigh 2.0e-9
-set stepped {}
+set pulses {}
 set t [expr {$testRise + 1.0e-9}]
-set strobe [list 0 0]
 for {set i 0} {$i < [dict get $strobes $code]} {incr i} {
-    lappend strobe $t 0 [expr {$t + $edge}] $vdd [expr {$t + $fastHigh}] $vdd [expr {$t + $fastHigh + $edge}] 0
-    set t [expr {$t + $fastHigh + $fastLow}]
+    lappend pulses [list $t 1.0e-9]
+    set t [expr {$t + 2.0e-9}]
 }
-set reference [expr {[dict get $strobes $code] == 0 ? $testRise : $t - $fastLow + $edge}]
+set reference [expr {[dict get $strobes $code] == 0 ? $testRise + $edge : $t - 1.0e-9 + $edge}]
 set windows {}
 set disch {}
 for {set reading 0} {$reading < 5} {incr reading} {
@@ -56,42 +42,14 @@ for {set reading 0} {$reading < 5} {incr reading} {
         break
     }
     set rise [expr {$reference + 40 * $cycle}]
-    lappend strobe $rise 0 [expr {$rise + $edge}] $vdd [expr {$rise + $readHigh}] $vdd [expr {$rise + $readHigh + $edge}] 0
-    lappend disch [list [expr {$rise + $edge}] [expr {$rise + $readHigh}]]
-    set reference [expr {$rise + $readHigh + $edge}]
+    lappend pulses [list $rise 2.0e-9]
+    lappend disch [list [expr {$rise + $edge}] [expr {$rise + 2.0e-9}]]
+    set reference [expr {$rise + 2.0e-9 + $edge}]
 }
 set stop [lindex $windows end 1]
 
-# deck
-set lines [list "* testpin: whole chip in test mode, code $code"]
-if {$signoff} {
-    lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
-} else {
-    set lines [concat $lines [deck::standalone_header $corner] [deck::leaf_includes]]
-}
-set lines [concat $lines [deck::level_includes]]
-lappend lines \
-    ".options klu" \
-    ".model hustel_seq_model d_cosim delay=10p simulation=\"ivlng\" sim_args=\[\"$deck::root/build/rtl/hustel_seq.vvp\"\]" \
-    "VVDD vdd 0 $vdd" \
-    "VVDRAIN vdrain 0 $vdrain" \
-    "VCARP carp_s 0 pulse(0 $vdd 0 $edge $edge [expr {$cycle / 2 - $edge}] $cycle)" \
-    "VCARN carn_s 0 pulse($vdd 0 0 $edge $edge [expr {$cycle / 2 - $edge}] $cycle)" \
-    "RCARP carp_s carp 50" \
-    "RCARN carn_s carn 50" \
-    "VAMP amp_s 0 $vdd" \
-    "VTEST test_s 0 pwl(0 0 $testRise 0 [expr {$testRise + $edge}] $vdd)" \
-    "VSTROBE strobe_s 0 pwl([join $strobe { }])" \
-    "RTEST test_s test 50" \
-    "RSTROBE strobe_s strobe 50"
-foreach bit {0 1 2 3 4 5} {
-    lappend lines "RAMP$bit amp_s amp$bit 50"
-}
-lappend lines \
-    "XDUT carp carn amp0 amp1 amp2 amp3 amp4 amp5 test strobe rfout atest vdd vdrain 0 hustel fcarrier=$fcarrier" \
-    "RLOAD rfout 0 50" \
-    "CATEST atest 0 5p" \
-    "RATEST atest 0 1meg"
+set lines [deck::chip "testpin: whole chip in test mode, code $code" $setting hustel $fcarrier \
+    "pwl(0 0 $testRise 0 [expr {$testRise + $edge}] $vdd)" [deck::pulses $vdd $pulses]]
 set vectors {v(atest) i(vvdd)}
 foreach way {0 1 2 3} {
     lappend vectors v(xdut.xpa.dp$way) v(xdut.xpa.dn$way) v(xdut.xpa.hold$way)
@@ -102,13 +60,12 @@ foreach bit {0 1 2 3 4 5} {
 }
 lappend lines \
     ".save [join $vectors { }]" \
-    ".tran [expr {$cycle / 64}] $stop" \
+    ".tran [expr {$cycle / 64}] [expr {$stop + 0.25 * $cycle}]" \
     ".control" \
     "run" \
     "set wr_singlescale" \
     "set wr_vecnames" \
     "wrdata testpin.dat [join $vectors { }]" \
-    "rusage totaltime" \
     ".endc" \
     ".end"
 

@@ -57,10 +57,11 @@ covers it now. "Next" marks a run that is planned and not yet made.
      - major
      - ``hustel_carrier`` gates every code line low until carrier edges arrive
        and within 2 ns of the last one.
-     - The gate was run alone with the carrier stopped high and low and
-       restarted: code lines fall 1.2 to 1.5 ns after the last edge and rise
-       0.65 to 1.2 ns after the first. The whole-chip stopped-carrier run with
-       VDRAIN current and drain peaks is next.
+     - ``tests/cases/carrier_activity.sp`` (``make test``) stops the carrier
+       high and low and restarts it at tt: the code lines fall 1.27 to 1.54 ns
+       after the last edge and rise 0.70 to 1.22 ns after the first. The
+       whole-chip stopped-carrier run with VDRAIN current and drain peaks, at tt
+       and ff_cold, is next.
    * - 5
      - In reset SEL picked way 0 with no DISCH, carrying a code-63 reading into a
        code-16 one, and DISCH grounding a conducting follower drew up to 0.3 A.

@@ -103,3 +103,31 @@ wrdata rounds times to 11 digits, so the last sample at 1.2 GHz fell short of
 cycle 40 by a fraction of a femtosecond and the window check refused it. The
 band deck now runs a quarter cycle past cycle 40 and the window allows a
 relative slack of 1e-9.
+
+Slow corner short of power at 2.0 GHz
+-------------------------------------
+At ss_hot the band deck gives 14.98 dBm at 2.0 GHz (17.45 at 1.6 GHz). The cell
+current is set by the switch resistance, which rises with temperature and falls
+with the 1.71 V gate drive, so ss_hot has half the current of ff_cold. Not fixed
+yet: a bias that tracks the switch resistance is the next attempt.
+
+Drain peak over 5.5 V at ff_cold
+--------------------------------
+At ff_cold the drain of way 0 peaks at 5.56 to 5.80 V, and the common mode
+carries 0.4 to 0.8 V at twice the carrier. The same current ratio drives it, and
+way 0 sees the highest load at the output end. Not fixed yet.
+
+Test pin 2 dB high at ff_cold, code 63
+--------------------------------------
+At ff_cold the drains swing 2.61 V with strong harmonics. The detectors follow
+the peak, which is higher than the fundamental, and the reading lies beyond the
+top of the nominal law (2.1 V), so it is extrapolated. The error is 2.0 dB
+against 0.67 dB at tt. Not fixed yet: the law needs points above 2.1 V and the
+swing at ff_cold has to come down with the drain peak.
+
+Detectors load the drains at ss_hot
+-----------------------------------
+The taps move output power by 0.22 dB at ss_hot with TEST low, against 0.07 dB
+at tt. The 48 to 55 fF of mostly reactive tap load detunes the primary, and at
+ss_hot the cells sit near the knee, where power is most sensitive to it. Not
+fixed yet.

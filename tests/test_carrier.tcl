@@ -1,0 +1,39 @@
+#!/usr/bin/env tclsh
+# Carrier-activity gate at tt: code lines low within 2 ns of a stopped carrier
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests check.tcl]
+
+set folder [file join $root build tests carrier_activity]
+if {[catch {
+    exec tclsh [file join $root bench run_deck.tcl] [file join $root tests cases carrier_activity.sp] $folder tt
+    set handle [open [file join $folder run.log] r]
+    set log [read $handle]
+    close $handle
+} message]} {
+    puts "FAIL carrier deck did not run: $message"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+set figures [dict create]
+foreach line [split $log "\n"] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+        dict set figures $name $value
+    }
+}
+foreach name {start_ns stop_high_ns restart_ns stop_low_ns running_min_v duty_pct} {
+    if {![dict exists $figures $name]} {
+        puts "FAIL carrier deck printed no $name"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+}
+check code_lines_follow_start {[dict get $figures start_ns] > 0.0 && [dict get $figures start_ns] < 2.0}
+check stopped_high_within_2ns {[dict get $figures stop_high_ns] > 0.0 && [dict get $figures stop_high_ns] < 2.0}
+check restart_within_2ns {[dict get $figures restart_ns] > 0.0 && [dict get $figures restart_ns] < 2.0}
+check stopped_low_within_2ns {[dict get $figures stop_low_ns] > 0.0 && [dict get $figures stop_low_ns] < 2.0}
+check held_while_running {[dict get $figures running_min_v] > 1.6}
+check carrier_duty {abs([dict get $figures duty_pct] - 50.0) < 3.0}
+puts [format "carrier gate at tt: start %.2f ns, stop high %.2f ns, restart %.2f ns, stop low %.2f ns" \
+    [dict get $figures start_ns] [dict get $figures stop_high_ns] [dict get $figures restart_ns] [dict get $figures stop_low_ns]]
+report

@@ -25,7 +25,41 @@ AMP[5:0], TEST, STROBE ─ hustel_seq ─ CODE[5:0] (one bus, all four ways)
 Every figure below is from the schematic, with the transformer as its lumped
 model, and names the run that made it. Nothing is drawn or extracted yet.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Output power at 1.6 GHz, code 63 | 17 dBm or more | 19.62 dBm | 17.45 dBm | 21.13 dBm |
+| Output power at 1.2 and 2.0 GHz | 17 dBm or more | 20.10 and 18.13 dBm | 18.05 and 14.98 dBm | 21.35 and 20.49 dBm |
+| Drain efficiency at 1.6 GHz | 25% or more | 33.5% | 29.4% | 34.6% |
+| Way balance at 2.0 GHz | 6% or less | 13.2% (worst of 3 mismatch samples) | 18.6% | 10.2% |
+| Peak cascode drain, 1.2 to 2.0 GHz | 5.5 V or less at ff_cold | 4.85 V | 4.33 V | 5.80 V |
+| Test-pin error, codes 16 and 63 | 1 dB or less | 0.67 dB | 0.92 dB | 2.00 dB |
+| Supply power at 1.6 GHz | 500 mW or less at tt | 295 mW | 208 mW | 399 mW |
+| Output power moved by the detectors | 0.1 dB or less | 0.07 dB | 0.22 dB | 0.01 dB |
+| Second harmonic of (DP+DN)/2 | budget 0.25 V | 0.26 to 0.31 V | 0.13 to 0.27 V | 0.41 to 0.82 V |
+| Thin-oxide switch drain peak | budget 1.98 V | 0.79 to 0.88 V | 0.73 to 0.78 V | 0.85 to 0.93 V |
+
+The runs behind the table:
+
+- tt output power, efficiency, balance, drain peak and supply power:
+  `signoff sim signoff/hustel.toml band --corner tt` (1.2 to 2.0 GHz, three
+  mismatch samples at 2.0 GHz).
+- ss_hot and ff_cold rows of `band`: `tclsh bench/run_deck.tcl bench/band.sp`
+  at 1.2, 1.6 and 2.0 GHz with `bench/band_post.tcl`, nominal only.
+- Test-pin error: `signoff sim signoff/hustel.toml testpin --corner X` at each
+  corner, codes 16 and 63, two mismatch samples each.
+- Detector loading: `tclsh bench/loading.tcl` at tt, and
+  `signoff sim signoff/hustel.toml loading --corner X` at ss_hot and ff_cold.
+
+At tt the amplifier delivers 18.1 to 20.1 dBm across the band, so the main
+function is met at typical. The slow corner runs out of cell current at the
+top of the band, and the fast corner overdrives way 0. Way balance is the
+weakest figure: the equation value of C_bc (11.1 pF) was confirmed by the
+recorded sweep in `doc/sweeps/cbc.txt`, but in this combiner it moves the
+balance at 2.0 GHz by only 0.4 points, because each primary resonates near
+1.45 GHz with the array drains (see `doc/failures.rst`). The hold is 7 to
+28 mV at the end of a 2 ns DISCH, and the test pin reaches 42 mV at tt and
+139 mV at ss_hot at code 63, over the 20 mV budget, although every reading
+settles inside its window.
 
 Rows that are not met, and parts not built yet, are listed with their reasons
 in `signoff/pending`, which CI prints.
@@ -61,4 +95,11 @@ the balance-compensation paper.
 
 ## CPU time
 
-CPU_TIME
+One `band` run at tt and 1.6 GHz took 105 CPU-seconds on one thread, and one
+`testpin` run at tt and code 63 took 665 CPU-seconds, both as standalone runs
+(`bench/run_deck.tcl` and `bench/testpin.tcl`, which include the 12 s model
+load) on this 8-core machine with five to nine other simulations running. A whole
+`signoff run` makes 20 `band` runs (3 frequencies at tt and ss_hot, 5 at ff_cold,
+and 3 mismatch samples at 2.0 GHz at each corner), 3 more for the planted fault,
+12 `testpin` runs and 3 `loading` runs of three chips each, about 190
+CPU-minutes in all. CI_TIME
