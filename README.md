@@ -27,28 +27,25 @@ model, and names the run that made it. Nothing is drawn or extracted yet.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Output power at 1.6 GHz, code 63 | 17 dBm or more | 19.62 dBm | 17.45 dBm | 21.13 dBm |
-| Output power at 1.2 and 2.0 GHz | 17 dBm or more | 20.10 and 18.13 dBm | 18.05 and 14.98 dBm | 21.35 and 20.49 dBm |
-| Drain efficiency at 1.6 GHz | 25% or more | 33.5% | 29.4% | 34.6% |
-| Way balance at 2.0 GHz | 6% or less | 13.2% (worst of 3 mismatch samples) | 18.6% | 10.2% |
-| Peak cascode drain, 1.2 to 2.0 GHz | 5.5 V or less at ff_cold | 4.85 V | 4.33 V | 5.80 V |
+| Output power at 1.6 GHz, code 63 | 17 dBm or more | 19.62 dBm | 17.43 dBm | 21.12 dBm |
+| Output power over 1.2 to 2.0 GHz | 17 dBm or more | 18.13 to 20.10 dBm | 14.92 to 18.07 dBm | 20.5 to 21.3 dBm |
+| Drain efficiency at 1.6 GHz | 25% or more | 33.5% | 29.1% | 34.9% |
+| Way balance at 2.0 GHz, 3 mismatch samples | 6% or less | 13.2% | 18.7% | 10.3 to 10.4% |
+| Peak cascode drain, 1.2 to 2.0 GHz | 5.5 V or less at ff_cold | 4.85 V | 4.33 V | 6.05 V |
 | Test-pin error, codes 16 and 63 | 1 dB or less | 0.67 dB | 0.92 dB | 2.00 dB |
 | Supply power at 1.6 GHz | 500 mW or less at tt | 295 mW | 208 mW | 399 mW |
 | Output power moved by the detectors | 0.1 dB or less | 0.07 dB | 0.22 dB | 0.01 dB |
 | Second harmonic of (DP+DN)/2 | budget 0.25 V | 0.26 to 0.31 V | 0.13 to 0.27 V | 0.41 to 0.82 V |
 | Thin-oxide switch drain peak | budget 1.98 V | 0.79 to 0.88 V | 0.73 to 0.78 V | 0.85 to 0.93 V |
 
-The runs behind the table:
-
-- tt output power, efficiency, balance, drain peak and supply power:
-  `signoff sim signoff/hustel.toml band --corner tt` (1.2 to 2.0 GHz, three
-  mismatch samples at 2.0 GHz).
-- ss_hot and ff_cold rows of `band`: `tclsh bench/run_deck.tcl bench/band.sp`
-  at 1.2, 1.6 and 2.0 GHz with `bench/band_post.tcl`, nominal only.
-- Test-pin error: `signoff sim signoff/hustel.toml testpin --corner X` at each
-  corner, codes 16 and 63, two mismatch samples each.
-- Detector loading: `tclsh bench/loading.tcl` at tt, and
-  `signoff sim signoff/hustel.toml loading --corner X` at ss_hot and ff_cold.
+The runs behind the table: `make check` in a fresh clone (`signoff run
+signoff/hustel.toml`, report in `build/signoff/hustel/report.json`) for every
+limit column, with `band` at 1.2, 1.6 and 2.0 GHz at every corner (and 1.4 and
+1.8 GHz at ff_cold), `testpin` at codes 16 and 63 with two mismatch samples,
+and `loading` at each corner. The tt drain peak over the whole band and the
+harmonic and switch-drain columns come from
+`signoff sim signoff/hustel.toml band --corner tt` and from standalone
+`bench/run_deck.tcl` runs of `band` at ss_hot and ff_cold, nominal only.
 
 At tt the amplifier delivers 18.1 to 20.1 dBm across the band, so the main
 function is met at typical. The slow corner runs out of cell current at the
@@ -102,4 +99,5 @@ load) on this 8-core machine with five to nine other simulations running. A whol
 `signoff run` makes 20 `band` runs (3 frequencies at tt and ss_hot, 5 at ff_cold,
 and 3 mismatch samples at 2.0 GHz at each corner), 3 more for the planted fault,
 12 `testpin` runs and 3 `loading` runs of three chips each, about 190
-CPU-minutes in all. CI_TIME
+CPU-minutes in all. The whole `.ci/run` took 1889 s (31.5 minutes) in a fresh
+clone on this machine, of which `make check` took 1884 s.
