@@ -35,10 +35,12 @@ covers it now. "Next" marks a run that is planned and not yet made.
        rows.
      - blocker
      - Cells are current sources, so amplitude is close to linear in code up to
-       the voltage limit. The array holds the unit current within 1% from code
-       1 to 40 at tt.
-     - Array bench ``bench/array_cell.sp`` at codes 1, 8, 16, 40 and 63. The
-       ``model`` dynamic-range rows and ``agreement`` are next.
+       the voltage limit. With the first switch width the array held the unit
+       current within 1% from code 1 to 40 at tt; the 1.4 times wider switch
+       has been run at code 63 only.
+     - Array bench ``bench/array_cell.sp`` (``code`` parameter) at codes 1, 8,
+       16, 40 and 63 with the first switch width. The ``model`` dynamic-range
+       rows, ``agreement`` and the every-code sweep are next.
    * - 3
      - Peak detection in weak inversion reads short of the tap amplitude by 2
        to 3 nVt, so a 157 mV tap at code 16 reads 1.7 to 2.8 dB low after a

@@ -10,7 +10,7 @@
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 VCAS DP DN VSS
 
 * P side binary cells
-XSP0 P0 SP0 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 1 unit, 0.5 mA on at tt, sized for the band-edge power
+XSP0 P0 SP0 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 1 unit, about 0.43 mA on at tt, sized for the band-edge power
 XCP0 DP VCAS P0 VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 1 unit, wide for a low knee
 XSP1 P1 SP1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2.8 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 $ 2 units
 XCP1 DP VCAS P1 VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 2 units

@@ -3,14 +3,14 @@
 * KPk follows CARP and KNk follows CARN. Each takes three inversions from the
 * opposite input, so the tree is the same for both phases and all eight way-sides.
 * The activity gate holds every code line low until carrier edges arrive and
-* within about 1 ns of the last one, so a stopped carrier can never leave one
+* within about 1.5 ns of the last one, so a stopped carrier can never leave one
 * side's cells on.
 
 .subckt hustel_carrier CARP CARN C0 C1 C2 C3 C4 C5 G0 G1 G2 G3 G4 G5
 + KP0 KN0 KP1 KN1 KP2 KN2 KP3 KN3 VDD VSS
 
 * receivers
-XRXPN RP CARP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 fF input, 1 ps behind 50 ohm
+XRXPN RP CARP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 10 fF input, under 1 ps behind 50 ohm
 XRXPP RP CARP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRXNN RN CARN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRXNP RN CARN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
