@@ -76,7 +76,8 @@ make check    # Tcl and RTL tests, then signoff run on every configuration in si
 Other targets: `make trim` remakes the test-pin law and gain
 (`model/testpin_trim.tcl`), `make sweep-cbc` remakes the recorded C_bc sweep
 (`doc/sweeps/cbc.txt`), and `make cbc` prints C_bc from equations (1) to (3) of
-the balance-compensation paper.
+"1.2-2.8-GHz 32.4-dBm Digital Power Amplifier With Balance-Compensated
+Matching Network", Section II-A.
 
 ## Layout of the repository
 
