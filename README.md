@@ -100,5 +100,5 @@ load) on this 8-core machine with five to nine other simulations running. A whol
 `signoff run` makes 20 `band` runs (3 frequencies at tt and ss_hot, 5 at ff_cold,
 and 3 mismatch samples at 2.0 GHz at each corner), 3 more for the planted fault,
 12 `testpin` runs and 3 `loading` runs of three chips each, about 190
-CPU-minutes in all. The whole `.ci/run` took 1889 s (31.5 minutes) in a fresh
-clone on this machine, of which `make check` took 1884 s.
+CPU-minutes in all. The whole `.ci/run` took 1731 s (28.9 minutes) in a fresh
+clone on this machine, of which `make check` took 1728 s.
