@@ -87,13 +87,7 @@ proc chip_run {name top testHigh} {
     set table [measure::read_table [file join $folder $name.dat]]
     set times [measure::column $table time]
     set output [measure::phasor $times [measure::column $table v(rfout)] $fcarrier $t0 $t1]
-    set seen 0
-    foreach bit {0 1 2 3 4 5} {
-        if {[measure::mean $times [measure::column $table v(xdut.code$bit)] $t0 $t1] > 0.5 * $vdd} {
-            set seen [expr {$seen | (1 << $bit)}]
-        }
-    }
-    return [list [measure::dbm [measure::magnitude $output] 50.0] $seen]
+    return [list [measure::dbm [measure::magnitude $output] 50.0] [measure::code_seen $table $t0 $t1 $vdd]]
 }
 
 if {[catch {

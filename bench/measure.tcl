@@ -158,6 +158,19 @@ proc measure::average {a b} {
     return $out
 }
 
+# Code on the chip's CODE bus (vectors v(xdut.code0) to v(xdut.code5)), each
+# line read as its mean over the window against half the supply
+proc measure::code_seen {table t0 t1 vdd} {
+    set times [column $table time]
+    set code 0
+    foreach bit {0 1 2 3 4 5} {
+        if {[mean $times [column $table v(xdut.code$bit)] $t0 $t1] > 0.5 * $vdd} {
+            set code [expr {$code | (1 << $bit)}]
+        }
+    }
+    return $code
+}
+
 # Largest distance of a phasor from the mean of all, in percent of the mean
 proc measure::balance_pct {phasors} {
     if {[llength $phasors] < 2} {

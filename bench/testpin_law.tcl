@@ -92,14 +92,7 @@ proc testpin::figures {table windows disch fcarrier vdd {law {}} {gain {}}} {
     dict set figures law_gain [format %.4f $gain]
 
     # code on the bus during the readings
-    set seen 0
-    foreach bit {0 1 2 3 4 5} {
-        set level [measure::mean $times [measure::column $table v(xdut.code$bit)] {*}[lindex $windows 0]]
-        if {$level > 0.5 * $vdd} {
-            set seen [expr {$seen | (1 << $bit)}]
-        }
-    }
-    dict set figures code_seen $seen
+    dict set figures code_seen [measure::code_seen $table {*}[lindex $windows 0] $vdd]
 
     # hold and pin at the end of DISCH, supply current during it
     set holdEnd 0.0

@@ -46,7 +46,7 @@ covers it now. "Next" marks a run that is planned and not yet made.
        to 3 nVt, so a 157 mV tap at code 16 reads 1.7 to 2.8 dB low after a
        gain trim at code 40, and the loss moves with temperature.
      - blocker
-     - Code-16 tap of 0.3 V or more (306 mV at tt), up to 60 fF on each drain,
+     - Code-16 tap of 0.3 V or more (306 mV at tt in ``bench/detector_law.sp``), up to 60 fF on each drain,
        and readings converted through the committed nominal detector law before
        the one gain.
      - ``bench/detector_law.sp`` makes the law for ``make trim``; ``testpin``

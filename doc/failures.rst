@@ -30,7 +30,9 @@ Not enough power at 2.0 GHz
 ---------------------------
 With about 22 mA a side the whole chip gave 16.1 dBm at 2.0 GHz and tt, where
 the combiner impedance is lowest and the cells are not voltage limited. The
-switches were widened 1.4 times (0.5 mA a unit), which gave 18.3 dBm there.
+switches were widened 1.4 times (about 0.43 mA a unit), which gave 18.3 dBm
+there with C_bc at 25 pF and 18.1 dBm with the final 11.1 pF (``signoff sim``
+of ``band`` at tt).
 
 Primary resonance inside the band
 ---------------------------------

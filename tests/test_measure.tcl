@@ -70,6 +70,17 @@ check short_line {[raises {measure::read_table [file join $scratch short.dat]}]}
 check window_not_covered {[raises {measure::window {0 1e-9} {0 1} 0 2e-9}]}
 check missing_vector {[raises {measure::column [dict create time {0}] v(x)}]}
 
+# code bus: code 40 is lines 3 and 5 high, read at half the supply
+set bus [dict create time {0 1e-9 2e-9}]
+foreach bit {0 1 2 3 4 5} {
+    set level [expr {(40 >> $bit) & 1 ? 1.7 : 0.1}]
+    dict set bus v(xdut.code$bit) [list $level $level $level]
+}
+check code_seen_40 {[measure::code_seen $bus 0 2e-9 1.8] == 40}
+check code_seen_low_supply {[measure::code_seen $bus 0 2e-9 3.6] == 0}
+dict unset bus v(xdut.code5)
+check code_seen_missing_line {[raises {measure::code_seen $bus 0 2e-9 1.8}]}
+
 # band figures from a made-up run: 2.5 V at the output, 80 mA from VDRAIN
 proc write_band {folder {corrupt 0}} {
     global f pi

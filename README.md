@@ -38,14 +38,22 @@ model, and names the run that made it. Nothing is drawn or extracted yet.
 | Second harmonic of (DP+DN)/2 | budget 0.25 V | 0.26 to 0.31 V | 0.13 to 0.27 V | 0.41 to 0.82 V |
 | Thin-oxide switch drain peak | budget 1.98 V | 0.79 to 0.88 V | 0.73 to 0.78 V | 0.85 to 0.93 V |
 
-The runs behind the table: `make check` in a fresh clone (`signoff run
-signoff/hustel.toml`, report in `build/signoff/hustel/report.json`) for every
-limit column, with `band` at 1.2, 1.6 and 2.0 GHz at every corner (and 1.4 and
-1.8 GHz at ff_cold), `testpin` at codes 16 and 63 with two mismatch samples,
-and `loading` at each corner. The tt drain peak over the whole band and the
-harmonic and switch-drain columns come from
-`signoff sim signoff/hustel.toml band --corner tt` and from standalone
-`bench/run_deck.tcl` runs of `band` at ss_hot and ff_cold, nominal only.
+The runs behind the table, all on the schematic:
+
+- Every cell of the limit rows (output power, drain efficiency, balance, the
+  ff_cold drain peak, test-pin error, tt supply power, loading) comes from
+  `make check` in a fresh clone (`signoff run signoff/hustel.toml`, report in
+  `build/signoff/hustel/report.json`): `band` at 1.2, 1.6 and 2.0 GHz at every
+  corner, also 1.4 and 1.8 GHz at ff_cold, three mismatch samples at 2.0 GHz;
+  `testpin` at codes 16 and 63 with two mismatch samples; `loading` at each
+  corner.
+- The tt drain peak over 1.2 to 2.0 GHz and the tt harmonic and switch-drain
+  figures come from `signoff sim signoff/hustel.toml band --corner tt`.
+- The ss_hot drain peak, the ss_hot and ff_cold supply power, harmonic and
+  switch-drain figures come from standalone `bench/run_deck.tcl` runs of `band`
+  at 1.2, 1.6 and 2.0 GHz with `bench/band_post.tcl`, nominal only.
+- The switch-drain figure samples the binary 1-unit cell and the first unary
+  cell of both sides in ways 0 and 3, not every cell.
 
 At tt the amplifier delivers 18.1 to 20.1 dBm across the band, so the main
 function is met at typical. The slow corner runs out of cell current at the
