@@ -4,9 +4,9 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/hustel_seq.sv rtl/hustel_seq_cosim.sv
 
-.PHONY: all rtl sim test check trim sweep-cbc cbc clean
+.PHONY: all rtl layout sim test check trim sweep-cbc cbc clean
 
-all: rtl
+all: rtl layout
 
 # sequencer for ngspice d_cosim
 rtl: build/rtl/hustel_seq.vvp
@@ -15,8 +15,17 @@ build/rtl/hustel_seq.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s hustel_seq_cosim $(RTL)
 
+# drawn array and detector of one way, GDS and merged extraction under build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/hustel_array.gds
+
+build/layout/hustel_array.gds: layout/hustel_core.tcl spice/hustel_array.spice spice/hustel_detector.spice
+	mkdir -p build
+	$(MAGIC) layout/hustel_core.tcl > build/layout.log 2>&1 </dev/null || (tail -20 build/layout.log; exit 1)
+	test -s build/layout/hustel_array.spice && test -s build/layout/hustel_detector.spice
+
 # whole amplifier at tt, 1.6 GHz, code 63
-sim: rtl
+sim: rtl layout
 	$(TCLSH) bench/run_deck.tcl bench/band.sp build/sim/band tt fcarrier=1.6e9
 	$(TCLSH) bench/band_post.tcl build/sim/band
 
@@ -25,7 +34,7 @@ test:
 	$(TCLSH) tests/run.tcl
 
 # tests, then every sign-off configuration, whole
-check: rtl
+check: rtl layout
 	$(TCLSH) tests/run.tcl
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

@@ -32,14 +32,29 @@ if {[catch {
     # drains of every way
     set phasors {}
     set drain_peak 0.0
+    set drain_trough $vdrain
+    set cm_peak -$vdrain
     set cm_2f 0.0
     foreach way {0 1 2 3} {
         set dp [measure::column $table v(xdut.xpa.dp$way)]
         set dn [measure::column $table v(xdut.xpa.dn$way)]
         lappend phasors [measure::phasor $times [measure::difference $dp $dn] $frequency $t0 $t1]
         set drain_peak [expr {max($drain_peak, [measure::peak $times $dp $t0 $t1], [measure::peak $times $dn $t0 $t1])}]
-        set common [measure::phasor $times [measure::average $dp $dn] $frequency $t0 $t1 2]
-        set cm_2f [expr {max($cm_2f, [measure::magnitude $common])}]
+        set drain_trough [expr {min($drain_trough, [measure::trough $times $dp $t0 $t1], [measure::trough $times $dn $t0 $t1])}]
+        set average [measure::average $dp $dn]
+        set cm_peak [expr {max($cm_peak, [measure::peak $times $average $t0 $t1] - $vdrain)}]
+        set cm_2f [expr {max($cm_2f, [measure::magnitude [measure::phasor $times $average $frequency $t0 $t1 2]])}]
+    }
+
+    # follower gates of the detectors
+    set gate_peak 0.0
+    foreach name [dict keys $table] {
+        if {[string match *xdet.tap* $name]} {
+            set gate_peak [expr {max($gate_peak, [measure::peak $times [dict get $table $name] $t0 $t1])}]
+        }
+    }
+    if {$gate_peak == 0.0} {
+        error "waveform has no detector tap"
     }
 
     # thin-oxide switch drains
@@ -62,6 +77,9 @@ puts [format "drain_eff_pct = %.3f" [expr {100.0 * $pout_mw / $drain_mw}]]
 puts [format "supply_mw = %.3f" [expr {$drain_mw + $logic_mw}]]
 puts [format "vdd_mw = %.3f" $logic_mw]
 puts [format "drain_peak_v = %.4f" $drain_peak]
+puts [format "drain_trough_v = %.4f" $drain_trough]
+puts [format "cm_peak_v = %.4f" $cm_peak]
+puts [format "gate_peak_v = %.4f" $gate_peak]
 puts [format "switch_peak_v = %.4f" $switch_peak]
 puts [format "balance_pct = %.3f" [measure::balance_pct $phasors]]
 puts [format "cm_2f_v = %.4f" $cm_2f]

@@ -40,14 +40,32 @@ proc deck::corner_value {corner name} {
     return [dict get $corners $corner $name]
 }
 
-proc deck::leaf_includes {} {
+# Leaf cells not already given, as schematic includes
+proc deck::leaf_includes {{given {}}} {
     variable root
     variable leaves
     set lines {}
     foreach cell $leaves {
-        lappend lines ".include $root/spice/$cell.spice"
+        if {$cell ni $given} {
+            lappend lines ".include $root/spice/$cell.spice"
+        }
     }
     return $lines
+}
+
+# Subcircuits that a netlist defines, in lower case
+proc deck::defined_cells {path} {
+    if {![file readable $path]} {
+        error "no netlist $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set cells {}
+    foreach {line name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+        lappend cells [string tolower $name]
+    }
+    return $cells
 }
 
 proc deck::level_includes {} {
@@ -127,7 +145,9 @@ proc deck::chip {title setting top fcarrier test strobe {extra {}}} {
     set edge 60e-12
     set lines [list "* $title"]
     if {[dict get $setting signoff]} {
+        # an analog configuration gives only its drawn block
         lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
+        set lines [concat $lines [leaf_includes [defined_cells $::env(SIGNOFF_NETLIST)]]]
     } else {
         set lines [concat $lines [standalone_header [dict get $setting corner]] [leaf_includes]]
     }

@@ -142,6 +142,11 @@ proc measure::peak {times values t0 t1} {
     return [tcl::mathfunc::max {*}$xs]
 }
 
+proc measure::trough {times values t0 t1} {
+    lassign [window $times $values $t0 $t1] ts xs
+    return [tcl::mathfunc::min {*}$xs]
+}
+
 proc measure::difference {a b} {
     set out {}
     foreach x $a y $b {

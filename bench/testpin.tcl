@@ -14,42 +14,49 @@ set code [dict get $setting code]
 set rundir [dict get $setting rundir]
 set vdd [dict get $setting vdd]
 
-# STROBEs from TEST rising to the code's first reading
+# fast STROBEs from the start of test mode to the code's first reading
 set strobes [dict create 16 0 40 5 63 10]
 if {![dict exists $strobes $code]} {
     puts stderr "testpin: code $code is not in the sequencer list"
     exit 1
 }
 
-# timeline, in seconds: 30 cycles at TEST low, fast STROBEs of 1 ns, then a
-# reading window at cycles 30 to 40 after each DISCH and a 2 ns STROBE after it
+# Timeline. Code 16 starts with 10 cycles at TEST low and AMP 63, so its first
+# reading shows that nothing carries over from reset. The other codes start in
+# test mode, after a 0.2 ns TEST low that resets the sequencer, and reach their
+# code with STROBEs of 0.5 ns every 1 ns. The first
+# reading is taken at cycles 30 to 40 at the code, and each later one at cycles
+# 8 to 18 after the end of its 2 ns STROBE.
 set fcarrier 1.6e9
 set cycle [expr {1.0 / $fcarrier}]
 set edge 60e-12
-set testRise [expr {30 * $cycle}]
 set pulses {}
-set t [expr {$testRise + 1.0e-9}]
-for {set i 0} {$i < [dict get $strobes $code]} {incr i} {
-    lappend pulses [list $t 1.0e-9]
-    set t [expr {$t + 2.0e-9}]
-}
-set reference [expr {[dict get $strobes $code] == 0 ? $testRise + $edge : $t - 1.0e-9 + $edge}]
-set windows {}
-set disch {}
-for {set reading 0} {$reading < 5} {incr reading} {
-    lappend windows [list [expr {$reference + 30 * $cycle}] [expr {$reference + 40 * $cycle}]]
-    if {$reading == 4} {
-        break
+if {$code == 16} {
+    set testRise [expr {10 * $cycle}]
+    set reference [expr {$testRise + $edge}]
+} else {
+    set testRise 0.2e-9
+    set t 0.5e-9
+    for {set i 0} {$i < [dict get $strobes $code]} {incr i} {
+        lappend pulses [list $t 0.5e-9]
+        set t [expr {$t + 1.0e-9}]
     }
-    set rise [expr {$reference + 40 * $cycle}]
+    set reference [expr {$t - 0.5e-9 + $edge}]
+}
+set windows [list [list [expr {$reference + 30 * $cycle}] [expr {$reference + 40 * $cycle}]]]
+set disch {}
+for {set reading 1} {$reading < 5} {incr reading} {
+    set rise [lindex $windows end 1]
     lappend pulses [list $rise 2.0e-9]
     lappend disch [list [expr {$rise + $edge}] [expr {$rise + 2.0e-9}]]
-    set reference [expr {$rise + 2.0e-9 + $edge}]
+    set fall [expr {$rise + 2.0e-9 + $edge}]
+    lappend windows [list [expr {$fall + 8 * $cycle}] [expr {$fall + 18 * $cycle}]]
 }
 set stop [lindex $windows end 1]
+set test "pwl(0 0 $testRise 0 [expr {$testRise + $edge}] $vdd)"
 
 set lines [deck::chip "testpin: whole chip in test mode, code $code" $setting hustel $fcarrier \
-    "pwl(0 0 $testRise 0 [expr {$testRise + $edge}] $vdd)" [deck::pulses $vdd $pulses]]
+    $test [deck::pulses $vdd $pulses]]
 set vectors {v(atest) i(vvdd)}
 foreach way {0 1 2 3} {
     lappend vectors v(xdut.xpa.dp$way) v(xdut.xpa.dn$way) v(xdut.xpa.hold$way)

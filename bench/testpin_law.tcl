@@ -87,6 +87,31 @@ proc testpin::figures {table windows disch fcarrier vdd {law {}} {gain {}}} {
         dict set figures way${way}_error_db [format %.3f $error]
     }
     dict set figures replica_mv [format %.2f [expr {1000.0 * $replica}]]
+
+    # how far the pin still moves across each window, first half against second
+    set settling 0.0
+    foreach way {0 1 2 3} {
+        lassign [lindex $windows $way] t0 t1
+        set middle [expr {0.5 * ($t0 + $t1)}]
+        set early [law_swing $law [expr {[measure::mean $times $atest $t0 $middle] - $replica}]]
+        set late [law_swing $law [expr {[measure::mean $times $atest $middle $t1] - $replica}]]
+        set settling [expr {max($settling, abs([error_db $late $early]))}]
+    }
+    lassign [lindex $windows 4] t0 t1
+    set middle [expr {0.5 * ($t0 + $t1)}]
+    dict set figures settling_db [format %.4f $settling]
+    dict set figures replica_settling_mv [format %.2f [expr {1000.0 * abs([measure::mean $times $atest $middle $t1] - [measure::mean $times $atest $t0 $middle])}]]
+
+    # drain peak over the whole run
+    set start [lindex $times 0]
+    set end [lindex $times end]
+    set drainPeak 0.0
+    foreach way {0 1 2 3} {
+        foreach name [list v(xdut.xpa.dp$way) v(xdut.xpa.dn$way)] {
+            set drainPeak [expr {max($drainPeak, [measure::peak $times [measure::column $table $name] $start $end])}]
+        }
+    }
+    dict set figures drain_peak_v [format %.4f $drainPeak]
     dict set figures error_db [format %.3f $worst]
     dict set figures untrimmed_error_db [format %.3f $worstUntrimmed]
     dict set figures law_gain [format %.4f $gain]

@@ -81,7 +81,8 @@ check code_seen_low_supply {[measure::code_seen $bus 0 2e-9 3.6] == 0}
 dict unset bus v(xdut.code5)
 check code_seen_missing_line {[raises {measure::code_seen $bus 0 2e-9 1.8}]}
 
-# band figures from a made-up run: 2.5 V at the output, 80 mA from VDRAIN
+# band figures from a made-up run: 2.5 V at the output, 80 mA from VDRAIN,
+# way 3 swinging 10% wider and way 1 carrying 0.2 V of common mode at 2f
 proc write_band {folder {corrupt 0}} {
     global f pi
     set handle [open [file join $folder band.dat] w]
@@ -89,7 +90,7 @@ proc write_band {folder {corrupt 0}} {
     foreach way {0 1 2 3} {
         lappend names v(xdut.xpa.dp$way) v(xdut.xpa.dn$way)
     }
-    lappend names v(xdut.xpa.xway0.xarray.p0)
+    lappend names v(xdut.xpa.xway0.xarray.p0) v(xdut.xpa.xway0.xdet.tapp)
     puts $handle "time $names"
     set t [expr {29.0 / $f}]
     set end [expr {40.5 / $f}]
@@ -98,9 +99,10 @@ proc write_band {folder {corrupt 0}} {
         set row [list $t [expr {2.5*cos($w)}] -0.01 -0.08]
         foreach way {0 1 2 3} {
             set a [expr {$way == 3 ? 2.2 : 2.0}]
-            lappend row [expr {2.5 + $a*cos($w)}] [expr {2.5 - $a*cos($w)}]
+            set common [expr {$way == 1 ? 0.2*cos(2*$w) : 0.0}]
+            lappend row [expr {2.5 + $a*cos($w) + $common}] [expr {2.5 - $a*cos($w) + $common}]
         }
-        lappend row [expr {1.2 + 0.2*cos($w)}]
+        lappend row [expr {1.2 + 0.2*cos($w)}] [expr {0.9 + 0.6*cos($w)}]
         if {$corrupt && $t > 35.0 / $f} {
             lset row 1 nan?
         }
@@ -133,7 +135,12 @@ check band_supply {[near [dict get $figures supply_mw] [expr {200.0 + 18.0}] 0.1
 check band_drain_peak {[near [dict get $figures drain_peak_v] 4.7 0.01]}
 check band_switch_peak {[near [dict get $figures switch_peak_v] 1.4 0.01]}
 check band_balance {[near [dict get $figures balance_pct] [expr {100*(4.4-4.1)/4.1}] 0.05]}
-check band_no_common_mode {[near [dict get $figures cm_2f_v] 0.0 0.001]}
+check band_common_mode_2f {[near [dict get $figures cm_2f_v] 0.2 0.002]}
+check band_common_mode_peak {[near [dict get $figures cm_peak_v] 0.2 0.002]}
+check band_drain_trough {[near [dict get $figures drain_trough_v] 0.3 0.01]}
+check band_gate_peak {[near [dict get $figures gate_peak_v] 1.5 0.01]}
+check band_way1_amplitude {[near [dict get $figures way1_amplitude_v] 4.0 0.01]}
+check band_way3_amplitude {[near [dict get $figures way3_amplitude_v] 4.4 0.01]}
 set bad [file join $scratch band_bad]
 file mkdir $bad
 write_band $bad 1

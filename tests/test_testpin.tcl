@@ -56,6 +56,10 @@ proc made_up_run {order} {
         set t [expr {$i / (64.0 * $f)}]
         set window [expr {int($t * $f) / 50}]
         set atest [expr {$window < 4 ? $replica + [lindex $differences $window] : $replica}]
+        # way 1's reading still rises by 20 mV across its window
+        if {$window == 1} {
+            set atest [expr {$atest + 0.02 * ($t * $f - 80.0) / 10.0}]
+        }
         dict lappend table time $t
         dict lappend table v(atest) $atest
         dict lappend table i(vvdd) -0.012
@@ -79,6 +83,9 @@ foreach order {3 0} {
     check untrimmed_error_way$order {[near [dict get $figures untrimmed_error_db] [expr {20 * log10(1.1)}] 0.01]}
     check one_way_high_way$order {[near [dict get $figures way${order}_error_db] 1.0 0.01]}
 }
+check settling {[near [dict get $figures settling_db] [expr {20 * log10(0.265 / 0.255)}] 0.002]}
+check replica_settled {[near [dict get $figures replica_settling_mv] 0.0 0.01]}
+check drain_peak {[near [dict get $figures drain_peak_v] [expr {2.5 + 1.1 * 2.0 * 0.35}] 0.002]}
 check code_seen {[dict get $figures code_seen] == 16}
 check replica_reading {[near [dict get $figures replica_mv] 70.0 0.1]}
 check hold_at_disch {[near [dict get $figures hold_end_disch_mv] 5.0 0.01]}
