@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/hustel_seq.sv rtl/hustel_seq_cosim.sv
 
-.PHONY: all rtl layout sim test check trim sweep-cbc cbc clean
+.PHONY: all rtl layout sim test check trim sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier cbc clean
 
 all: rtl layout
 
@@ -48,6 +48,48 @@ trim: rtl
 # recorded C_bc sweep, written to doc/sweeps/cbc.txt
 sweep-cbc: rtl
 	$(TCLSH) bench/sweep_cbc.tcl
+
+# every code at ff_cold, 1.2 and 2.0 GHz, with the knee code, written to doc/sweeps/codes.txt
+CODE_CASES := ff_cold_1.2e9 ff_cold_2.0e9
+sweep-codes: rtl layout
+	$(MAKE) -j2 $(CODE_CASES:%=build/sweep_codes/%.txt)
+	$(TCLSH) bench/sweep_codes.tcl join doc/sweeps/codes.txt $(CODE_CASES:%=build/sweep_codes/%.txt)
+
+build/sweep_codes/%.txt: bench/sweep_codes.tcl
+	mkdir -p build/sweep_codes
+	$(TCLSH) bench/sweep_codes.tcl run $(firstword $(subst _, ,$*))_$(word 2,$(subst _, ,$*)) $(lastword $(subst _, ,$*)) $@
+
+# drain peak at ff_cold from 1.2 to 2.0 GHz in 50 MHz steps, doc/sweeps/drain_peak.txt
+PEAK_POINTS := $(foreach f,1200 1250 1300 1350 1400 1450 1500 1550 1600 1650 1700 1750 1800 1850 1900 1950 2000,build/points/peak_$(f).txt)
+sweep-drain-peak: rtl layout
+	$(MAKE) -j4 $(PEAK_POINTS)
+	$(TCLSH) bench/sweep_table.tcl doc/sweeps/drain_peak.txt "Drain peak at ff_cold, code 63, drawn core extracted" \
+		"fcarrier drain_peak_v cm_peak_v cm_2f_v drain_trough_v pout_dbm balance_pct" $(PEAK_POINTS)
+
+build/points/peak_%.txt: bench/band_point.tcl
+	mkdir -p build/points
+	$(TCLSH) bench/band_point.tcl ff_cold $*e6 0.75 $@
+
+# coupling between the halves of every primary from 0.5 to 0.9 at ff_cold, doc/sweeps/centre_tap.txt
+TAP_POINTS := $(foreach k,0.5 0.6 0.7 0.75 0.8 0.9,$(foreach f,1600 2000,build/points/tap_$(k)_$(f).txt))
+sweep-centre-tap: rtl layout
+	$(MAKE) -j4 $(TAP_POINTS)
+	$(TCLSH) bench/sweep_table.tcl doc/sweeps/centre_tap.txt "Centre-tap coupling at ff_cold, code 63, drawn core extracted" \
+		"kpp fcarrier drain_peak_v cm_peak_v cm_2f_v pout_dbm balance_pct" $(TAP_POINTS)
+
+build/points/tap_%.txt: bench/band_point.tcl
+	mkdir -p build/points
+	$(TCLSH) bench/band_point.tcl ff_cold $(lastword $(subst _, ,$*))e6 $(firstword $(subst _, ,$*)) $@
+
+# carrier stopped high and low, restarted, code step from 63 to 0, doc/sweeps/stopped_carrier.txt
+STOP_CASES := tt ff_cold
+stopped-carrier: rtl layout
+	$(MAKE) -j2 $(STOP_CASES:%=build/stopped_carrier/%.txt)
+	$(TCLSH) bench/stopped_carrier.tcl join doc/sweeps/stopped_carrier.txt $(STOP_CASES:%=build/stopped_carrier/%.txt)
+
+build/stopped_carrier/%.txt: bench/stopped_carrier.tcl
+	mkdir -p build/stopped_carrier
+	$(TCLSH) bench/stopped_carrier.tcl run $* $@
 
 # C_bc from equations (1) to (3)
 cbc:

@@ -3,15 +3,21 @@
 namespace eval deck {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable corners {
-        tt      {process tt temp 27  vdd 1.8  vdrain 2.5}
-        ss_hot  {process ss temp 85  vdd 1.71 vdrain 2.375}
-        ff_cold {process ff temp -40 vdd 1.89 vdrain 2.625}
+        tt          {process tt temp 27  vdd 1.8  vdrain 2.5   res nom  cap nom}
+        ss_hot      {process ss temp 85  vdd 1.71 vdrain 2.375 res high cap high}
+        ff_cold     {process ff temp -40 vdd 1.89 vdrain 2.625 res low  cap low}
+        ss_cold     {process ss temp -40 vdd 1.71 vdrain 2.375 res nom  cap nom}
+        ff_hot_low  {process ff temp 85  vdd 1.71 vdrain 2.375 res nom  cap nom}
+        ss_rc_low   {process ss temp 27  vdd 1.8  vdrain 2.5   res low  cap low}
+        ff_rc_high  {process ff temp 27  vdd 1.8  vdrain 2.5   res high cap high}
     }
     variable leaves {
         hustel_carrier hustel_drive hustel_array hustel_bias
         hustel_detector hustel_replica hustel_mux hustel_combiner
     }
     variable levels {hustel hustel_pa hustel_way}
+    # drawn blocks run as their merged extraction from make layout
+    variable drawn {hustel_array hustel_detector}
 }
 
 proc deck::kit {} {
@@ -21,18 +27,35 @@ proc deck::kit {} {
     return [file join $::env(PDK_ROOT) sky130A]
 }
 
-# Models, temperature and supplies for a run outside sign-off
+# Models, temperature and supplies for a run outside sign-off. The model files
+# are included one by one, as sign-off does, because the kit's .lib call takes
+# 12 s and gives resistors and capacitors only at their typical corner.
 proc deck::standalone_header {corner} {
     variable corners
     if {![dict exists $corners $corner]} {
         error "unknown corner $corner"
     }
     set setting [dict get $corners $corner]
-    set kit [kit]
-    return [list \
-        ".lib $kit/libs.tech/combined/sky130.lib.spice [dict get $setting process]" \
+    set models [file join [kit] libs.tech combined]
+    set process [dict get $setting process]
+    set res [dict get $setting res]
+    set cap [dict get $setting cap]
+    set lines {
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+    }
+    foreach file [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
+            models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include $models/continuous/$file.spice"
+    }
+    set rescap [format "res_%s__cap_%s" [string map {nom typical} $res] [string map {nom typical} $cap]]
+    lappend lines \
+        ".include $models/corners/$process.spice" \
+        ".include $models/corners/$process/specialized_cells.spice" \
+        ".include $models/rescap/$rescap.spice" \
+        ".include $models/rescap/${rescap}__lin.spice" \
         ".temp [dict get $setting temp]" \
-        ".param vdd=[dict get $setting vdd] vdrain=[dict get $setting vdrain]"]
+        ".param vdd=[dict get $setting vdd] vdrain=[dict get $setting vdrain]"
+    return $lines
 }
 
 proc deck::corner_value {corner name} {
@@ -40,15 +63,24 @@ proc deck::corner_value {corner name} {
     return [dict get $corners $corner $name]
 }
 
-# Leaf cells not already given, as schematic includes
+# Leaf cells not already given: the drawn ones extracted, the rest schematic
 proc deck::leaf_includes {{given {}}} {
     variable root
     variable leaves
+    variable drawn
     set lines {}
     foreach cell $leaves {
-        if {$cell ni $given} {
-            lappend lines ".include $root/spice/$cell.spice"
+        if {$cell in $given} {
+            continue
         }
+        set path [file join $root spice $cell.spice]
+        if {$cell in $drawn} {
+            set path [file join $root build layout $cell.spice]
+            if {![file readable $path]} {
+                error "no extracted $cell (run make layout)"
+            }
+        }
+        lappend lines ".include $path"
     }
     return $lines
 }
@@ -137,8 +169,10 @@ proc deck::setup {usage names} {
 }
 
 # Whole chip in a deck: models and cells, supplies, carrier, inputs and loads.
-# test and strobe are the source values of TEST and STROBE.
-proc deck::chip {title setting top fcarrier test strobe {extra {}}} {
+# test and strobe are the source values of TEST and STROBE. options may give
+# amp, a source value for each AMP bit from bit 0 up, and carp and carn, the
+# carrier sources, in place of code 63 and a running carrier.
+proc deck::chip {title setting top fcarrier test strobe {extra {}} {options {}}} {
     variable root
     set vdd [dict get $setting vdd]
     set cycle [expr {1.0 / $fcarrier}]
@@ -157,17 +191,26 @@ proc deck::chip {title setting top fcarrier test strobe {extra {}}} {
         ".model hustel_seq_model d_cosim delay=10p simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/hustel_seq.vvp\"\]" \
         "VVDD vdd 0 $vdd" \
         "VVDRAIN vdrain 0 [dict get $setting vdrain]" \
-        "VCARP carp_s 0 pulse(0 $vdd 0 $edge $edge [expr {$cycle / 2 - $edge}] $cycle)" \
-        "VCARN carn_s 0 pulse($vdd 0 0 $edge $edge [expr {$cycle / 2 - $edge}] $cycle)" \
+        "VCARP carp_s 0 [expr {[dict exists $options carp] ? [dict get $options carp] : "pulse(0 $vdd 0 $edge $edge [expr {$cycle / 2 - $edge}] $cycle)"}]" \
+        "VCARN carn_s 0 [expr {[dict exists $options carn] ? [dict get $options carn] : "pulse($vdd 0 0 $edge $edge [expr {$cycle / 2 - $edge}] $cycle)"}]" \
         "RCARP carp_s carp 50" \
         "RCARN carn_s carn 50" \
-        "VAMP amp_s 0 $vdd" \
         "VTEST test_s 0 $test" \
         "VSTROBE strobe_s 0 $strobe" \
         "RTEST test_s test 50" \
         "RSTROBE strobe_s strobe 50"
-    foreach bit {0 1 2 3 4 5} {
-        lappend lines "RAMP$bit amp_s amp$bit 50"
+    if {[dict exists $options amp]} {
+        if {[llength [dict get $options amp]] != 6} {
+            error "amp needs one source for each of the six bits"
+        }
+        foreach bit {0 1 2 3 4 5} value [dict get $options amp] {
+            lappend lines "VAMP$bit amp_s$bit 0 $value" "RAMP$bit amp_s$bit amp$bit 50"
+        }
+    } else {
+        lappend lines "VAMP amp_s 0 $vdd"
+        foreach bit {0 1 2 3 4 5} {
+            lappend lines "RAMP$bit amp_s amp$bit 50"
+        }
     }
     lappend lines \
         "XDUT carp carn amp0 amp1 amp2 amp3 amp4 amp5 test strobe rfout atest vdd vdrain 0 $top fcarrier=$fcarrier" \
@@ -185,4 +228,25 @@ proc deck::pulses {vdd pulses} {
         lappend points $start 0 [expr {$start + 60e-12}] $vdd [expr {$start + $high}] $vdd [expr {$start + $high + 60e-12}] 0
     }
     return "pwl([join $points { }])"
+}
+
+# AMP bits as PWL sources for a list of {time code} steps, with 60 ps edges
+proc deck::code_sources {vdd steps} {
+    set sources {}
+    foreach bit {0 1 2 3 4 5} {
+        set points {}
+        set level {}
+        foreach step $steps {
+            lassign $step time code
+            set next [expr {($code >> $bit) & 1 ? $vdd : 0.0}]
+            if {$level eq {}} {
+                lappend points 0 $next
+            } elseif {$next != $level} {
+                lappend points $time $level [expr {$time + 60e-12}] $next
+            }
+            set level $next
+        }
+        lappend sources "pwl([join $points { }])"
+    }
+    return $sources
 }
