@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/hustel_seq.sv rtl/hustel_seq_cosim.sv
 
-.PHONY: all rtl layout sim test check trim sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier cbc clean
+.PHONY: all rtl layout sim test check trim sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed cbc clean
 
 all: rtl layout
 
@@ -90,6 +90,18 @@ stopped-carrier: rtl layout
 build/stopped_carrier/%.txt: bench/stopped_carrier.tcl
 	mkdir -p build/stopped_carrier
 	$(TCLSH) bench/stopped_carrier.tcl run $* $@
+
+# each block's shortest bench at the crossed corners, doc/sweeps/crossed.txt
+CROSSED_BLOCKS := carrier way
+CROSSED_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSSED := $(foreach b,$(CROSSED_BLOCKS),$(foreach c,$(CROSSED_CORNERS),build/crossed/$(b)+$(c).txt))
+crossed: layout
+	$(MAKE) -j4 $(CROSSED)
+	$(TCLSH) bench/crossed.tcl join doc/sweeps/crossed.txt $(CROSSED)
+
+build/crossed/%.txt: bench/crossed.tcl
+	mkdir -p build/crossed
+	$(TCLSH) bench/crossed.tcl run $(subst +, ,$*) $@
 
 # C_bc from equations (1) to (3)
 cbc:

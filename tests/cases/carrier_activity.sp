@@ -15,20 +15,22 @@ XC carp carn vdd vdd vdd vdd vdd vdd g0 g1 g2 g3 g4 g5 kp0 kn0 kp1 kn1 kp2 kn2 k
 CLOADP kp0 0 20f
 CLOADN kn0 0 20f
 
+.csparam vdd={vdd}
 .tran 5p 26n
 .control
 run
-meas tran on_first when v(g5)=0.9 rise=1
-meas tran off_high when v(g5)=0.9 fall=1
-meas tran on_again when v(g5)=0.9 rise=2
-meas tran off_low when v(g5)=0.9 fall=2
+let vmid = vdd[0] / 2
+meas tran on_first when v(g5)=$&vmid rise=1
+meas tran off_high when v(g5)=$&vmid fall=1
+meas tran on_again when v(g5)=$&vmid rise=2
+meas tran off_low when v(g5)=$&vmid fall=2
 meas tran g5_running min v(g5) from=4n to=12n
 meas tran kp_duty avg v(kp0) from=5n to=10n
 let start_ns = (on_first - 2n) * 1e9
 let stop_high_ns = (off_high - 12.2n) * 1e9
 let restart_ns = (on_again - 16n) * 1e9
 let stop_low_ns = (off_low - 22n) * 1e9
-let duty_pct = 100 * kp_duty / 1.8
+let duty_pct = 100 * kp_duty / vdd[0]
 echo "start_ns = $&start_ns"
 echo "stop_high_ns = $&stop_high_ns"
 echo "restart_ns = $&restart_ns"

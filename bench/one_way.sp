@@ -1,0 +1,75 @@
+* one_way: drive, array and bias of one way into a tuned centre-tapped load
+.include spice/hustel_drive.spice
+.include spice/hustel_array.spice
+.include spice/hustel_bias.spice
+
+.param code=63 fc=1.6e9 rload=200 tedge=60p
+.param period={1/fc} width={period/2-tedge} omega={6.283185307*fc}
+* halves of the combiner's primary, tuned with the extracted drain capacitance
+.param lhalf=3.6n cdrain=0.47p
+.param ctune={max(1/(omega**2*2*lhalf*1.75)-cdrain/2, 1f)}
+
+* code lines
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)}
+
+* supplies
+VVDD vdd 0 {vdd}
+VVDRAIN vdrain 0 {vdrain}
+
+* carrier sides from 50 ohm with 60 ps edges
+VKP kp_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {width} {period})
+VKN kn_s 0 pulse(0 {vdd} {period/2} {tedge} {tedge} {width} {period})
+RKP kp_s kp 50
+RKN kn_s kn 50
+VG0 g0 0 {vdd*b0}
+VG1 g1 0 {vdd*b1}
+VG2 g2 0 {vdd*b2}
+VG3 g3 0 {vdd*b3}
+VG4 g4 0 {vdd*b4}
+VG5 g5 0 {vdd*b5}
+
+XDRIVE kp kn g0 g1 g2 g3 g4 g5
++ sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 vdd 0 hustel_drive
+XARRAY sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9
++ vcas dp dn 0 hustel_array
+XBIAS vdrain vcas 0 hustel_bias
+
+* primary halves written from the drain end, load and tuning across the primary
+LA dp tap {lhalf}
+LB tap dn {lhalf}
+KAB LA LB 0.75
+VTAP vdrain tap 0
+RLOAD dp dn {rload}
+CTUNE dp dn {ctune}
+
+* fundamental of DP-DN
+BCOS cosine 0 v={(v(dp)-v(dn))*cos(omega*time)}
+BSIN sine 0 v={(v(dp)-v(dn))*sin(omega*time)}
+
+.csparam period={period}
+.options klu
+.tran {period/64} {40.25*period}
+
+.control
+set num_threads=1
+run
+let t0 = 30*period
+let t1 = 40*period
+meas tran idrain avg i(vtap) from=$&t0 to=$&t1
+meas tran fcos integ v(cosine) from=$&t0 to=$&t1
+meas tran fsin integ v(sine) from=$&t0 to=$&t1
+meas tran peak max v(dp) from=$&t0 to=$&t1
+meas tran trough min v(dp) from=$&t0 to=$&t1
+meas tran switch max v(xarray.p3) from=$&t0 to=$&t1
+meas tran cascode avg v(vcas) from=$&t0 to=$&t1
+let amplitude = 2*sqrt(fcos^2+fsin^2)/(t1-t0)
+let side = idrain*500
+echo "amplitude_v = $&amplitude"
+echo "side_ma = $&side"
+echo "drain_peak_v = $&peak"
+echo "drain_trough_v = $&trough"
+echo "switch_peak_v = $&switch"
+echo "vcas_v = $&cascode"
+.endc
+.end
