@@ -13,7 +13,7 @@ set blocks {
         parameters {}
         budgets {
             {start_ns 0 2} {stop_high_ns 0 2} {restart_ns 0 2} {stop_low_ns 0 2}
-            {duty_pct 47 53} {running_fraction 0.9 {}}
+            {grade_off_ns 0.15 0.5} {grade_on_ns 0.15 0.5} {duty_pct 47 53} {running_fraction 0.9 {}}
         }
     }
     way {

@@ -9,9 +9,9 @@
 .param lhalf=3.6n cdrain=0.47p
 .param ctune={max(1/(omega**2*2*lhalf*1.75)-cdrain/2, 1f)}
 
-* code lines
+* code lines, unary ones as the carrier block decodes them
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)}
+.param unary={floor(code/8)}
 
 * supplies
 VVDD vdd 0 {vdd}
@@ -25,11 +25,15 @@ RKN kn_s kn 50
 VG0 g0 0 {vdd*b0}
 VG1 g1 0 {vdd*b1}
 VG2 g2 0 {vdd*b2}
-VG3 g3 0 {vdd*b3}
-VG4 g4 0 {vdd*b4}
-VG5 g5 0 {vdd*b5}
+VU1 u1 0 {unary>=1?vdd:0}
+VU2 u2 0 {unary>=2?vdd:0}
+VU3 u3 0 {unary>=3?vdd:0}
+VU4 u4 0 {unary>=4?vdd:0}
+VU5 u5 0 {unary>=5?vdd:0}
+VU6 u6 0 {unary>=6?vdd:0}
+VU7 u7 0 {unary>=7?vdd:0}
 
-XDRIVE kp kn g0 g1 g2 g3 g4 g5
+XDRIVE kp kn g0 g1 g2 u1 u2 u3 u4 u5 u6 u7
 + sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 vdd 0 hustel_drive
 XARRAY sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9
 + vcas dp dn 0 hustel_array

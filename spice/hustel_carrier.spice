@@ -4,9 +4,12 @@
 * opposite input, so the tree is the same for both phases and all eight way-sides.
 * The activity gate holds every code line low until carrier edges arrive and
 * within about 1.5 ns of the last one, so a stopped carrier can never leave one
-* side's cells on.
+* side's cells on. The top three bits are decoded here once for all four ways,
+* so every way takes the very same unary lines, each 0.3 ns behind the one
+* before. A stop, a restart or a code step then switches one unary cell's
+* current at a time.
 
-.subckt hustel_carrier CARP CARN C0 C1 C2 C3 C4 C5 G0 G1 G2 G3 G4 G5
+.subckt hustel_carrier CARP CARN C0 C1 C2 C3 C4 C5 G0 G1 G2 U1 U2 U3 U4 U5 U6 U7
 + KP0 KN0 KP1 KN1 KP2 KN2 KP3 KN3 VDD VSS
 
 * receivers
@@ -64,7 +67,7 @@ XGN0A GX0 ACTD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XGN0B GB0 C0 GX0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGP0A GB0 ACTD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGP0B GB0 C0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGO0N G0 GB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four way decoders and 100 fF of wire
+XGO0N G0 GB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ binary inverters of four ways and 100 fF of wire
 XGO0P G0 GB0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGN1A GX1 ACTD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGN1B GB1 C1 GX1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -97,6 +100,107 @@ XGP5B GB5 C5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XGO5N G5 GB5 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGO5P G5 GB5 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* thermometer decoder of the gated top bits, shared by the four ways
+* T1 = G5 | G4 | G3
+XT1N1 T1B G5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static, minimum size
+XT1N2 T1B G4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT1N3 T1B G3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT1P1 T1X G5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three in series
+XT1P2 T1Y G4 T1X VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XT1P3 T1B G3 T1Y VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XT1IN T1O T1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT1IP T1O T1B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* T2 = G5 | G4
+XT2N1 T2B G5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT2N2 T2B G4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT2P1 T2X G5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT2P2 T2B G4 T2X VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT2IN T2O T2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT2IP T2O T2B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* T3 = G5 | G4 & G3
+XT3N1 T3B G5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT3N2 T3X G4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT3N3 T3B G3 T3X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT3P1 T3Y G5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XT3P2 T3B G4 T3Y VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XT3P3 T3B G3 T3Y VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XT3IN T3O T3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT3IP T3O T3B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* T4 = G5
+XT4AN T4B G5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT4AP T4B G5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT4IN T4O T4B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT4IP T4O T4B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* T5 = G5 & (G4 | G3)
+XT5N1 T5X G5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT5N2 T5B G4 T5X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT5N3 T5B G3 T5X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT5P1 T5B G5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT5P2 T5Y G4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XT5P3 T5B G3 T5Y VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XT5IN T5O T5B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT5IP T5O T5B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* T6 = G5 & G4
+XT6N1 T6X G5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT6N2 T6B G4 T6X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT6P1 T6B G5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT6P2 T6B G4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT6IN T6O T6B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT6IP T6O T6B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* T7 = G5 & G4 & G3
+XT7N1 T7X G5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XT7N2 T7Y G4 T7X VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XT7N3 T7B G3 T7Y VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XT7P1 T7B G5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT7P2 T7B G4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT7P3 T7B G3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT7IN T7O T7B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT7IP T7O T7B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* graded unary delays
+* Each unary line reaches its cells 0.3 ns after the one before, so a code step,
+* a stop or a restart switches one unary cell's current at a time.
+XD1AN T1S T1O VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ restores the slow RC edge
+XD1AP T1S T1O VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD1BN U1 T1S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight NAND inputs in four ways and 100 fF of wire
+XD1BP U1 T1S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRD2 T2O T2R VSS sky130_fd_pr__res_high_po w=0.35 l=5.8 $ 5.6 kohm, 0.3 ns with the 77 fF below
+XCD2 T2R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, same on every line
+XD2AN T2S T2R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD2AP T2S T2R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD2BN U2 T2S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2BP U2 T2S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRD3 T3O T3R VSS sky130_fd_pr__res_high_po w=0.35 l=11.6 $ 11.2 kohm, 0.6 ns with the 77 fF below
+XCD3 T3R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, same on every line
+XD3AN T3S T3R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD3AP T3S T3R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD3BN U3 T3S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD3BP U3 T3S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRD4 T4O T4R VSS sky130_fd_pr__res_high_po w=0.35 l=17.4 $ 16.8 kohm, 0.9 ns with the 77 fF below
+XCD4 T4R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, same on every line
+XD4AN T4S T4R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD4AP T4S T4R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD4BN U4 T4S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD4BP U4 T4S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRD5 T5O T5R VSS sky130_fd_pr__res_high_po w=0.35 l=23.2 $ 22.4 kohm, 1.2 ns with the 77 fF below
+XCD5 T5R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, same on every line
+XD5AN T5S T5R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD5AP T5S T5R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD5BN U5 T5S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD5BP U5 T5S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRD6 T6O T6R VSS sky130_fd_pr__res_high_po w=0.35 l=29 $ 28.0 kohm, 1.5 ns with the 77 fF below
+XCD6 T6R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, same on every line
+XD6AN T6S T6R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD6AP T6S T6R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD6BN U6 T6S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD6BP U6 T6S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRD7 T7O T7R VSS sky130_fd_pr__res_high_po w=0.35 l=34.8 $ 33.6 kohm, 1.8 ns with the 77 fF below
+XCD7 T7R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, same on every line
+XD7AN T7S T7R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD7AP T7S T7R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD7BN U7 T7S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD7BP U7 T7S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * wire loads
 CWTP TP VSS 120f
 CWTN TN VSS 120f
@@ -111,7 +215,14 @@ CWKN3 KN3 VSS 40f
 CWG0 G0 VSS 100f
 CWG1 G1 VSS 100f
 CWG2 G2 VSS 100f
-CWG3 G3 VSS 100f
-CWG4 G4 VSS 100f
-CWG5 G5 VSS 100f
+CWG3 G3 VSS 10f
+CWG4 G4 VSS 10f
+CWG5 G5 VSS 10f
+CWU1 U1 VSS 100f
+CWU2 U2 VSS 100f
+CWU3 U3 VSS 100f
+CWU4 U4 VSS 100f
+CWU5 U5 VSS 100f
+CWU6 U6 VSS 100f
+CWU7 U7 VSS 100f
 .ends hustel_carrier

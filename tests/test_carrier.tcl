@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Carrier-activity gate at tt: code lines low within 2 ns of a stopped carrier
+# Carrier-activity gate at tt: code lines low within 2 ns of a stopped carrier, unary lines 0.3 ns apart
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests check.tcl]
@@ -21,7 +21,7 @@ foreach line [split $log "\n"] {
         dict set figures $name $value
     }
 }
-foreach name {start_ns stop_high_ns restart_ns stop_low_ns running_min_v duty_pct} {
+foreach name {start_ns stop_high_ns restart_ns stop_low_ns running_min_v unary_min_v grade_off_ns grade_on_ns duty_pct} {
     if {![dict exists $figures $name]} {
         puts "FAIL carrier deck printed no $name"
         puts "0 passed, 1 failed"
@@ -33,6 +33,9 @@ check stopped_high_within_2ns {[dict get $figures stop_high_ns] > 0.0 && [dict g
 check restart_within_2ns {[dict get $figures restart_ns] > 0.0 && [dict get $figures restart_ns] < 2.0}
 check stopped_low_within_2ns {[dict get $figures stop_low_ns] > 0.0 && [dict get $figures stop_low_ns] < 2.0}
 check held_while_running {[dict get $figures running_min_v] > 1.6}
+check unary_held_while_running {[dict get $figures unary_min_v] > 1.6}
+check unary_lines_graded_off {[dict get $figures grade_off_ns] > 0.15 && [dict get $figures grade_off_ns] < 0.5}
+check unary_lines_graded_on {[dict get $figures grade_on_ns] > 0.15 && [dict get $figures grade_on_ns] < 0.5}
 check carrier_duty {abs([dict get $figures duty_pct] - 50.0) < 3.0}
 puts [format "carrier gate at tt: start %.2f ns, stop high %.2f ns, restart %.2f ns, stop low %.2f ns" \
     [dict get $figures start_ns] [dict get $figures stop_high_ns] [dict get $figures restart_ns] [dict get $figures stop_low_ns]]

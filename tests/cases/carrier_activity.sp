@@ -11,8 +11,11 @@ RCN cnx carn 50
 * 50 ohm with 0.6 pF gives edges near 60 ps
 CEP carp 0 0.6p
 CEN carn 0 0.6p
-XC carp carn vdd vdd vdd vdd vdd vdd g0 g1 g2 g3 g4 g5 kp0 kn0 kp1 kn1 kp2 kn2 kp3 kn3 vdd 0 hustel_carrier
+XC carp carn vdd vdd vdd vdd vdd vdd g0 g1 g2 u1 u2 u3 u4 u5 u6 u7 kp0 kn0 kp1 kn1 kp2 kn2 kp3 kn3 vdd 0 hustel_carrier
 CLOADP kp0 0 20f
+* four ways' NAND inputs on every unary line
+CU1 u1 0 48f
+CU7 u7 0 48f
 CLOADN kn0 0 20f
 
 .csparam vdd={vdd}
@@ -20,11 +23,17 @@ CLOADN kn0 0 20f
 .control
 run
 let vmid = vdd[0] / 2
-meas tran on_first when v(g5)=$&vmid rise=1
-meas tran off_high when v(g5)=$&vmid fall=1
-meas tran on_again when v(g5)=$&vmid rise=2
-meas tran off_low when v(g5)=$&vmid fall=2
-meas tran g5_running min v(g5) from=4n to=12n
+meas tran on_first when v(g0)=$&vmid rise=1
+meas tran off_high when v(g0)=$&vmid fall=1
+meas tran on_again when v(g0)=$&vmid rise=2
+meas tran off_low when v(g0)=$&vmid fall=2
+meas tran g0_running min v(g0) from=4n to=12n
+meas tran u1_running min v(u1) from=6n to=12n
+meas tran u7_running min v(u7) from=6n to=12n
+meas tran u1_off when v(u1)=$&vmid fall=1
+meas tran u7_off when v(u7)=$&vmid fall=1
+meas tran u1_on when v(u1)=$&vmid rise=2
+meas tran u7_on when v(u7)=$&vmid rise=2
 meas tran kp_duty avg v(kp0) from=5n to=10n
 let start_ns = (on_first - 2n) * 1e9
 let stop_high_ns = (off_high - 12.2n) * 1e9
@@ -35,7 +44,15 @@ echo "start_ns = $&start_ns"
 echo "stop_high_ns = $&stop_high_ns"
 echo "restart_ns = $&restart_ns"
 echo "stop_low_ns = $&stop_low_ns"
-echo "running_min_v = $&g5_running"
+let unary_min = min(u1_running, u7_running)
+let grade_off_ns = (u7_off - u1_off) * 1e9 / 6
+let grade_on_ns = (u7_on - u1_on) * 1e9 / 6
+let last_off_ns = (u7_off - 12.2n) * 1e9
+echo "running_min_v = $&g0_running"
+echo "unary_min_v = $&unary_min"
+echo "grade_off_ns = $&grade_off_ns"
+echo "grade_on_ns = $&grade_on_ns"
+echo "last_unary_off_ns = $&last_off_ns"
 echo "duty_pct = $&duty_pct"
 .endc
 .end
