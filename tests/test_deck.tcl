@@ -24,6 +24,7 @@ check combiner_included {[lsearch -glob $includes *spice/hustel_combiner.spice] 
 
 # outside sign-off the drawn blocks come from build/layout, and must be there
 set deck::root $scratch
+file delete -force [file join $scratch build layout]
 file mkdir [file join $scratch build layout]
 deck::write [file join $scratch build layout hustel_array.spice] {"* extracted"}
 check extracted_detector_missing {[raises {deck::leaf_includes}]}
