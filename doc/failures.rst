@@ -133,3 +133,46 @@ The taps move output power by 0.22 dB at ss_hot with TEST low, against 0.07 dB
 at tt. The 48 to 55 fF of mostly reactive tap load detunes the primary, and at
 ss_hot the cells sit near the knee, where power is most sensitive to it. Not
 fixed yet.
+
+Standalone runs at the wrong resistor and capacitor corner
+----------------------------------------------------------
+Decks run outside sign-off loaded the kit's ``.lib`` section of the process
+corner, which keeps resistors and capacitors typical, while sign-off runs
+ss_hot with both high and ff_cold with both low. The recorded sweeps and the
+trim could therefore disagree with CI. ``deck::standalone_header`` now includes
+the model files one by one, as sign-off does, with the corner's resistor and
+capacitor files.
+
+Extracted array ten times slower than its schematic
+---------------------------------------------------
+Magic extracts every finger of the generator's devices as its own transistor,
+so one way's array came out as 378 devices against 40 in the schematic. A
+whole-chip ``band`` run with it in all four ways had not finished after five
+CPU-minutes. The layout script now extracts each drawn block flat with
+parallel fingers merged (40 devices for the array), and sign-off simulates that
+netlist after matching it against the schematic.
+
+Graded delays cost a quarter of every whole-chip run
+----------------------------------------------------
+The first graded unary delays sat in each way's decoder, 28 transistors, seven
+resistors and seven MIM capacitors a way. A ``band`` run at tt took 147 CPU-s
+with them and 117 CPU-s without them, both on a loaded machine. The decoder
+and its delays now sit once in ``hustel_carrier`` and feed the same unary
+lines to all four ways, which also makes the same-code invariant hold by
+construction. The same run then took 76 CPU-s.
+
+Carrier deck judged against a 1.8 V supply
+------------------------------------------
+``tests/cases/carrier_activity.sp`` took its thresholds at 0.9 V and its duty
+against 1.8 V. At the crossed corners with 1.71 V it reported a 44.8% duty,
+which was the measurement and not the tree. It now reads both against the
+corner's own supply (47.2% at ss_cold).
+
+Drain strap added 60 fF to each drain
+-------------------------------------
+The first drawn drain strap covered 5.1 um of the cascode strips in met2 and
+met3, and each drain carried 0.53 pF in an AC run of the extracted array at
+2.5 V. Cutting the strap to the top 2.2 um of the strips gave 0.47 pF. The
+rest is the cascode's own junction and overlap and the coupling between its
+met1 strips, so the combiner is tuned with 0.47 pF rather than the 0.4 pF
+estimate.
