@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/hustel_seq.sv rtl/hustel_seq_cosim.sv
 
-.PHONY: all rtl layout sim test check trim sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed cbc clean
+.PHONY: all rtl layout sim test check trim sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law cbc clean
 
 all: rtl layout
 
@@ -102,6 +102,10 @@ crossed: layout
 build/crossed/%.txt: bench/crossed.tcl
 	mkdir -p build/crossed
 	$(TCLSH) bench/crossed.tcl run $(subst +, ,$*) $@
+
+# detector law at -40, 27 and 85 C and at ss_hot and ff_cold, doc/sweeps/detector_law.txt
+sweep-detector-law:
+	$(TCLSH) bench/sweep_detector_law.tcl
 
 # C_bc from equations (1) to (3)
 cbc:
