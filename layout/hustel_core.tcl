@@ -220,21 +220,10 @@ proc substrate_ring {x1 y1 x2 y2} {
 
 # ---------------------------------------------------------------- detector
 
-# sizes as in the schematic
-set tapSeries 7.9
-set tapShunt 2.6
-set biasLength 10.5
-set followerWidth 5.0
-set followerLength 0.5
-set followerFingers 8
-set switchFingerWidth 5.0
-set switchFingers 8
-set sinkFingerWidth 10.0
-set sinkFingers 4
-set resetFingerWidth 4.0
-set resetFingers 8
-set holdSize 22.2
-set pitch(nfet_01v8_l050) 0.79
+# Finger pitch of the generator's MOS devices: 0.48 at 0.15 um, l + 0.29 from 0.5 um
+proc finger_pitch {length} {
+    return [expr {$length < 0.5 ? 0.48 : $length + 0.29}]
+}
 
 # MIM of side s placed with its capm centre at x y; flip puts the bottom-plate
 # contact on the left. Returns the met4 boxes of the top and bottom plates.
@@ -291,31 +280,116 @@ proc gate_loop {x y fingers pitch width side} {
     return [list $tie [expr {$y - $half - 0.39}] [expr {$tie + 0.3}] [expr {$y + $half + 0.39}]]
 }
 
-proc draw_detector {} {
-    global tapSeries tapShunt biasLength followerWidth followerLength followerFingers
-    global switchFingerWidth switchFingers sinkFingerWidth sinkFingers resetFingerWidth resetFingers
-    global holdSize pitch
-    set series [device sky130_fd_pr__cap_mim_m3_1 [list w $tapSeries l $tapSeries]]
-    set shunt [device sky130_fd_pr__cap_mim_m3_1 [list w $tapShunt l $tapShunt]]
-    set hold [device sky130_fd_pr__cap_mim_m3_1 [list w $holdSize l $holdSize]]
-    set bias [device sky130_fd_pr__res_high_po_0p35 [list l $biasLength]]
-    set fingers [expr {2 * $followerFingers}]
-    set follower [device sky130_fd_pr__nfet_01v8 [list w $followerWidth l $followerLength nf $fingers guard 0 full_metal 1]]
-    set dummy [device sky130_fd_pr__nfet_01v8 [list w $followerWidth l $followerLength nf 1 guard 0 full_metal 1]]
-    set switch [device sky130_fd_pr__pfet_01v8 [list w $switchFingerWidth l 0.15 nf $switchFingers guard 1 full_metal 1]]
-    set sink [device sky130_fd_pr__nfet_01v8 [list w $sinkFingerWidth l 0.5 nf $sinkFingers guard 0 full_metal 1]]
-    set reset [device sky130_fd_pr__nfet_01v8 [list w $resetFingerWidth l 0.15 nf $resetFingers guard 0 full_metal 1]]
-    load hustel_detector
-    select top cell
-    box 0 0 0 0
+# Devices of the detector in one row, left to right, as in the schematic:
+# name, generator, finger width, length, fingers, nets of even strips, odd
+# strips and gate. The follower pair is drawn on its own.
+set detectorRow {
+    xdin  nfet_01v8 2.0  0.15 1  VSS  DISCHB DISCH
+    xdip  pfet_01v8 2.0  0.15 2  VDD  DISCHB DISCH
+    xdln  nfet_01v8 5.0  0.15 2  VSS  DISCHL DISCHB
+    xdlp  pfet_01v8 5.0  0.15 4  VDD  DISCHL DISCHB
+    xsw   pfet_01v8 5.0  0.15 8  VDD  FD     DISCHL
+    pair  {}        5.0  0.5  20 PEAK FD     {}
+    xsink nfet_01v8 9.0  1.0  6  VSS  PEAK   NB
+    xrst  nfet_01v8 4.0  0.15 8  VSS  PEAK   DISCHL
+    xbuf  nfet_03v3_nvt 5.0 0.5 40 HOLD BD   PEAK
+    xbsw  pfet_01v8 5.0  0.15 16 VDD  BD     DISCHL
+    xbsink nfet_01v8 9.0 0.5  12 VSS  HOLD   NB
+    xbrst nfet_01v8 4.0  0.15 8  VSS  HOLD   DISCHL
+}
 
-    # follower pair, ABBA along the row, dummies at both ends
-    set fpitch $pitch(nfet_01v8_l050)
-    set half [expr {$followerWidth / 2.0}]
-    place $follower 0 0
-    lassign [strap_strips 0 0 $fingers $fpitch [list 0.5 [expr {$half - 0.2}]] [list [expr {0.2 - $half}] -0.5]] fleft fright
+# routing tracks in met4 over the row, bottom up
+set detectorTracks {VSS VDD DISCH DISCHB DISCHL FD PEAK BD HOLD NB VDB TAPP TAPN}
+set seriesTap 6.06
+set shuntTap 2.3
+set holdCap 22.2
+set biasLength 4.0
+
+# met3 riser from a met2 box at x up to the track of net, with via2 below and via3 above
+proc riser {net x y1 y2} {
+    global trackY
+    set ty [dict get $trackY $net]
+    via2_area $x $y1 [expr {$x + 0.6}] $y2
+    rect metal3 $x $y1 [expr {$x + 0.6}] [expr {$ty + 0.4}]
+    rect via3 [expr {$x + 0.1}] [expr {$ty - 0.2}] [expr {$x + 0.5}] [expr {$ty + 0.2}]
+    track_reach $net $x [expr {$x + 0.6}]
+}
+
+# met5 drop from a met4 tab at x down to the track of net
+proc drop {net x y} {
+    global trackY
+    set ty [dict get $trackY $net]
+    rect metal4 $x [expr {$y - 0.8}] [expr {$x + 1.6}] [expr {$y + 0.8}]
+    rect metal5 $x [expr {$ty - 0.8}] [expr {$x + 1.6}] [expr {$y + 0.8}]
+    rect via4 [expr {$x + 0.2}] [expr {$y - 0.6}] [expr {$x + 1.4}] [expr {$y + 0.6}]
+    rect via4 [expr {$x + 0.2}] [expr {$ty - 0.6}] [expr {$x + 1.4}] [expr {$ty + 0.6}]
+    track_reach $net $x [expr {$x + 1.6}]
+}
+
+proc track_reach {net x1 x2} {
+    global trackSpan
+    if {[dict exists $trackSpan $net]} {
+        lassign [dict get $trackSpan $net] a b
+        set x1 [expr {min($a, $x1)}]
+        set x2 [expr {max($b, $x2)}]
+    }
+    dict set trackSpan $net [list $x1 $x2]
+}
+
+# One MOS of the row with its x at the left edge of its footprint. Even strips
+# go to the lower band, odd ones to the upper band, the gate to a tie on the
+# right; bars run left to their risers. Returns the right edge.
+proc row_device {left type width length fingers even odd gate} {
+    global pitch
+    set p [finger_pitch $length]
+    set pfet [string match pfet* $type]
+    set cell [device sky130_fd_pr__$type [list w $width l $length nf $fingers guard $pfet full_metal 1]]
+    set x [expr {$left + 3.4 + $fingers / 2.0 * $p}]
+    place $cell $x 0
+    set half [expr {$width / 2.0}]
+    set lower [list [expr {0.2 - $half}] -0.3]
+    set upper [list 0.3 [expr {$half - 0.2}]]
+    lassign [strap_strips $x 0 $fingers $p $lower $upper] barLeft barRight
+    rect metal2 [expr {$left + 0.4}] [lindex $lower 0] $barLeft [lindex $lower 1]
+    rect metal2 [expr {$left + 1.6}] [lindex $upper 0] $barLeft [lindex $upper 1]
+    riser $even [expr {$left + 0.4}] {*}$lower
+    riser $odd [expr {$left + 1.6}] {*}$upper
+    lassign [gate_loop $x 0 $fingers $p $width 1] t1 ty1 t2 ty2
+    set top [expr {$half + ($pfet ? 1.3 : 0.6)}]
+    rect metal1 $t1 $ty1 $t2 [expr {$top + 0.8}]
+    rect m2contact [expr {$t1 + 0.02}] [expr {$top + 0.1}] [expr {$t2 - 0.02}] [expr {$top + 0.7}]
+    rect metal2 $t1 $top [expr {$t1 + 0.6}] [expr {$top + 0.8}]
+    riser $gate $t1 $top [expr {$top + 0.8}]
+    if {$pfet} {
+        # n-well ring to VDD where the lower bar crosses its left side
+        set ring [expr {$x - $fingers / 2.0 * $p - 0.655}]
+        rect viali $ring [lindex $lower 0] [expr {$ring + 0.17}] [lindex $lower 1]
+        rect metal1 [expr {$ring - 0.45}] [expr {[lindex $lower 0] - 0.06}] [expr {$ring + 0.2}] [expr {[lindex $lower 1] + 0.06}]
+        rect m2contact [expr {$ring - 0.45}] [lindex $lower 0] [expr {$ring - 0.09}] [lindex $lower 1]
+        if {$even ne "VDD"} {
+            error "pfet ring of $type needs VDD on its lower bar"
+        }
+    }
+    return [expr {$x + $fingers / 2.0 * $p + 1.2 + ($pfet ? 0.8 : 0.0)}]
+}
+
+# Follower pair, ABBA along the row with a dummy at each end
+proc follower_pair {left width length fingers} {
+    set p [finger_pitch $length]
+    set pair [device sky130_fd_pr__nfet_03v3_nvt [list w $width l $length nf $fingers guard 0 full_metal 1]]
+    set dummy [device sky130_fd_pr__nfet_03v3_nvt [list w $width l $length nf 1 guard 0 full_metal 1]]
+    set half [expr {$width / 2.0}]
+    set x [expr {$left + 4.4 + $fingers / 2.0 * $p}]
+    place $pair $x 0
+    set lower [list [expr {0.2 - $half}] -0.3]
+    set upper [list 0.3 [expr {$half - 0.2}]]
+    lassign [strap_strips $x 0 $fingers $p $lower $upper] barLeft barRight
+    rect metal2 [expr {$left + 0.4}] [lindex $lower 0] $barLeft [lindex $lower 1]
+    rect metal2 [expr {$left + 1.6}] [lindex $upper 0] $barLeft [lindex $upper 1]
+    riser PEAK [expr {$left + 0.4}] {*}$lower
+    riser FD [expr {$left + 1.6}] {*}$upper
     for {set j 0} {$j < $fingers} {incr j} {
-        set centre [expr {($j + 0.5 - $fingers / 2.0) * $fpitch}]
+        set centre [expr {$x + ($j + 0.5 - $fingers / 2.0) * $p}]
         if {$j % 4 == 0 || $j % 4 == 3} {
             set y1 [expr {$half + 0.16}]
             set y2 [expr {$half + 0.7}]
@@ -326,161 +400,144 @@ proc draw_detector {} {
         rect metal1 [expr {$centre - 0.23}] $y1 [expr {$centre + 0.23}] $y2
         rect m2contact [expr {$centre - 0.13}] [expr {$y1 + 0.14}] [expr {$centre + 0.13}] [expr {$y2 - 0.14}]
     }
-    set tappY [list [expr {$half + 0.2}] [expr {$half + 0.7}]]
-    set tapnY [list [expr {-$half - 0.7}] [expr {-$half - 0.2}]]
-    rect metal2 $fleft [lindex $tappY 0] $fright [lindex $tappY 1]
+    rect metal2 $barLeft [expr {$half + 0.2}] [expr {$barRight + 1.5}] [expr {$half + 0.7}]
+    box $barLeft [expr {$half + 0.2}] $barRight [expr {$half + 0.7}]
     label TAPP c metal2
-    rect metal2 $fleft [lindex $tapnY 0] $fright [lindex $tapnY 1]
+    rect metal2 $barLeft [expr {-$half - 0.7}] [expr {$barRight + 2.7}] [expr {-$half - 0.2}]
+    box $barLeft [expr {-$half - 0.7}] $barRight [expr {-$half - 0.2}]
     label TAPN c metal2
-    box -0.2 1.0 0.2 1.8
-    label FD c metal2
-    foreach side {-1 1} {
-        set x [expr {$side * ($fingers / 2.0 * $fpitch + 1.4)}]
-        place $dummy $x 0
-        rect metal1 [expr {$x - 0.62}] [expr {-$half - 0.39}] [expr {$x + 0.62}] [expr {$half + 0.39}]
-    }
+    riser TAPP [expr {$barRight + 0.9}] [expr {$half + 0.2}] [expr {$half + 0.7}]
+    riser TAPN [expr {$barRight + 2.1}] [expr {-$half - 0.7}] [expr {-$half - 0.2}]
 
-    # tap capacitors side by side: shunt, series | series, shunt
-    set capY [expr {$half + 3.6 + $tapSeries / 2.0}]
-    set gap 3.0
-    set seriesX [expr {$tapSeries / 2.0 + 1.64 + $gap / 2.0}]
-    set shuntX [expr {$seriesX + $tapSeries / 2.0 + 1.0 + $tapShunt / 2.0 + 1.64 + 0.2}]
-    lassign [mim $series $tapSeries -$seriesX $capY 0] seriesTopP seriesBottomP
-    lassign [mim $series $tapSeries $seriesX $capY 1] seriesTopN seriesBottomN
-    lassign [mim $shunt $tapShunt -$shuntX $capY 1] shuntTopP shuntBottomP
-    lassign [mim $shunt $tapShunt $shuntX $capY 0] shuntTopN shuntBottomN
-    port_label DP metal4 {*}$seriesBottomP
-    port_label DN metal4 {*}$seriesBottomN
-
-    # TAPP: left pair of top plates, down to the follower bar and the bias resistor
-    set stack [list [expr {$half + 1.0}] [expr {$half + 1.8}]]
-    foreach side {-1 1} top [list $seriesTopP $seriesTopN] shuntTop [list $shuntTopP $shuntTopN] {
-        lassign $shuntTop sx1 sy1 sx2 sy2
-        lassign $top tx1 ty1 tx2 ty2
-        rect metal4 [expr {$side < 0 ? $sx2 - 0.5 : $tx2 - 0.5}] $sy1 [expr {$side < 0 ? $tx1 + 0.5 : $sx1 + 0.5}] $sy2
-        set x1 [expr {$side * 3.5}]
-        set x2 [expr {$side * 4.5}]
-        via_stack $x1 {*}[lindex $stack 0] $x2 [lindex $stack 1]
-        rect metal4 $x1 [lindex $stack 0] $x2 [expr {$ty1 + 0.5}]
-    }
-    rect metal2 -4.5 [lindex $tappY 0] -3.5 [lindex $stack 1]
-
-    # TAPN continues in met4 past the followers to its bar underneath
-    set under [list [expr {-$half - 1.8}] [expr {-$half - 1.0}]]
-    via_stack 3.5 [lindex $under 0] 4.5 [lindex $under 1]
-    rect metal4 3.5 [lindex $under 0] 4.5 [lindex $stack 1]
-    rect metal2 3.5 [lindex $under 0] 4.5 [lindex $tapnY 1]
-
-    # bias resistors, tap end up, VDB end down
-    set padLow [expr {$biasLength / 2.0 - 0.055}]
-    set padHigh [expr {$biasLength / 2.0 + 2.05}]
-    set biasY [expr {$half + 1.4 - ($padLow + $padHigh) / 2.0}]
-    set biasX [expr {$fingers / 2.0 * $fpitch + 4.4}]
-    set vdbY [list [expr {$biasY - $padHigh + 0.35}] [expr {$biasY - $padLow - 0.35}]]
-    foreach side {-1 1} {
-        set x [expr {$side * $biasX}]
-        place $bias $x $biasY
-        strip_via1 $x {*}$stack
-        rect metal2 [expr {$x + $side * 0.3}] [lindex $stack 0] [expr {$side * 3.5}] [lindex $stack 1]
-        strip_via1 $x {*}$vdbY
-    }
-    rect metal2 [expr {-$biasX - 0.3}] [lindex $vdbY 0] [expr {$biasX + 0.3}] [lindex $vdbY 1]
-    port_label VDB metal2 -1.0 [lindex $vdbY 0] 1.0 [lindex $vdbY 1]
-
-    # dummies tied to the substrate beside them
-    foreach side {-1 1} {
-        set x [expr {$side * ($fingers / 2.0 * $fpitch + 1.4)}]
+    # dummies with every terminal on the substrate beside them
+    foreach dx [list [expr {-$fingers / 2.0 * $p - 1.4}] [expr {$fingers / 2.0 * $p + 1.4}]] {
+        set d [expr {$x + $dx}]
+        place $dummy $d 0
+        rect metal1 [expr {$d - 0.62}] [expr {-$half - 0.39}] [expr {$d + 0.62}] [expr {$half + 1.25}]
         set y1 [expr {$half + 0.75}]
-        rect psd [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] [expr {$y1 + 0.6}]
-        rect psc [expr {$x - 0.085}] [expr {$y1 + 0.215}] [expr {$x + 0.085}] [expr {$y1 + 0.385}]
-        rect locali [expr {$x - 0.3}] [expr {$y1 + 0.1}] [expr {$x + 0.3}] [expr {$y1 + 0.5}]
-        rect viali [expr {$x - 0.085}] [expr {$y1 + 0.215}] [expr {$x + 0.085}] [expr {$y1 + 0.385}]
-        rect metal1 [expr {$x - 0.62}] [expr {$half + 0.39}] [expr {$x + 0.62}] [expr {$y1 + 0.5}]
+        rect psd [expr {$d - 0.4}] $y1 [expr {$d + 0.4}] [expr {$y1 + 0.6}]
+        rect psc [expr {$d - 0.085}] [expr {$y1 + 0.215}] [expr {$d + 0.085}] [expr {$y1 + 0.385}]
+        rect locali [expr {$d - 0.3}] [expr {$y1 + 0.1}] [expr {$d + 0.3}] [expr {$y1 + 0.5}]
+        rect viali [expr {$d - 0.085}] [expr {$y1 + 0.215}] [expr {$d + 0.085}] [expr {$y1 + 0.385}]
     }
-
-    # switch, sink and reset in a row under the resistors
-    set rowY [expr {[lindex $vdbY 0] - 1.0 - $sinkFingerWidth / 2.0 - 0.6}]
-    set switchX -6.0
-    set sinkX 3.5
-    set spitch $pitch(nfet_01v8_l050)
-    set resetX [expr {$sinkX + $sinkFingers / 2.0 * $spitch + 1.2 + $resetFingers / 2.0 * 0.48 + 1.0}]
-    place $switch $switchX $rowY
-    place $sink $sinkX $rowY
-    place $reset $resetX $rowY
-    set swHalf [expr {$switchFingerWidth / 2.0}]
-    set skHalf [expr {$sinkFingerWidth / 2.0}]
-    set rsHalf [expr {$resetFingerWidth / 2.0}]
-    lassign [strap_strips $switchX $rowY $switchFingers 0.48 [list [expr {0.2 - $swHalf}] -0.3] [list 0.3 [expr {$swHalf - 0.2}]]] swLeft swRight
-    lassign [strap_strips $sinkX $rowY $sinkFingers $spitch [list [expr {0.2 - $skHalf}] -0.3] [list 0.3 [expr {$skHalf - 0.2}]]] skLeft skRight
-    lassign [strap_strips $resetX $rowY $resetFingers 0.48 [list [expr {0.2 - $rsHalf}] -0.3] [list 0.3 [expr {$rsHalf - 0.2}]]] rsLeft rsRight
-    set discharge [gate_loop $switchX $rowY $switchFingers 0.48 $switchFingerWidth 1]
-    set nb [gate_loop $sinkX $rowY $sinkFingers $spitch $sinkFingerWidth 1]
-    set discharge2 [gate_loop $resetX $rowY $resetFingers 0.48 $resetFingerWidth 1]
-    port_label NB metal1 {*}$nb
-
-    # n-well ring of the switch to VDD, on its left side
-    set ringX [expr {$switchX - $switchFingers / 2.0 * 0.48 - 0.575}]
-    rect viali [expr {$ringX}] [expr {$rowY - 1.0}] [expr {$ringX + 0.17}] [expr {$rowY + 1.0}]
-    rect metal1 [expr {$ringX - 0.03}] [expr {$rowY - 1.2}] [expr {$ringX + 0.2}] [expr {$rowY + 1.2}]
-    rect metal1 [expr {$ringX - 1.0}] [expr {$rowY - 1.2}] [expr {$ringX + 0.2}] [expr {$rowY - 0.4}]
-    rect m2contact [expr {$ringX - 0.9}] [expr {$rowY - 1.1}] [expr {$ringX - 0.5}] [expr {$rowY - 0.5}]
-    rect metal2 [expr {$ringX - 1.0}] [expr {$rowY - 1.2}] $swLeft [expr {$rowY - 0.3}]
-    port_label VDD metal2 [expr {$ringX - 1.0}] [expr {$rowY - 1.2}] [expr {$ringX - 0.4}] [expr {$rowY - 0.3}]
-
-    # DISCH: both gate ties down to one met2 bar
-    set dischY [list [expr {$rowY - $skHalf - 2.2}] [expr {$rowY - $skHalf - 1.6}]]
-    foreach tie [list $discharge $discharge2] {
-        lassign $tie x1 y1 x2 y2
-        rect metal1 $x1 [lindex $dischY 0] $x2 $y2
-        rect m2contact [expr {$x1 + 0.02}] [expr {[lindex $dischY 0] + 0.17}] [expr {$x2 - 0.02}] [expr {[lindex $dischY 1] - 0.17}]
-    }
-    rect metal2 [lindex $discharge 0] [lindex $dischY 0] [lindex $discharge2 2] [lindex $dischY 1]
-    port_label DISCH metal2 -1.0 [lindex $dischY 0] 1.0 [lindex $dischY 1]
-
-    # FD: follower drain bar down to the switch drains in met3
-    set swDrain [list [expr {$rowY + 0.3}] [expr {$rowY + $swHalf - 0.2}]]
-    via2_area -1.0 0.6 0.0 [expr {$half - 0.3}]
-    rect metal3 -1.0 [lindex $swDrain 0] 0.0 [expr {$half - 0.3}]
-    via2_area $swLeft [lindex $swDrain 0] -1.0 [lindex $swDrain 1]
-    rect metal3 $swLeft [lindex $swDrain 0] 0.0 [lindex $swDrain 1]
-
-    # HOLD: follower source bar down to the sink and reset drains and the hold capacitor
-    set holdBand [list [expr {$rowY + 0.3}] [expr {$rowY + $rsHalf - 0.2}]]
-    rect metal2 $skRight [lindex $holdBand 0] $rsLeft [lindex $holdBand 1]
-    via2_area 2.2 [expr {0.3 - $half}] 3.2 -0.6
-    rect metal3 2.2 [expr {$rowY - $skHalf - 3.0}] 3.2 -0.6
-    via2_area 2.2 [lindex $holdBand 0] 3.2 [lindex $holdBand 1]
-    port_label HOLD metal2 2.2 [expr {0.3 - $half}] 3.2 -0.6
-
-    # hold capacitor under the row
-    set holdY [expr {$rowY - $skHalf - 6.1 - $holdSize / 2.0}]
-    lassign [mim $hold $holdSize 0 $holdY 0] holdTop holdBottom
-    lassign $holdTop hx1 hy1 hx2 hy2
-    rect metal4 2.2 [expr {$hy2 - 1.0}] 3.2 [expr {$rowY - $skHalf - 2.4}]
-    via_stack 2.2 [expr {$rowY - $skHalf - 3.4}] 3.2 [expr {$rowY - $skHalf - 2.4}]
-
-    # VSS: sink and reset sources, shunt and hold bottom plates, substrate ring
-    set left [expr {-$shuntX - $tapShunt / 2.0 - 4.0}]
-    set right [expr {$shuntX + $tapShunt / 2.0 + 4.0}]
-    set bottom [expr {$holdY - $holdSize / 2.0 - 2.0}]
-    set top [expr {$capY + $tapSeries / 2.0 + 2.0}]
-    substrate_ring $left $bottom $right $top
-    set vssBand [list [expr {$rowY + 0.2 - $rsHalf}] [expr {$rowY - 0.3}]]
-    rect metal2 $skLeft [lindex $vssBand 0] [expr {$right - 0.05}] [lindex $vssBand 1]
-    rect m2contact [expr {$right - 0.43}] [expr {[lindex $vssBand 0] + 0.1}] [expr {$right - 0.17}] [expr {[lindex $vssBand 1] - 0.1}]
-    port_label VSS metal2 [expr {$right - 2.0}] [lindex $vssBand 0] [expr {$right - 1.0}] [lindex $vssBand 1]
-    foreach bottomPlate [list $shuntBottomP $shuntBottomN $holdBottom] side {-1 1 1} {
-        lassign $bottomPlate x1 y1 x2 y2
-        set edge [expr {$side < 0 ? $left + 0.3 : $right - 0.3}]
-        set ym [expr {($y1 + $y2) / 2.0}]
-        set plate [expr {$side < 0 ? $x1 + 0.2 : $x2 - 0.2}]
-        rect metal3 $plate [expr {$ym - 0.5}] [expr {$plate + $side * 1.9}] [expr {$ym + 0.5}]
-        via2_area [expr {$plate + $side * 0.9}] [expr {$ym - 0.5}] [expr {$plate + $side * 1.9}] [expr {$ym + 0.5}]
-        rect metal2 [expr {$plate + $side * 0.9}] [expr {$ym - 0.5}] [expr {$edge + $side * 0.3}] [expr {$ym + 0.5}]
-        rect m2contact [expr {$edge - 0.13}] [expr {$ym - 0.4}] [expr {$edge + 0.13}] [expr {$ym + 0.4}]
-    }
+    return [expr {$x + $fingers / 2.0 * $p + 3.6}]
 }
 
+# Bias resistor standing in the row: tap end up, VDB end down
+proc bias_resistor {left length tap} {
+    set cell [device sky130_fd_pr__res_high_po_0p35 [list l $length]]
+    set x [expr {$left + 3.0}]
+    place $cell $x 0
+    set low [expr {$length / 2.0 - 0.055}]
+    set high [expr {$length / 2.0 + 2.05}]
+    strip_via1 $x [expr {$low + 0.2}] [expr {$high - 0.2}]
+    rect metal2 [expr {$x - 0.16}] [expr {$low + 0.2}] [expr {$x + 0.16}] [expr {$high - 0.2}]
+    riser $tap [expr {$x - 0.3}] [expr {$high - 0.8}] [expr {$high - 0.2}]
+    strip_via1 $x [expr {0.2 - $high}] [expr {-$low - 0.2}]
+    rect metal2 [expr {$left + 0.4}] [expr {0.2 - $high}] [expr {$x + 0.16}] [expr {-$low - 0.2}]
+    riser VDB [expr {$left + 0.4}] [expr {0.2 - $high}] [expr {-$low - 0.2}]
+    return [expr {$x + 2.4}]
+}
+
+proc draw_detector {} {
+    global detectorRow detectorTracks trackY trackSpan seriesTap shuntTap holdCap biasLength
+    set trackSpan [dict create]
+
+    # device cells first, because making one moves the box out of the edit cell
+    foreach {name type width length fingers even odd gate} $detectorRow {
+        if {$name eq "pair"} {
+            device sky130_fd_pr__nfet_03v3_nvt [list w $width l $length nf $fingers guard 0 full_metal 1]
+            device sky130_fd_pr__nfet_03v3_nvt [list w $width l $length nf 1 guard 0 full_metal 1]
+        } else {
+            device sky130_fd_pr__$type [list w $width l $length nf $fingers guard [string match pfet* $type] full_metal 1]
+        }
+    }
+    set series [device sky130_fd_pr__cap_mim_m3_1 [list w $seriesTap l $seriesTap]]
+    set shunt [device sky130_fd_pr__cap_mim_m3_1 [list w $shuntTap l $shuntTap]]
+    set hold [device sky130_fd_pr__cap_mim_m3_1 [list w $holdCap l $holdCap]]
+    device sky130_fd_pr__res_high_po_0p35 [list l $biasLength]
+    load hustel_detector
+    select top cell
+    box 0 0 0 0
+
+    # tracks over the tallest device
+    set trackY [dict create]
+    set y 9.0
+    foreach net $detectorTracks {
+        dict set trackY $net $y
+        set y [expr {$y + 1.7}]
+    }
+    set channelTop [expr {$y - 1.7 + 0.65}]
+
+    # device row
+    set left 0.0
+    foreach {name type width length fingers even odd gate} $detectorRow {
+        if {$name eq "pair"} {
+            set left [follower_pair $left $width $length $fingers]
+        } else {
+            set left [row_device $left $type $width $length $fingers $even $odd $gate]
+        }
+    }
+    set left [bias_resistor $left $biasLength TAPP]
+    set left [bias_resistor $left $biasLength TAPN]
+    set rowRight $left
+
+    # passives over the channel: series taps side by side, then the shunt taps, then the hold
+    set capY [expr {$channelTop + 3.0 + $holdCap / 2.0}]
+    set x 4.0
+    foreach cell [list $series $series $shunt $shunt] s [list $seriesTap $seriesTap $shuntTap $shuntTap] \
+            top {TAPP TAPN TAPP TAPN} bottom {DP DN DISCHL DISCHL} {
+        lassign [mim $cell $s [expr {$x + $s / 2.0 + 0.5}] [expr {$channelTop + 3.0 + $s / 2.0}] 0] topBox bottomBox
+        lassign $topBox tx1 ty1 tx2 ty2
+        rect metal4 $tx1 $ty1 [expr {$tx1 + 1.6}] [expr {$ty1 - 2.4}]
+        drop $top $tx1 [expr {$ty1 - 1.6}]
+        lassign $bottomBox bx1 by1 bx2 by2
+        if {$bottom in {DP DN}} {
+            port_label $bottom metal4 $bx1 $by1 $bx2 $by2
+            rect metal4 $bx1 [expr {$by2 - 0.5}] $bx2 [expr {$by2 + 3.0}]
+        } else {
+            rect metal3 [expr {$bx2 - 0.5}] $by1 [expr {$bx2 + 2.6}] [expr {$by1 + 1.2}]
+            rect metal4 [expr {$bx2 + 1.0}] [expr {$by1 - 0.4}] [expr {$bx2 + 2.6}] [expr {$by1 + 1.2}]
+            rect via3 [expr {$bx2 + 1.15}] [expr {$by1 + 0.15}] [expr {$bx2 + 2.45}] [expr {$by1 + 1.05}]
+            drop $bottom [expr {$bx2 + 1.0}] [expr {$by1 + 0.4}]
+        }
+        set x [expr {$bx2 + 5.0}]
+    }
+    lassign [mim $hold $holdCap [expr {$x + $holdCap / 2.0 + 0.5}] $capY 0] topBox bottomBox
+    lassign $topBox tx1 ty1 tx2 ty2
+    rect metal4 $tx1 $ty1 [expr {$tx1 + 1.6}] [expr {$ty1 - 2.4}]
+    drop PEAK $tx1 [expr {$ty1 - 1.6}]
+    lassign $bottomBox bx1 by1 bx2 by2
+    rect metal3 [expr {$bx2 - 0.5}] $by1 [expr {$bx2 + 2.6}] [expr {$by1 + 1.2}]
+    rect metal4 [expr {$bx2 + 1.0}] [expr {$by1 - 0.4}] [expr {$bx2 + 2.6}] [expr {$by1 + 1.2}]
+    rect via3 [expr {$bx2 + 1.15}] [expr {$by1 + 0.15}] [expr {$bx2 + 2.45}] [expr {$by1 + 1.05}]
+    drop VSS [expr {$bx2 + 1.0}] [expr {$by1 + 0.4}]
+    set right [expr {max($rowRight, $bx2 + 5.0)}]
+    set top [expr {$capY + $holdCap / 2.0 + 2.0}]
+
+    # tracks and their port labels
+    dict for {net span} $trackSpan {
+        lassign $span x1 x2
+        set ty [dict get $trackY $net]
+        rect metal4 [expr {$x1 - 0.2}] [expr {$ty - 0.65}] [expr {$x2 + 0.2}] [expr {$ty + 0.65}]
+        if {$net in {VDB NB DISCH HOLD VDD}} {
+            port_label $net metal4 $x1 [expr {$ty - 0.65}] [expr {$x1 + 0.6}] [expr {$ty + 0.65}]
+        } else {
+            box $x1 [expr {$ty - 0.65}] [expr {$x1 + 0.6}] [expr {$ty + 0.65}]
+            label $net c metal4
+        }
+    }
+
+    # substrate ring, joined to the VSS track at its left end
+    set bottom -8.0
+    substrate_ring -3.0 $bottom [expr {$right + 3.0}] $top
+    set vss [dict get $trackY VSS]
+    lassign [dict get $trackSpan VSS] vx1 vx2
+    rect metal4 -2.7 [expr {$vss - 0.65}] $vx1 [expr {$vss + 0.65}]
+    via_stack -2.95 [expr {$vss - 0.65}] -1.7 [expr {$vss + 0.65}]
+    rect m2contact -2.85 [expr {$vss - 0.5}] -2.55 [expr {$vss + 0.5}]
+    port_label VSS metal1 -3.0 [expr {$vss - 0.65}] -2.4 [expr {$vss + 0.65}]
+}
 # Flat extraction with parallel fingers merged, capacitance only, ports in the
 # schematic's order. Merging keeps the whole-chip runs near the schematic's
 # device count, about a tenth of the fingers that Magic finds.
