@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/hustel_seq.sv rtl/hustel_seq_cosim.sv
 
-.PHONY: all rtl layout sim test check trim sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law cbc clean
+.PHONY: all rtl layout sim test check trim sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune cbc clean
 
 all: rtl layout
 
@@ -106,6 +106,14 @@ build/crossed/%.txt: bench/crossed.tcl
 # detector law at -40, 27 and 85 C and at ss_hot and ff_cold, doc/sweeps/detector_law.txt
 sweep-detector-law:
 	$(TCLSH) bench/sweep_detector_law.tcl
+
+# linear combiner deck over the band, written to doc/sweeps/combiner.txt
+combiner:
+	$(TCLSH) bench/combiner.tcl record $(if $(CDRAIN),cdrain=$(CDRAIN))
+
+# C_in, C_bc and damping re-tuned for a drain capacitance: make combiner-tune CDRAIN=0.51p WRITE=1
+combiner-tune:
+	$(TCLSH) bench/combiner.tcl tune cdrain=$(CDRAIN) $(if $(WRITE),write)
 
 # C_bc from equations (1) to (3)
 cbc:

@@ -70,3 +70,17 @@ proc cbc::size {design frequency {low 0.5e-12} {high 200e-12}} {
     }
     return [expr {sqrt($low * $high)}]
 }
+
+# C_bc for a real Zin, the largest one below high: scanned down in steps of
+# ratio, because the new windings give two roots in the band
+proc cbc::size_from_top {design frequency {low 0.5e-12} {high 200e-12} {ratio 1.05}} {
+    dict set design cbc $high
+    set sign [expr {[lindex [zin $design $frequency] 1] > 0.0}]
+    for {set value [expr {$high / $ratio}]} {$value >= $low} {set value [expr {$value / $ratio}]} {
+        dict set design cbc $value
+        if {([lindex [zin $design $frequency] 1] > 0.0) != $sign} {
+            return [size $design $frequency $value [expr {$value * $ratio}]]
+        }
+    }
+    error "Im(Zin) does not change sign between [expr {$low * 1e12}] and [expr {$high * 1e12}] pF"
+}

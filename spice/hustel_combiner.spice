@@ -1,26 +1,22 @@
 * hustel_combiner: four-way series-combining transformer with balance compensation
 
-* Lumped model of the transformer, which stays outside the drawn core. Each
-* primary is a centre-tapped winding of two equal halves on VDRAIN. The halves
-* couple to each other at 0.75 and to their own segment at 0.7016, so the whole
-* primary couples to its segment at exactly 0.75. Series resistances set the
-* differential Q of every primary and every segment to 12 at fcarrier.
-* The secondary chain runs RFOUT, S0, S1, S2, S3, C_bc, VSS, and way k drives
-* segment Sk, so way 0 sits at the output end.
-
 .subckt hustel_combiner DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 VDRAIN RFOUT VSS fcarrier=1.6e9
 
 * windings
-* half 6.3 nH, whole primary 22 nH: per-way load near 300 ohm with the array drains
-.param lhalf=6.3n
-* segment 1.5 nH: sets the 300 ohm per-way load from 50 ohm
-.param lseg=1.5n
+* half 3.25 nH, whole primary 11.4 nH: with the damping and drain capacitance
+* the primary resonates inside the band and each way sees 160 to 240 ohm
+.param lhalf=3.25n
+* segment 0.925 nH sets that load from 50 ohm
+.param lseg=0.925n
+* Each half couples to its segment at 0.7016, so that the whole primary
+* couples to it at exactly 0.75.
 .param kpp=0.75 kps=0.7016 qwind=12
 .param omega={6.283185307*fcarrier}
+* series resistances for a differential Q of 12 at the carrier
 .param rhalf={omega*lhalf*(1+kpp)/qwind}
 .param rseg={omega*lseg/qwind}
 
-* way 0
+* way 0, at the output end
 LA0 DP0 XA0 {lhalf}
 RA0 XA0 VDRAIN {rhalf}
 LB0 XB0 DN0 {lhalf}
@@ -53,7 +49,7 @@ KAB2 LA2 LB2 {kpp}
 KAS2 LA2 LS2 {kps}
 KBS2 LB2 LS2 {kps}
 
-* way 3
+* way 3, at the C_bc end
 LA3 DP3 XA3 {lhalf}
 RA3 XA3 VDRAIN {rhalf}
 LB3 XB3 DN3 {lhalf}
@@ -64,7 +60,7 @@ KAB3 LA3 LB3 {kpp}
 KAS3 LA3 LS3 {kps}
 KBS3 LB3 LS3 {kps}
 
-* segment parasitics, 200 fF to VSS at each end, 50 fF from each end to its primary
+* segment parasitics
 CGA0 RFOUT VSS 200f
 CGB0 S1 VSS 200f
 CPA0 RFOUT DP0 50f
@@ -82,15 +78,33 @@ CGB3 S4 VSS 200f
 CPA3 S3 DP3 50f
 CPB3 S4 DN3 50f
 
-* C_in across each primary
-XCIN0 DP0 DN0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF trim, the array drains carry the rest
-XCIN1 DP1 DN1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
-XCIN2 DP2 DN2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
-XCIN3 DP3 DN3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
+* C_in graded along the chain
+XCIN0 DP0 DN0 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ 135 fF
+XCIN1 DP1 DN1 sky130_fd_pr__cap_mim_m3_1 w=5.73 l=5.73 $ 69 fF
+XCIN2 DP2 DN2 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53 $ 27 fF
+XCIN3 DP3 DN3 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ 9 fF
 
-* C_out at the output
-XCOUT RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8.79 l=8.79 $ 160 fF
+* common-mode damping
+* DP and DN each reach a midpoint through 1.07 pF, and the midpoint reaches the
+* centre tap through 30 ohm. The differential mode sees only 0.54 pF across the
+* primary, so it is lossless tuning. The drain capacitance and this capacitor
+* tune alike, so keep their sum at 1.42 pF per side when the drain changes.
+XDPM0 DP0 M0 sky130_fd_pr__cap_mim_m3_1 w=22.99 l=22.99 $ 1.07 pF
+XDNM0 DN0 M0 sky130_fd_pr__cap_mim_m3_1 w=22.99 l=22.99
+XRM0 M0 VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=4 $ 30 ohm, mostly contact heads
+XDPM1 DP1 M1 sky130_fd_pr__cap_mim_m3_1 w=22.99 l=22.99
+XDNM1 DN1 M1 sky130_fd_pr__cap_mim_m3_1 w=22.99 l=22.99
+XRM1 M1 VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=4
+XDPM2 DP2 M2 sky130_fd_pr__cap_mim_m3_1 w=22.99 l=22.99
+XDNM2 DN2 M2 sky130_fd_pr__cap_mim_m3_1 w=22.99 l=22.99
+XRM2 M2 VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=4
+XDPM3 DP3 M3 sky130_fd_pr__cap_mim_m3_1 w=22.99 l=22.99
+XDNM3 DN3 M3 sky130_fd_pr__cap_mim_m3_1 w=22.99 l=22.99
+XRM3 M3 VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=4
+
+* C_out kept small, because more than 0.2 pF costs balance at 2.0 GHz
+XCOUT RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF
 
 * C_bc in series at the ground end
-XCBC S4 VSS sky130_fd_pr__cap_mim_m3_1 w=37.1 l=37.1 m=4 $ 11 pF from equations (1) to (3), then swept
+XCBC S4 VSS sky130_fd_pr__cap_mim_m3_1 w=29.51 l=29.51 m=13 $ 22.87 pF, tuned with the C_in grading
 .ends hustel_combiner

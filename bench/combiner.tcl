@@ -1,0 +1,1098 @@
+#!/usr/bin/env tclsh
+# make combiner: linear AC deck of hustel_combiner over the band, written to doc/sweeps/combiner.txt
+#
+# usage: tclsh bench/combiner.tcl record ?cdrain=FARAD?
+#        tclsh bench/combiner.tcl tune cdrain=FARAD ?write?
+
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
+source [file join [file dirname [file normalize [info script]]] .. model cbc.tcl]
+
+namespace eval combiner {
+    variable here [file dirname [file normalize [info script]]]
+    variable deckfile [file join $here combiner.sp]
+    variable netlist [file join $deck::root spice hustel_combiner.spice]
+    variable record [file join $deck::root doc sweeps combiner.txt]
+    variable build [file join $deck::root build combiner]
+
+    variable band {1.2e9 1.3e9 1.4e9 1.5e9 1.6e9 1.7e9 1.8e9 1.9e9 2.0e9}
+    variable common_carriers {
+        1.2e9 1.25e9 1.3e9 1.35e9 1.4e9 1.45e9 1.5e9 1.55e9 1.6e9
+        1.65e9 1.7e9 1.75e9 1.8e9 1.85e9 1.9e9 1.95e9 2.0e9
+    }
+    variable harmonics {2 4 6}
+    variable scales {1.0 1.15 0.85}
+    variable cbc_carriers {1.2e9 1.6e9 2.0e9}
+    variable cbc_values {1e-12 2e-12 3e-12 4e-12 5e-12 6e-12 7e-12 8e-12 10e-12 14e-12 20e-12 40e-12 1e-9}
+    variable gradings {0.0 0.5 1.0 1.5}
+    variable drains {dp0 dn0 dp1 dn1 dp2 dn2 dp3 dn3}
+    variable commons {cp0 cn0 cp1 cn1 cp2 cn2 cp3 cn3}
+
+    # kit MIM density and edge growth at nominal (sw_cap_mim_ca, sw_cap_mim_dw),
+    # and the side limits of the kit's MIM generator
+    variable mim_area 2.0e-15
+    variable mim_grow 0.15
+    variable mim_side_min 2.0
+    variable mim_side_max 30.0
+
+    # res_generic_po sheet resistance and width loss at nominal (sw_rp1,
+    # sw_polycd), res_high_po body sheet and head resistance (rhead_ps), both
+    # for widths of 0.69 um and more
+    variable poly_sheet 48.2
+    variable poly_loss 0.056
+    variable high_sheet 325.0
+    variable high_head 345.8312
+
+    variable limits {
+        balance 6.0 balance_corner 8.0 efficiency 72.0 load_ratio 1.6 common 100.0
+    }
+}
+
+# complex helpers on {real imaginary}
+proc combiner::sub {x y} {
+    return [list [expr {[lindex $x 0] - [lindex $y 0]}] [expr {[lindex $x 1] - [lindex $y 1]}]]
+}
+proc combiner::magnitude {x} {
+    return [expr {hypot([lindex $x 0], [lindex $x 1])}]
+}
+
+# wrdata file of one AC run: header of names, then frequency and a real and
+# imaginary column per vector. Returns a list of rows {frequency {name {re im} ...}}.
+proc combiner::read_points {path} {
+    if {![file exists $path]} {
+        error "no data file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    if {[llength $lines] < 2} {
+        error "no data rows in $path"
+    }
+    set header [lindex $lines 0]
+    if {[lindex $header 0] ne "frequency"} {
+        error "unexpected header in $path: $header"
+    }
+    set names {}
+    foreach {real imaginary} [lrange $header 1 end] {
+        if {$real ne $imaginary} {
+            error "unpaired column $real in $path"
+        }
+        lappend names [string range $real 2 end-1]
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 2 * [llength $names] + 1} {
+            error "garbled row in $path: $line"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "garbled value $value in $path"
+            }
+        }
+        set values [dict create]
+        foreach name $names {real imaginary} [lrange $line 1 end] {
+            dict set values $name [list $real $imaginary]
+        }
+        lappend rows [list [lindex $line 0] $values]
+    }
+    return $rows
+}
+
+# row of a run at a frequency, checked against the frequency asked for
+proc combiner::row_at {rows frequency} {
+    foreach row $rows {
+        if {abs([lindex $row 0] - $frequency) <= 1e-6 * $frequency} {
+            return [lindex $row 1]
+        }
+    }
+    error "no row at [expr {$frequency / 1e9}] GHz"
+}
+
+# DP minus DN of each way
+proc combiner::way_phasors {values} {
+    set phasors {}
+    foreach way {0 1 2 3} {
+        lappend phasors [sub [dict get $values dp$way] [dict get $values dn$way]]
+    }
+    return $phasors
+}
+
+# largest distance of a phasor from the mean, in % of the mean
+proc combiner::balance {phasors} {
+    set count [llength $phasors]
+    if {$count < 2} {
+        error "balance needs two or more phasors"
+    }
+    set mean {0.0 0.0}
+    foreach phasor $phasors {
+        set mean [cbc::add $mean $phasor]
+    }
+    set mean [list [expr {[lindex $mean 0] / $count}] [expr {[lindex $mean 1] / $count}]]
+    set size [magnitude $mean]
+    if {$size == 0.0} {
+        error "balance of phasors with a zero mean"
+    }
+    set worst 0.0
+    foreach phasor $phasors {
+        set worst [expr {max($worst, [magnitude [sub $phasor $mean]])}]
+    }
+    return [expr {100.0 * $worst / $size}]
+}
+
+# power into 50 ohm over the power that equal drive currents deliver
+proc combiner::efficiency {phasors output current {load 50.0}} {
+    set input 0.0
+    foreach phasor $phasors {
+        set input [expr {$input + 0.5 * [lindex $phasor 0] * $current}]
+    }
+    if {$input <= 0.0} {
+        error "drives deliver no power"
+    }
+    set delivered [expr {0.5 * [magnitude $output] ** 2 / $load}]
+    return [expr {100.0 * $delivered / $input}]
+}
+
+# each way's load as {magnitude real}
+proc combiner::loads {phasors current} {
+    set result {}
+    foreach phasor $phasors {
+        lappend result [list [expr {[magnitude $phasor] / double($current)}] [expr {[lindex $phasor 0] / double($current)}]]
+    }
+    return $result
+}
+
+proc combiner::ratio {values} {
+    set low [tcl::mathfunc::min {*}$values]
+    if {$low <= 0.0} {
+        error "ratio of a non-positive value"
+    }
+    return [expr {double([tcl::mathfunc::max {*}$values]) / $low}]
+}
+
+# common-mode impedance at each drain of the common-mode copy
+proc combiner::common_impedances {values current} {
+    variable commons
+    set result {}
+    foreach node $commons {
+        lappend result [expr {[magnitude [dict get $values $node]] / double($current)}]
+    }
+    return $result
+}
+
+# MIM capacitance and the square side that gives it
+proc combiner::mim_capacitance {width length} {
+    variable mim_area
+    variable mim_grow
+    return [expr {$mim_area * ($width + $mim_grow) * ($length + $mim_grow)}]
+}
+proc combiner::mim_side {farad} {
+    variable mim_area
+    variable mim_grow
+    variable mim_side_min
+    variable mim_side_max
+    set side [expr {round(100.0 * (sqrt($farad / $mim_area) - $mim_grow)) / 100.0}]
+    if {$side < $mim_side_min || $side > $mim_side_max} {
+        error [format "%.1f fF needs a %.2f um MIM side, outside %.1f to %.1f um" \
+            [expr {$farad * 1e15}] $side $mim_side_min $mim_side_max]
+    }
+    return $side
+}
+
+# Capacitor devices of the deck as ngspice names: plain capacitors, the C
+# element of each MIM instance and the two parasitic caps of each res_high_po.
+# The run checks this list against ngspice's own.
+proc combiner::capacitors {} {
+    variable deckfile
+    variable netlist
+    set inside {}
+    set handle [open $netlist r]
+    set inSubckt 0
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp -nocase {^\.subckt\s+hustel_combiner\s} $line]} {
+            set inSubckt 1
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inSubckt 0
+        }
+        if {!$inSubckt} {
+            continue
+        }
+        set name [string tolower [lindex $line 0]]
+        if {[string match c* $name]} {
+            lappend inside $name
+        } elseif {[string match x* $name] && [string match -nocase *cap_mim_m3_1* $line]} {
+            lappend inside $name.c1
+        } elseif {[string match x* $name] && [string match -nocase *res_high_po* $line]} {
+            lappend inside $name.xc0.c0 $name.xc1.c0
+        }
+    }
+    close $handle
+    set devices {}
+    foreach instance {xdiff xcommon} {
+        foreach name $inside {
+            lappend devices c.$instance.$name
+        }
+    }
+    set handle [open $deckfile r]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp -nocase {^(c\S+)\s} $line -> name]} {
+            lappend devices [string tolower $name]
+        }
+    }
+    close $handle
+    return $devices
+}
+
+# damping resistors (midpoint and drain RC) as ngspice names of the kit's R element
+proc combiner::damping_resistors {} {
+    set devices {}
+    foreach name [damping_names] {
+        foreach instance {xdiff xcommon} {
+            lappend devices r.$instance.[string tolower $name].rsky130_fd_pr__res_generic_po
+        }
+    }
+    return $devices
+}
+proc combiner::damping_names {} {
+    variable netlist
+    set names {}
+    set handle [open $netlist r]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp -nocase {^(xr(mid|d[pn])\d)\s.*res_generic_po\s} $line -> name]} {
+            lappend names [string toupper $name]
+        }
+    }
+    close $handle
+    return $names
+}
+
+# Each kit poly resistor of the combiner with one end on VDRAIN, as {node ohms
+# kind} in the differential copy. The kind is midpoint where capacitors from
+# both drains of a way meet at the node, else drain_rc. Nominal ohms follow the
+# kit models (res_high_po: head plus body, over m).
+proc combiner::damping_nodes {} {
+    variable netlist
+    variable poly_sheet
+    variable poly_loss
+    variable high_sheet
+    variable high_head
+    set nodes {}
+    set handle [open $netlist r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set elements [element_capacitors]
+    foreach line $lines {
+        if {![regexp -nocase {^x\S+\s+(\S+)\s+(\S+)\s+(?:\S+\s+)?sky130_fd_pr__res_(generic|high)_po\s+w=(\S+)\s+l=(\S+)(?:\s+m=(\d+))?} \
+                $line -> first second type width length units]} {
+            continue
+        }
+        if {[string equal -nocase $first VDRAIN]} {
+            set node [string toupper $second]
+        } elseif {[string equal -nocase $second VDRAIN]} {
+            set node [string toupper $first]
+        } else {
+            continue
+        }
+        if {$units eq ""} {
+            set units 1
+        }
+        if {[string equal -nocase $type generic]} {
+            set ohms [expr {$poly_sheet * $length / ($width - $poly_loss) / $units}]
+        } else {
+            set body [expr {$width - 0.001}]
+            set ohms [expr {($high_head / ($body + 0.1558) + $high_sheet * ($length + 0.247) / $body) / $units}]
+        }
+        set drains {}
+        foreach element $elements {
+            lassign $element name one two farad
+            foreach pair [list [list $one $two] [list $two $one]] {
+                if {[lindex $pair 1] eq $node && [regexp {^D[PN]\d$} [lindex $pair 0]]} {
+                    lappend drains [lindex $pair 0]
+                }
+            }
+        }
+        set kind [expr {[llength [lsort -unique $drains]] >= 2 ? "midpoint" : "drain_rc"}]
+        lappend nodes [list xdiff.[string tolower $node] $ohms $kind]
+    }
+    return $nodes
+}
+
+# power in the damping resistors, in % of the power the drives deliver
+proc combiner::damping_loss {values phasors nodes current} {
+    set input 0.0
+    foreach phasor $phasors {
+        set input [expr {$input + 0.5 * [lindex $phasor 0] * $current}]
+    }
+    if {$input <= 0.0} {
+        error "drives deliver no power"
+    }
+    set loss 0.0
+    foreach item $nodes {
+        lassign $item node ohms
+        set loss [expr {$loss + 0.5 * [magnitude [dict get $values $node]] ** 2 / $ohms}]
+    }
+    return [expr {100.0 * $loss / $input}]
+}
+
+# devices in the tables of 'show c'
+proc combiner::listed_capacitors {log} {
+    set devices {}
+    foreach line [split $log "\n"] {
+        if {[regexp {^\s+device\s+(.*)$} $line -> names]} {
+            foreach name $names {
+                if {[string match c.* $name] || [string match -nocase {c[a-z0-9]*} $name]} {
+                    lappend devices $name
+                }
+            }
+        }
+    }
+    return $devices
+}
+
+# Deck body with a given drain capacitance, without its own analysis
+proc combiner::deck_body {cdrain} {
+    variable deckfile
+    set handle [open $deckfile r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set body {}
+    set found 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.(ac|print|end)\M} $line]} {
+            continue
+        }
+        regsub {^\.include spice/} $line ".include $deck::root/spice/" line
+        if {[regsub {^\.param cdrain=\S+} $line ".param cdrain=$cdrain" line]} {
+            set found 1
+        }
+        lappend body $line
+    }
+    if {!$found} {
+        error "no cdrain parameter in $deckfile"
+    }
+    return [concat [list [lindex $lines 0]] [list ".lib [deck::kit]/libs.tech/combined/sky130.lib.spice tt"] $body]
+}
+
+# One ngspice run over a list of points. A point is a dict with carrier,
+# scale, overrides (device to farad, before scaling), file, and optionally a
+# damping factor on every damping resistor. Points with the same carrier share
+# one reset.
+proc combiner::run {folder cdrain points} {
+    variable drains
+    variable commons
+    file delete -force $folder
+    file mkdir $folder
+    deck::spiceinit $folder
+    set devices [capacitors]
+    set vectors {}
+    foreach node [concat $drains rfout $commons [lmap item [damping_nodes] {lindex $item 0}]] {
+        lappend vectors v($node)
+    }
+
+    set control [list ".control" "set wr_singlescale" "set wr_vecnames" "show c : capacitance"]
+    # ngspice reads a capacitance with its m but writes one unit
+    set index 0
+    foreach device $devices {
+        lappend control "let nominal$index = @$device\[capacitance\]" "let units$index = @$device\[m\]"
+        incr index
+    }
+    set resistors {}
+    foreach point $points {
+        if {[dict exists $point damping]} {
+            set resistors [damping_resistors]
+        }
+    }
+    set index 0
+    foreach device $resistors {
+        lappend control "let resistance$index = @$device\[resistance\]"
+        incr index
+    }
+    # an alter is written only where a value differs from the one in place;
+    # a reset puts every device back to its nominal value
+    set carrier {}
+    foreach point $points {
+        if {[dict get $point carrier] != $carrier} {
+            set carrier [dict get $point carrier]
+            lappend control "alterparam fcarrier=$carrier" "reset"
+            set inPlace [dict create]
+        }
+        set scale [dict get $point scale]
+        set overrides [dict get $point overrides]
+        set index 0
+        foreach device $devices {
+            if {[dict exists $overrides $device]} {
+                set value "[expr {[dict get $overrides $device] * $scale}] / \$&units$index"
+            } elseif {$scale == 1.0} {
+                set value nominal
+            } else {
+                set value "\$&nominal$index * $scale / \$&units$index"
+            }
+            if {$value ne ([dict exists $inPlace $device] ? [dict get $inPlace $device] : "nominal")} {
+                if {$value eq "nominal"} {
+                    lappend control "alter @$device\[capacitance\] = \$&nominal$index / \$&units$index"
+                } else {
+                    lappend control "alter @$device\[capacitance\] = $value"
+                }
+                dict set inPlace $device $value
+            }
+            incr index
+        }
+        set damping [expr {[dict exists $point damping] ? [dict get $point damping] : 1.0}]
+        set index 0
+        foreach device $resistors {
+            set value [expr {$damping == 1.0 ? "nominal" : $damping}]
+            if {$value ne ([dict exists $inPlace $device] ? [dict get $inPlace $device] : "nominal")} {
+                lappend control "alter @$device\[resistance\] = \$&resistance$index * $damping"
+                dict set inPlace $device $value
+            }
+            incr index
+        }
+        lappend control \
+            "ac lin 6 $carrier [expr {6 * $carrier}]" \
+            "wrdata [dict get $point file] [join $vectors { }]"
+    }
+    lappend control "quit" ".endc" ".end"
+
+    deck::write [file join $folder run.sp] [concat [deck_body $cdrain] $control]
+    deck::run_ngspice $folder run.sp
+    set handle [open [file join $folder run.log] r]
+    set log [read $handle]
+    close $handle
+    foreach pattern {{Error} {not found} {no such}} {
+        if {[regexp -line -nocase "^.*$pattern.*\$" $log line]} {
+            error "ngspice: $line"
+        }
+    }
+    set missing {}
+    foreach device [listed_capacitors $log] {
+        if {$device ni $devices} {
+            lappend missing $device
+        }
+    }
+    if {[llength $missing]} {
+        error "capacitors not scaled at the corners: $missing"
+    }
+}
+
+# Figures of one differential point: balance, efficiency and loads
+proc combiner::differential {rows carrier} {
+    set values [row_at $rows $carrier]
+    set phasors [way_phasors $values]
+    set figures [dict create \
+        balance [balance $phasors] \
+        efficiency [efficiency $phasors [dict get $values rfout] 1.0] \
+        loads [loads $phasors 1.0]]
+
+    # loss in each kind of damping, where the netlist has it
+    set nodes [damping_nodes]
+    foreach kind {midpoint drain_rc} {
+        set group [lsearch -all -inline -index 2 $nodes $kind]
+        dict set figures $kind [expr {[llength $group] ? [damping_loss $values $phasors $group 1.0] : ""}]
+    }
+    return $figures
+}
+
+# MIM instances of C_bc and of the C_in pairs, read from the netlist
+proc combiner::mim_groups {} {
+    variable netlist
+    set groups [dict create]
+    set handle [open $netlist r]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp -nocase {^(xcbc\d*)\s.*cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)(?:\s+m=(\d+))?} $line -> name width length units]} {
+            if {$units eq ""} {
+                set units 1
+            }
+            dict lappend groups cbc [list [string tolower $name] $width $length $units]
+        } elseif {[regexp -nocase {^(xcin[pn]?(\d))\s.*cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)} $line -> name way width length]} {
+            dict lappend groups cin$way [list [string tolower $name] $width $length]
+        }
+    }
+    close $handle
+    foreach key {cbc cin0 cin1 cin2 cin3} {
+        if {![dict exists $groups $key]} {
+            error "no $key capacitors in $netlist"
+        }
+    }
+    return $groups
+}
+
+# every capacitor of the combiner as {name node node farad}: plain capacitors
+# with a literal value and MIM instances
+proc combiner::element_capacitors {} {
+    variable netlist
+    set elements {}
+    set handle [open $netlist r]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)(?:\s+m=(\d+))?} \
+                $line -> name first second width length units]} {
+            if {$units eq ""} {
+                set units 1
+            }
+            lappend elements [list [string toupper $name] [string toupper $first] [string toupper $second] \
+                [expr {$units * [mim_capacitance $width $length]}]]
+        } elseif {[regexp -nocase {^(c\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name first second value]} {
+            lappend elements [list [string toupper $name] [string toupper $first] [string toupper $second] \
+                [spice_number $value]]
+        }
+    }
+    close $handle
+    return $elements
+}
+
+# Capacitance across primary k as the differential mode sees it: a capacitor
+# from DP to DN counts whole, one from either drain to any other node counts a
+# quarter (C/2 across when both drains carry it), and so does cdrain.
+proc combiner::across {elements way cdrain} {
+    set total [expr {0.5 * $cdrain}]
+    foreach element $elements {
+        lassign $element name first second farad
+        set touches [expr {($first in [list DP$way DN$way]) + ($second in [list DP$way DN$way])}]
+        if {$touches == 2} {
+            set total [expr {$total + $farad}]
+        } elseif {$touches == 1} {
+            set total [expr {$total + 0.25 * $farad}]
+        }
+    }
+    return $total
+}
+
+# capacitance of every MIM instance in the netlist, by upper-case name
+proc combiner::mim_values {} {
+    variable netlist
+    set values [dict create]
+    set handle [open $netlist r]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp -nocase {^(x\S+)\s.*cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)(?:\s+m=(\d+))?} $line -> name width length units]} {
+            if {$units eq ""} {
+                set units 1
+            }
+            dict set values [string toupper $name] [expr {$units * [mim_capacitance $width $length]}]
+        }
+    }
+    close $handle
+    return $values
+}
+
+# value of a .param in the netlist
+proc combiner::netlist_param {name} {
+    variable netlist
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\.param\\s+(?:.*\\s)?$name=(\\S+)" $text -> value]} {
+        error "no parameter $name in $netlist"
+    }
+    return [spice_number $value]
+}
+
+# overrides that set C_bc, spread over its units
+proc combiner::cbc_overrides {groups farad} {
+    set units [dict get $groups cbc]
+    set overrides [dict create]
+    foreach unit $units {
+        foreach instance {xdiff xcommon} {
+            dict set overrides c.$instance.[lindex $unit 0].c1 [expr {$farad / [llength $units]}]
+        }
+    }
+    return $overrides
+}
+
+proc combiner::optional {pattern value} {
+    if {$value eq ""} {
+        return "-"
+    }
+    return [format $pattern $value]
+}
+
+proc combiner::verdict {met} {
+    return [expr {$met ? "met" : "MISSED"}]
+}
+
+proc combiner::record_sweep {cdrain} {
+    variable build
+    variable band
+    variable common_carriers
+    variable harmonics
+    variable scales
+    variable cbc_carriers
+    variable cbc_values
+    variable gradings
+    variable record
+    variable limits
+
+    # one run: band at three capacitor scales, C_in grading, C_bc sweep, common mode
+    set groups [mim_groups]
+    lassign [design_values $groups] pairs cbc
+    set folder [file join $build record]
+    set points {}
+    set carriers [lsort -real -unique [concat $band $common_carriers]]
+    foreach carrier $carriers {
+        foreach scale $scales {
+            if {$scale != 1.0 && $carrier ni $band} {
+                continue
+            }
+            lappend points [dict create carrier $carrier scale $scale overrides {} \
+                file [format "band_%s_%s.txt" $carrier $scale]]
+        }
+        if {$carrier in $band} {
+            foreach grading $gradings {
+                lappend points [dict create carrier $carrier scale 1.0 \
+                    overrides [candidate_overrides $groups [graded $pairs $grading] $cbc] \
+                    file [format "grading_%s_%s.txt" $carrier $grading]]
+            }
+        }
+        if {$carrier in $cbc_carriers} {
+            foreach value $cbc_values {
+                lappend points [dict create carrier $carrier scale 1.0 \
+                    overrides [cbc_overrides $groups $value] file [format "cbc_%s_%s.txt" $carrier $value]]
+            }
+        }
+    }
+    run $folder $cdrain $points
+
+    set lines [list \
+        "# Generated by bench/combiner.tcl (make combiner) from bench/combiner.sp: do not edit" \
+        [format "# hustel_combiner schematic, linear AC, 1 A into each primary, cdrain %.3f pF, 50 ohm, Q 12 at each carrier" \
+            [expr {$cdrain * 1e12}]] \
+        "# balance: largest distance of a way's DP-DN phasor from the four-way mean, % of the mean" \
+        "# efficiency: power in 50 ohm over the power the four drives deliver" \
+        "# load: V/I of each way, magnitude and real part, ohm" \
+        "# drain_rc, midpoint: power in those damping resistors, % of the drive power (- where none)" ""]
+
+    # band at each capacitor scale
+    set summary [dict create]
+    foreach scale $scales {
+        lappend lines [format "## band, every capacitor x%.2f" $scale] \
+            "# f_ghz  balance_pct  efficiency_pct  drain_rc_pct  midpoint_pct  way0_mag way0_re  way1_mag way1_re  way2_mag way2_re  way3_mag way3_re"
+        set balances {}
+        set efficiencies {}
+        set magnitudes {}
+        foreach carrier $band {
+            set rows [read_points [file join $folder [format "band_%s_%s.txt" $carrier $scale]]]
+            set figures [differential $rows $carrier]
+            set text [format "%5.2f  %7.2f  %7.2f  %7s  %8s " [expr {$carrier / 1e9}] \
+                [dict get $figures balance] [dict get $figures efficiency] \
+                [optional %.2f [dict get $figures drain_rc]] [optional %.4f [dict get $figures midpoint]]]
+            foreach load [dict get $figures loads] {
+                append text [format "  %6.1f %6.1f" {*}$load]
+                lappend magnitudes [lindex $load 0]
+            }
+            lappend lines $text
+            lappend balances [dict get $figures balance]
+            lappend efficiencies [dict get $figures efficiency]
+        }
+        dict set summary $scale [dict create \
+            balance [tcl::mathfunc::max {*}$balances] \
+            efficiency [tcl::mathfunc::min {*}$efficiencies] \
+            ratio [ratio $magnitudes] \
+            low [tcl::mathfunc::min {*}$magnitudes] high [tcl::mathfunc::max {*}$magnitudes]]
+        lappend lines ""
+    }
+
+    # balance against C_bc
+    lappend lines "## balance against C_bc, nominal capacitors" \
+        "# cbc_pf  [join [lmap carrier $cbc_carriers {format {bal_%.1fghz} [expr {$carrier / 1e9}]}] {  }]"
+    foreach value $cbc_values {
+        set text [format "%8.2f" [expr {$value * 1e12}]]
+        foreach carrier $cbc_carriers {
+            set rows [read_points [file join $folder [format "cbc_%s_%s.txt" $carrier $value]]]
+            append text [format "  %9.2f" [dict get [differential $rows $carrier] balance]]
+        }
+        lappend lines $text
+    }
+    lappend lines ""
+
+    # balance against the C_in grading
+    lappend lines "## balance against the C_in grading, nominal capacitors" \
+        "# pair MIMs at mean + g (drawn - mean), g = 0 is equal C_in on every way" \
+        "# f_ghz  [join [lmap grading $gradings {format {bal_g%.1f} $grading}] {  }]"
+    foreach carrier $band {
+        set text [format "%5.2f " [expr {$carrier / 1e9}]]
+        foreach grading $gradings {
+            set rows [read_points [file join $folder [format "grading_%s_%s.txt" $carrier $grading]]]
+            append text [format "  %7.2f" [dict get [differential $rows $carrier] balance]]
+        }
+        lappend lines $text
+    }
+    lappend lines ""
+
+    # common mode at the even harmonics
+    lappend lines "## common-mode impedance at each drain, ohm, nominal capacitors" \
+        "# carrier_ghz  harmonic  f_ghz  dp0 dn0 dp1 dn1 dp2 dn2 dp3 dn3"
+    set worst {0.0 0 0}
+    foreach carrier $common_carriers {
+        set rows [read_points [file join $folder [format "band_%s_1.0.txt" $carrier]]]
+        foreach harmonic $harmonics {
+            set impedances [common_impedances [row_at $rows [expr {$harmonic * $carrier}]] 1.0]
+            set text [format "%6.2f  %2d  %6.2f " [expr {$carrier / 1e9}] $harmonic [expr {$harmonic * $carrier / 1e9}]]
+            foreach value $impedances {
+                append text [format " %6.1f" $value]
+            }
+            lappend lines $text
+            set peak [tcl::mathfunc::max {*}$impedances]
+            if {$peak > [lindex $worst 0]} {
+                set worst [list $peak $carrier $harmonic]
+            }
+        }
+    }
+    lappend lines ""
+
+    # common mode at the capacitor corners, for information
+    set cornerCommon [dict create]
+    foreach scale [lrange $scales 1 end] {
+        set peak 0.0
+        foreach carrier $band {
+            set rows [read_points [file join $folder [format "band_%s_%s.txt" $carrier $scale]]]
+            foreach harmonic $harmonics {
+                set peak [expr {max($peak, [tcl::mathfunc::max {*}[common_impedances [row_at $rows [expr {$harmonic * $carrier}]] 1.0]])}]
+            }
+        }
+        dict set cornerCommon $scale $peak
+    }
+
+    # budgets
+    set nominal [dict get $summary 1.0]
+    set checks [list \
+        [list "imbalance, nominal capacitors" [dict get $nominal balance] "%" <= [dict get $limits balance]] \
+        [list "imbalance, capacitors 15% high" [dict get $summary 1.15 balance] "%" <= [dict get $limits balance_corner]] \
+        [list "imbalance, capacitors 15% low" [dict get $summary 0.85 balance] "%" <= [dict get $limits balance_corner]] \
+        [list "passive efficiency, nominal" [dict get $nominal efficiency] "%" >= [dict get $limits efficiency]] \
+        [list "per-way load ratio, nominal" [dict get $nominal ratio] "" <= [dict get $limits load_ratio]] \
+        [list "common-mode impedance at 2f, 4f, 6f" [lindex $worst 0] "ohm" <= [dict get $limits common]]]
+    lappend lines "## budgets, 1.2 to 2.0 GHz" "# figure  value  limit  verdict"
+    set report {}
+    foreach check $checks {
+        lassign $check name value unit sense limit
+        set met [expr "$value $sense $limit"]
+        set text [format "%-40s %8.2f %-3s %s %6.2f  %s" $name $value $unit $sense $limit [verdict $met]]
+        lappend lines $text
+        lappend report $text
+    }
+    lappend lines \
+        [format "# nominal load %.0f to %.0f ohm, efficiency at the corners %.2f%% (high) and %.2f%% (low)" \
+            [dict get $nominal low] [dict get $nominal high] \
+            [dict get $summary 1.15 efficiency] [dict get $summary 0.85 efficiency]] \
+        [format "# worst common mode at %.2f GHz x%d; at the corners %.1f ohm (high) and %.1f ohm (low)" \
+            [expr {[lindex $worst 1] / 1e9}] [lindex $worst 2] \
+            [dict get $cornerCommon 1.15] [dict get $cornerCommon 0.85]]
+
+    file mkdir [file dirname $record]
+    deck::write $record $lines
+    puts [join $report "\n"]
+}
+
+# Worst budget figure of a candidate, each over its limit (1 or less meets all)
+proc combiner::score {folder tag} {
+    variable band
+    variable scales
+    variable harmonics
+    variable limits
+    set worst [dict create]
+    foreach scale $scales {
+        set balances {}
+        set efficiencies {}
+        set magnitudes {}
+        foreach carrier $band {
+            set rows [read_points [file join $folder [format "%s_%s_%s.txt" $tag $carrier $scale]]]
+            set figures [differential $rows $carrier]
+            lappend balances [dict get $figures balance]
+            lappend efficiencies [dict get $figures efficiency]
+            foreach load [dict get $figures loads] {
+                lappend magnitudes [lindex $load 0]
+            }
+            if {$scale == 1.0} {
+                foreach harmonic $harmonics {
+                    set peak [tcl::mathfunc::max {*}[common_impedances [row_at $rows [expr {$harmonic * $carrier}]] 1.0]]
+                    if {![dict exists $worst common] || $peak > [dict get $worst common]} {
+                        dict set worst common $peak
+                    }
+                }
+            }
+        }
+        dict set worst balance$scale [tcl::mathfunc::max {*}$balances]
+        if {$scale == 1.0} {
+            dict set worst efficiency [tcl::mathfunc::min {*}$efficiencies]
+            dict set worst ratio [ratio $magnitudes]
+        }
+    }
+    set terms [list \
+        [expr {[dict get $worst balance1.0] / [dict get $limits balance]}] \
+        [expr {[dict get $worst balance1.15] / [dict get $limits balance_corner]}] \
+        [expr {[dict get $worst balance0.85] / [dict get $limits balance_corner]}] \
+        [expr {[dict get $limits efficiency] / [dict get $worst efficiency]}] \
+        [expr {[dict get $worst ratio] / [dict get $limits load_ratio]}] \
+        [expr {[dict get $worst common] / [dict get $limits common]}]]
+    dict set worst score [tcl::mathfunc::max {*}$terms]
+    return $worst
+}
+
+# drawn C_in pair MIMs (one value per way) and C_bc, in farad
+proc combiner::design_values {groups} {
+    set pairs {}
+    foreach way {0 1 2 3} {
+        lassign [lindex [dict get $groups cin$way] 0] name width length
+        lappend pairs [mim_capacitance $width $length]
+    }
+    lassign [lindex [dict get $groups cbc] 0] name width length units
+    return [list $pairs [expr {$units * [mim_capacitance $width $length]}]]
+}
+
+# pair values with their spread about the mean scaled by a grading factor
+proc combiner::graded {pairs grading} {
+    set mean [expr {[tcl::mathop::+ {*}$pairs] / double([llength $pairs])}]
+    return [lmap pair $pairs {expr {$mean + $grading * ($pair - $mean)}}]
+}
+
+# overrides for a candidate: each C_in pair MIM and C_bc in farad
+proc combiner::candidate_overrides {groups pairs cbc} {
+    set overrides [cbc_overrides $groups $cbc]
+    foreach way {0 1 2 3} {
+        foreach unit [dict get $groups cin$way] {
+            foreach instance {xdiff xcommon} {
+                dict set overrides c.$instance.[lindex $unit 0].c1 [lindex $pairs $way]
+            }
+        }
+    }
+    return $overrides
+}
+
+# one ngspice run over candidates, each {pairs cbc damping}; returns their scores
+proc combiner::evaluate {folder cdrain groups candidates} {
+    variable band
+    variable scales
+    set points {}
+    foreach carrier $band {
+        foreach scale $scales {
+            set index 0
+            foreach candidate $candidates {
+                lassign $candidate pairs cbc damping
+                lappend points [dict create carrier $carrier scale $scale damping $damping \
+                    overrides [candidate_overrides $groups $pairs $cbc] \
+                    file [format "c%d_%s_%s.txt" $index $carrier $scale]]
+                incr index
+            }
+        }
+    }
+    run $folder $cdrain $points
+    set scores {}
+    set index 0
+    foreach candidate $candidates {
+        lappend scores [score $folder c$index]
+        incr index
+    }
+    return $scores
+}
+
+# Re-tune for a new drain capacitance. The C_in MIMs first move so that each
+# way keeps its differential capacitance. A coordinate search then trims three
+# knobs: a common offset on the C_in MIMs, C_bc, and one factor on every
+# res_generic_po damping resistor. Windings and other capacitors stay as drawn.
+proc combiner::tune {cdrain write} {
+    variable build
+    variable mim_side_min
+    set groups [mim_groups]
+    set reference [deck_cdrain]
+    lassign [design_values $groups] pairs cbc
+    set smallest [mim_capacitance $mim_side_min $mim_side_min]
+    set folder [file join $build tune]
+
+    # knobs: offset on the C_in MIMs (F), C_bc factor, damping factor. A pair
+    # MIM moves by the whole change in cdrain, one MIM across the primary by half.
+    set share [expr {[llength [dict get $groups cin0]] == 2 ? 1.0 : 0.5}]
+    set knobs [list [expr {$share * ($reference - $cdrain)}] 1.0 1.0]
+    set steps {20e-15 0.1 0.1}
+    set current {}
+    for {set round 0} {$round < 8} {incr round} {
+        set settings [list $knobs]
+        foreach index [expr {[llength [damping_names]] ? {0 1 2} : {0 1}}] {
+            foreach sign {-1 1} {
+                set trial $knobs
+                lset trial $index [expr {[lindex $knobs $index] + $sign * [lindex $steps $index]}]
+                lappend settings $trial
+            }
+        }
+        set candidates {}
+        foreach setting $settings {
+            lassign $setting offset factor damping
+            set trial {}
+            foreach pair $pairs {
+                lappend trial [expr {max($smallest, $pair + $offset)}]
+            }
+            lappend candidates [list $trial [expr {$cbc * $factor}] $damping]
+        }
+        set scores [evaluate $folder $cdrain $groups $candidates]
+        set best 0
+        for {set index 1} {$index < [llength $scores]} {incr index} {
+            if {[dict get [lindex $scores $index] score] < [dict get [lindex $scores $best] score]} {
+                set best $index
+            }
+        }
+        set current [lindex $scores $best]
+        puts [format "round %d: offset %+.1f fF, C_bc x%.3f, damping x%.3f, worst over limit %.4f" $round \
+            [expr {[lindex $settings $best 0] * 1e15}] [lindex $settings $best 1] [lindex $settings $best 2] \
+            [dict get $current score]]
+        if {$best == 0} {
+            set steps [lmap step $steps {expr {$step / 2.0}}]
+        }
+        set knobs [lindex $settings $best]
+    }
+
+    lassign $knobs offset factor damping
+    set tuned {}
+    foreach pair $pairs {
+        lappend tuned [expr {max($smallest, $pair + $offset)}]
+    }
+    puts [format "cdrain %.3f pF (deck tuned for %.3f pF): C_in offset %+.1f fF, C_bc x%.3f, damping x%.3f" \
+        [expr {$cdrain * 1e12}] [expr {$reference * 1e12}] [expr {$offset * 1e15}] $factor $damping]
+    puts [format "imbalance %.2f%% (corners %.2f%%, %.2f%%), efficiency %.2f%%, load ratio %.3f, common mode %.1f ohm, worst over limit %.3f" \
+        [dict get $current balance1.0] [dict get $current balance1.15] [dict get $current balance0.85] \
+        [dict get $current efficiency] [dict get $current ratio] [dict get $current common] \
+        [dict get $current score]]
+    set lines [concat [instance_lines $groups $tuned [expr {$cbc * $factor}]] [resistor_lines $damping]]
+    puts [join $lines "\n"]
+    if {$write} {
+        write_tuning $lines $cdrain
+    }
+}
+
+# damping resistor lines with every length scaled by a factor
+proc combiner::resistor_lines {factor} {
+    variable netlist
+    variable poly_sheet
+    variable poly_loss
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach name [damping_names] {
+        if {![regexp -line "^($name\\s+\\S+\\s+\\S+\\s+sky130_fd_pr__res_generic_po\\s+w=(\\S+))\\s+l=(\\S+)(.*)\$" $text -> head width length rest]} {
+            error "no $name line in $netlist"
+        }
+        set length [format %.2f [expr {$length * $factor}]]
+        set line "$head l=$length"
+        if {[regexp {\$} $rest]} {
+            append line [format " \$ %.0f ohm" [expr {$poly_sheet * $length / ($width - $poly_loss)}]]
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# instance lines for tuned pairs and C_bc, with their comments
+proc combiner::instance_lines {groups pairs cbc} {
+    variable netlist
+    variable mim_side_max
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach way {0 1 2 3} pair $pairs {
+        set side [format %.2f [mim_side $pair]]
+        foreach unit [dict get $groups cin$way] {
+            set name [string toupper [lindex $unit 0]]
+            if {![regexp -line "^$name\\s+(\\S+)\\s+(\\S+)\\s" $text -> first second]} {
+                error "no $name line in $netlist"
+            }
+            set line "$name $first $second sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+            if {[string match XCINP* $name]} {
+                append line [format " \$ %.0f fF, C_in %.0f fF" [expr {$pair * 1e15}] [expr {$pair * 0.5e15}]]
+            } elseif {[llength [dict get $groups cin$way]] == 1} {
+                append line [format " \$ %.0f fF" [expr {$pair * 1e15}]]
+            }
+            lappend lines $line
+        }
+    }
+    # more units where one would pass the generator's largest side
+    lassign [lindex [dict get $groups cbc] 0] name width length units
+    set units [expr {max($units, int(ceil($cbc / [mim_capacitance $mim_side_max $mim_side_max])))}]
+    set side [format %.2f [mim_side [expr {$cbc / $units}]]]
+    lappend lines [format "XCBC S4 VSS sky130_fd_pr__cap_mim_m3_1 w=%s l=%s m=%d \$ %.2f pF, tuned with the C_in grading" \
+        $side $side $units [expr {$cbc * 1e12}]]
+    return $lines
+}
+
+# put tuned lines into the netlist and the new cdrain into the deck
+proc combiner::write_tuning {lines cdrain} {
+    variable netlist
+    variable deckfile
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    foreach line $lines {
+        set name [lindex $line 0]
+        if {[regsub -line "^$name\\s.*\$" $text [string map {\\ \\\\ & \\&} $line] text] != 1} {
+            error "no single $name line in $netlist"
+        }
+    }
+    set handle [open $netlist w]
+    puts -nonewline $handle $text
+    close $handle
+
+    set handle [open $deckfile r]
+    set text [read $handle]
+    close $handle
+    if {[regsub -line {^\.param cdrain=\S+} $text [format ".param cdrain=%.4gp" [expr {$cdrain * 1e12}]] text] != 1} {
+        error "no cdrain parameter in $deckfile"
+    }
+    set handle [open $deckfile w]
+    puts -nonewline $handle $text
+    close $handle
+    puts "written: $netlist, $deckfile"
+}
+
+# SPICE number with an optional scale suffix
+proc combiner::spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9}
+    if {[regexp -nocase {^([-+0-9.eE]+?)([fpnumkg]?)$} $text -> mantissa suffix]
+            && [string is double -strict $mantissa]} {
+        if {$suffix eq ""} {
+            return [expr {double($mantissa)}]
+        }
+        return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+    }
+    error "not a number: $text"
+}
+
+proc combiner::deck_cdrain {} {
+    variable deckfile
+    set handle [open $deckfile r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\.param cdrain=(\S+)} $text -> value]} {
+        error "no cdrain parameter in $deckfile"
+    }
+    return [spice_number $value]
+}
+
+proc combiner::main {arguments} {
+    set mode [lindex $arguments 0]
+    set cdrain [deck_cdrain]
+    set write 0
+    foreach argument [lrange $arguments 1 end] {
+        if {[regexp {^cdrain=(.+)$} $argument -> value]} {
+            set cdrain [spice_number $value]
+        } elseif {$argument eq "write"} {
+            set write 1
+        } else {
+            error "unknown argument $argument"
+        }
+    }
+    switch -- $mode {
+        record {
+            record_sweep $cdrain
+        }
+        tune {
+            tune $cdrain $write
+        }
+        default {
+            error "usage: tclsh bench/combiner.tcl record|tune ?cdrain=FARAD? ?write?"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {combiner::main $argv} message]} {
+        puts stderr "combiner: $message"
+        exit 1
+    }
+}
