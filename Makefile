@@ -45,9 +45,16 @@ check: rtl layout
 trim: rtl
 	$(TCLSH) bench/trim.tcl
 
-# recorded C_bc sweep, written to doc/sweeps/cbc.txt
-sweep-cbc: rtl
-	$(TCLSH) bench/sweep_cbc.tcl
+# C_bc in the whole chip at tt, 1.6 and 2.0 GHz, from 5 to 20 units (13 tuned), doc/sweeps/cbc.txt
+CBC_POINTS := $(foreach m,5 8 10 13 16 20,$(foreach f,1600 2000,build/points/cbc_$(m)_$(f).txt))
+sweep-cbc: rtl layout
+	$(MAKE) -j4 $(CBC_POINTS)
+	$(TCLSH) bench/sweep_table.tcl doc/sweeps/cbc.txt "C_bc in the whole chip at tt, code 63, drawn core extracted" \
+		"cbc_pf fcarrier pout_dbm drain_eff_pct balance_pct" $(CBC_POINTS)
+
+build/points/cbc_%.txt: bench/band_point.tcl
+	mkdir -p build/points
+	$(TCLSH) bench/band_point.tcl tt $(lastword $(subst _, ,$*))e6 $@ cbc_units=$(firstword $(subst _, ,$*))
 
 # every code at ff_cold, 1.2 and 2.0 GHz, with the knee code, written to doc/sweeps/codes.txt
 CODE_CASES := ff_cold_1.2e9 ff_cold_2.0e9
@@ -68,7 +75,7 @@ sweep-drain-peak: rtl layout
 
 build/points/peak_%.txt: bench/band_point.tcl
 	mkdir -p build/points
-	$(TCLSH) bench/band_point.tcl ff_cold $*e6 0.75 $@
+	$(TCLSH) bench/band_point.tcl ff_cold $*e6 $@
 
 # coupling between the halves of every primary from 0.5 to 0.9 at ff_cold, doc/sweeps/centre_tap.txt
 TAP_POINTS := $(foreach k,0.5 0.6 0.7 0.75 0.8 0.9,$(foreach f,1600 2000,build/points/tap_$(k)_$(f).txt))
@@ -79,7 +86,7 @@ sweep-centre-tap: rtl layout
 
 build/points/tap_%.txt: bench/band_point.tcl
 	mkdir -p build/points
-	$(TCLSH) bench/band_point.tcl ff_cold $(lastword $(subst _, ,$*))e6 $(firstword $(subst _, ,$*)) $@
+	$(TCLSH) bench/band_point.tcl ff_cold $(lastword $(subst _, ,$*))e6 $@ kpp=$(firstword $(subst _, ,$*))
 
 # carrier stopped high and low, restarted, code step from 63 to 0, doc/sweeps/stopped_carrier.txt
 STOP_CASES := tt ff_cold

@@ -1,31 +1,54 @@
 #!/usr/bin/env tclsh
 # One band run outside sign-off, for the recorded sweeps
 #
-# usage: tclsh bench/band_point.tcl CORNER FCARRIER KPP OUT
-# Runs bench/band.sp with the drawn core extracted and the halves of every
-# primary coupled at KPP, and writes the post's figures to OUT.
+# usage: tclsh bench/band_point.tcl CORNER FCARRIER OUT ?kpp=K? ?cbc_units=M?
+# Runs bench/band.sp with the drawn core extracted, the halves of every primary
+# coupled at K and C_bc made of M units, and writes the post's figures to OUT.
 
 source [file join [file dirname [info script]] deck.tcl]
 
-if {[llength $argv] != 4} {
-    puts stderr "usage: tclsh bench/band_point.tcl CORNER FCARRIER KPP OUT"
+if {[llength $argv] < 3} {
+    puts stderr "usage: tclsh bench/band_point.tcl CORNER FCARRIER OUT ?kpp=K? ?cbc_units=M?"
     exit 1
 }
-lassign $argv corner fcarrier coupling out
+lassign $argv corner fcarrier out
 
 if {[catch {
-    if {![string is double -strict $coupling] || $coupling <= 0.0 || $coupling >= 1.0} {
-        error "coupling $coupling is not between 0 and 1"
-    }
     set folder [file join $deck::root build points [file rootname [file tail $out]]]
     file mkdir $folder
-
-    # combiner copy with its own half-to-half coupling
     set handle [open [file join $deck::root spice hustel_combiner.spice] r]
     set combiner [read $handle]
     close $handle
-    if {![regsub -line {^(\.param\s+kpp=)[0-9.]+} $combiner "\\1$coupling" combiner]} {
-        error "hustel_combiner has no kpp parameter line"
+    set header [list "corner = $corner" "fcarrier = $fcarrier"]
+
+    # combiner copy with its own coupling or C_bc
+    foreach setting [lrange $argv 3 end] {
+        lassign [split $setting =] name value
+        if {![string is double -strict $value]} {
+            error "setting $setting has no number"
+        }
+        switch -- $name {
+            kpp {
+                if {$value <= 0.0 || $value >= 1.0} {
+                    error "coupling $value is not between 0 and 1"
+                }
+                if {![regsub -line {^(\.param\s+kpp=)[0-9.]+} $combiner "\\1$value" combiner]} {
+                    error "hustel_combiner has no kpp parameter line"
+                }
+            }
+            cbc_units {
+                if {![regexp -line {^XCBC \S+ \S+ \S+ w=(\S+) l=(\S+) m=\d+} $combiner -> width length]} {
+                    error "hustel_combiner has no C_bc line with m"
+                }
+                regsub -line {^(XCBC \S+ \S+ \S+ w=\S+ l=\S+) m=\d+} $combiner "\\1 m=[expr {int($value)}]" combiner
+                # kit MIM: 2 fF/um2 and 0.19 fF/um of edge
+                lappend header [format "cbc_pf = %.2f" [expr {$value * (2.0 * $width * $length + 0.38 * ($width + $length)) / 1000.0}]]
+            }
+            default {
+                error "unknown setting $name"
+            }
+        }
+        lappend header "$name = $value"
     }
     deck::write [file join $folder hustel_combiner.spice] [list $combiner]
 
@@ -48,7 +71,7 @@ if {[catch {
     deck::spiceinit $folder
     deck::run_ngspice $folder run.sp
     set figures [exec tclsh [file join $deck::root bench band_post.tcl] $folder]
-    deck::write $out [list "corner = $corner" "fcarrier = $fcarrier" "kpp = $coupling" $figures]
+    deck::write $out [concat $header [list $figures]]
 } message]} {
     puts stderr "band_point: $message"
     exit 1
