@@ -99,7 +99,7 @@ build/stopped_carrier/%.txt: bench/stopped_carrier.tcl
 	$(TCLSH) bench/stopped_carrier.tcl run $* $@
 
 # each block's shortest bench at the crossed corners, doc/sweeps/crossed.txt
-CROSSED_BLOCKS := carrier way
+CROSSED_BLOCKS := carrier detector way
 CROSSED_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSED := $(foreach b,$(CROSSED_BLOCKS),$(foreach c,$(CROSSED_CORNERS),build/crossed/$(b)+$(c).txt))
 crossed: layout

@@ -27,12 +27,20 @@ if {[catch {
     set handle [open [file join $build law run.log] r]
     set log [read $handle]
     close $handle
+    # every law point: cNN is code NN at 2.1 V full swing, aNNNN is NNNN mV of drain amplitude
     set law {}
+    foreach {line label difference} [regexp -all -inline -line {^diff_mv_([ac]\d+) = (\S+)$} $log] {
+        if {![string is double -strict $difference]} {
+            error "detector law point $label is not a number"
+        }
+        set amplitude [expr {[string index $label 0] eq "c" ? 2.1 * [string range $label 1 end] / 63.0 : [scan [string range $label 1 end] %d] / 1000.0}]
+        lappend law [list [format %.5f [expr {$difference / 1000.0}]] [format %.5f $amplitude]]
+    }
+    set law [lsort -real -index 1 $law]
     foreach code $codes {
-        if {![regexp -line "^diff_mv_c$code = (\\S+)" $log -> difference]} {
+        if {[lsearch -exact -index 1 $law [format %.5f [expr {2.1 * $code / 63.0}]]] < 0} {
             error "detector law run printed no diff_mv_c$code"
         }
-        lappend law [list [format %.5f [expr {$difference / 1000.0}]] [format %.5f [expr {2.1 * $code / 63.0}]]]
     }
     write_trim $target $law 1.0 "law only, gain not yet found"
 
