@@ -176,3 +176,62 @@ met3, and each drain carried 0.53 pF in an AC run of the extracted array at
 rest is the cascode's own junction and overlap and the coupling between its
 met1 strips, so the combiner is tuned with 0.47 pF rather than the 0.4 pF
 estimate.
+
+Follower gate over 1.98 V with a 0.3 V tap
+------------------------------------------
+A thin-oxide replica follower conducts only when the tap sits near 0.6 V, and
+a tap ratio that gives 0.3 V at code 16 then puts the gate near 2.1 V at 2.7 V
+of drain swing. The followers are now native 3.3 V devices
+(``nfet_03v3_nvt``) with VDB at 0.15 V, and the gate peaks at 1.84 V or less
+in the law deck at every corner. Their gate now swings below ground, to
+-1.44 V at ff_cold, which is 3.3 V from gate to drain, at the device's rating.
+
+Pin not settled within cycles 8 to 18
+-------------------------------------
+The 45 fF tap budget keeps the followers small, so they charged the 5 pF pin
+with a time constant near 5 ns and a reading still moved 1.2 dB across its
+window. The followers now charge a 1 pF peak node and a 200 um native
+follower drives HOLD and the pin. The reading moves 0.05 dB or less in the law
+deck, except at ss_hot below 0.8 V of drain swing (0.056 to 0.083 dB).
+
+Tap kicked at the end of DISCH
+------------------------------
+The follower drain rising 1.8 V through about 13 fF of overlap lifted the taps
+by about 0.2 V, and the overshoot took 10 cycles to leave. The 12 fF shunt
+capacitors now return to the local DISCH line, which falls as the drain
+rises, and cancel the kick.
+
+DISCH too slow from the kit buffer
+----------------------------------
+The ``buf_8`` on DISCH delivers about 1 mA, so DISCH rose in 1.5 ns over the
+switch and reset gates and ATEST was 240 mV at the end of DISCH. Each detector
+and the replica now buffer DISCH locally, and ATEST ends DISCH at 0.05 mV in
+the law deck.
+
+Transmission gate at 1.2 kohm near 1 V at -40 C
+------------------------------------------------
+Both standard-threshold devices of a mux gate are nearly off near 1 V at
+-40 C. LVT devices bring the gate under 150 ohm at every corner.
+
+Detector law drifting with temperature
+--------------------------------------
+With the replica at the detector's mean current the law moved by 0.7 dB from
+-40 to 85 C, because the peak detector conducts in short pulses far above its
+mean current. The replica now runs at four times the current, and the law
+moves by 0.41 dB at most.
+
+Drain RC alone too lossy for the common mode
+--------------------------------------------
+The second harmonic of the lowest carrier (2.4 GHz) is only 1.2 times the top
+carrier, so an RC from each drain cannot damp the one without loading the
+other. 0.4 pF with 50 ohm cost about 8 points of passive efficiency and pushed
+the imbalance to 13.5% in the linear deck. The damping now goes through a
+capacitor from each drain to a midpoint and a 30 ohm resistor from the
+midpoint to the centre tap, which the differential mode does not see.
+
+Capacitor corners scaled by the wrong factor
+--------------------------------------------
+ngspice reads a MIM's capacitance including ``m`` but ``alter`` writes one
+unit, so a 15% corner on an ``m=4`` MIM first scaled it 4.6 times in the
+linear deck. The driver divides by ``@dev[m]`` and reads every device with
+``let`` first, because ``alter`` on a misspelt device does nothing.
