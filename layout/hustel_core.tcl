@@ -282,14 +282,17 @@ proc gate_loop {x y fingers pitch width side} {
 
 # Devices of the detector in one row, left to right, as in the schematic:
 # name, generator, finger width, length, fingers, nets of even strips, odd
-# strips and gate. The follower pair is drawn on its own.
+# strips and gate. The follower pair is drawn on its own, and the bias
+# resistors (VDB end, tap end) flank it to keep the taps short.
 set detectorRow {
     xdin  nfet_01v8 2.0  0.15 1  VSS  DISCHB DISCH
     xdip  pfet_01v8 2.0  0.15 2  VDD  DISCHB DISCH
     xdln  nfet_01v8 5.0  0.15 2  VSS  DISCHL DISCHB
     xdlp  pfet_01v8 5.0  0.15 4  VDD  DISCHL DISCHB
     xsw   pfet_01v8 5.0  0.15 8  VDD  FD     DISCHL
+    rbp   res       0    4.0  0  VDB  TAPP   {}
     pair  {}        5.0  0.5  20 PEAK FD     {}
+    rbn   res       0    4.0  0  VDB  TAPN   {}
     xsink nfet_01v8 9.0  1.0  6  VSS  PEAK   NB
     xrst  nfet_01v8 4.0  0.15 8  VSS  PEAK   DISCHL
     xbuf  nfet_03v3_nvt 5.0 0.5 40 HOLD BD   PEAK
@@ -299,7 +302,7 @@ set detectorRow {
 }
 
 # routing tracks in met4 over the row, bottom up
-set detectorTracks {VSS VDD DISCH DISCHB DISCHL FD PEAK BD HOLD NB VDB TAPP TAPN}
+set detectorTracks {VSS VDD DISCH DISCHB DISCHL FD PEAK BD HOLD NB TAPN VDB TAPP}
 set seriesTap 6.06
 set shuntTap 2.3
 set holdCap 22.2
@@ -448,6 +451,8 @@ proc draw_detector {} {
         if {$name eq "pair"} {
             device sky130_fd_pr__nfet_03v3_nvt [list w $width l $length nf $fingers guard 0 full_metal 1]
             device sky130_fd_pr__nfet_03v3_nvt [list w $width l $length nf 1 guard 0 full_metal 1]
+        } elseif {$type eq "res"} {
+            device sky130_fd_pr__res_high_po_0p35 [list l $length]
         } else {
             device sky130_fd_pr__$type [list w $width l $length nf $fingers guard [string match pfet* $type] full_metal 1]
         }
@@ -455,7 +460,6 @@ proc draw_detector {} {
     set series [device sky130_fd_pr__cap_mim_m3_1 [list w $seriesTap l $seriesTap]]
     set shunt [device sky130_fd_pr__cap_mim_m3_1 [list w $shuntTap l $shuntTap]]
     set hold [device sky130_fd_pr__cap_mim_m3_1 [list w $holdCap l $holdCap]]
-    device sky130_fd_pr__res_high_po_0p35 [list l $biasLength]
     load hustel_detector
     select top cell
     box 0 0 0 0
@@ -473,20 +477,23 @@ proc draw_detector {} {
     set left 0.0
     foreach {name type width length fingers even odd gate} $detectorRow {
         if {$name eq "pair"} {
+            set pairLeft $left
             set left [follower_pair $left $width $length $fingers]
+            set pairCentre [expr {($pairLeft + $left) / 2.0}]
+        } elseif {$type eq "res"} {
+            set left [bias_resistor $left $length $odd]
         } else {
             set left [row_device $left $type $width $length $fingers $even $odd $gate]
         }
     }
-    set left [bias_resistor $left $biasLength TAPP]
-    set left [bias_resistor $left $biasLength TAPN]
     set rowRight $left
 
     # passives over the channel: series taps side by side, then the shunt taps, then the hold
     set capY [expr {$channelTop + 3.0 + $holdCap / 2.0}]
-    set x 4.0
-    foreach cell [list $series $series $shunt $shunt] s [list $seriesTap $seriesTap $shuntTap $shuntTap] \
-            top {TAPP TAPN TAPP TAPN} bottom {DP DN DISCHL DISCHL} {
+    set group [expr {2 * ($seriesTap + $shuntTap) + 4 * 1.66 + 4 * 5.0}]
+    set x [expr {$pairCentre - $group / 2.0}]
+    foreach cell [list $shunt $series $series $shunt] s [list $shuntTap $seriesTap $seriesTap $shuntTap] \
+            top {TAPP TAPP TAPN TAPN} bottom {DISCHL DP DN DISCHL} {
         lassign [mim $cell $s [expr {$x + $s / 2.0 + 0.5}] [expr {$channelTop + 3.0 + $s / 2.0}] 0] topBox bottomBox
         lassign $topBox tx1 ty1 tx2 ty2
         rect metal4 $tx1 $ty1 [expr {$tx1 + 1.6}] [expr {$ty1 - 2.4}]
