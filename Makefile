@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/hustel_seq.sv rtl/hustel_seq_cosim.sv
 
-.PHONY: all rtl layout sim test check trim sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune cbc clean
+.PHONY: all rtl layout sim test check trim sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune pictures cbc clean
 
 all: rtl layout
 
@@ -121,6 +121,11 @@ combiner:
 # C_in, C_bc and damping re-tuned for a drain capacitance: make combiner-tune CDRAIN=0.51p WRITE=1
 combiner-tune:
 	$(TCLSH) bench/combiner.tcl tune cdrain=$(CDRAIN) $(if $(WRITE),write)
+
+# layout pictures for the documents, committed with this generator
+pictures: layout
+	$(PYTHON_EXE) layout/render.py build/layout/hustel_array.gds doc/hustel_array.png 1000 300
+	$(PYTHON_EXE) layout/render.py build/layout/hustel_detector.gds doc/hustel_detector.png 1000 450
 
 # C_bc from equations (1) to (3)
 cbc:
