@@ -19,7 +19,7 @@ if {[catch {
     set handle [open [file join $deck::root spice hustel_combiner.spice] r]
     set combiner [read $handle]
     close $handle
-    set header [list "corner = $corner" "fcarrier = $fcarrier"]
+    set labels [list "corner = $corner" "fcarrier = $fcarrier"]
 
     # combiner copy with its own coupling or C_bc
     foreach setting [lrange $argv 3 end] {
@@ -42,13 +42,13 @@ if {[catch {
                 }
                 regsub -line {^(XCBC \S+ \S+ \S+ w=\S+ l=\S+) m=\d+} $combiner "\\1 m=[expr {int($value)}]" combiner
                 # kit MIM: 2 fF/um2 and 0.19 fF/um of edge
-                lappend header [format "cbc_pf = %.2f" [expr {$value * (2.0 * $width * $length + 0.38 * ($width + $length)) / 1000.0}]]
+                lappend labels [format "cbc_pf = %.2f" [expr {$value * (2.0 * $width * $length + 0.38 * ($width + $length)) / 1000.0}]]
             }
             default {
                 error "unknown setting $name"
             }
         }
-        lappend header "$name = $value"
+        lappend labels "$name = $value"
     }
     deck::write [file join $folder hustel_combiner.spice] [list $combiner]
 
@@ -71,7 +71,7 @@ if {[catch {
     deck::spiceinit $folder
     deck::run_ngspice $folder run.sp
     set figures [exec tclsh [file join $deck::root bench band_post.tcl] $folder]
-    deck::write $out [concat $header [list $figures]]
+    deck::write $out [concat $labels [list $figures]]
 } message]} {
     puts stderr "band_point: $message"
     exit 1
