@@ -11,6 +11,9 @@ source [file join $here testpin_law.tcl]
 
 set setting [deck::setup "tclsh bench/testpin.tcl CODE RUNDIR CORNER" {code rundir corner}]
 set code [dict get $setting code]
+if {[string is double -strict $code] && $code == round($code)} {
+    set code [expr {int(round($code))}]
+}
 set rundir [dict get $setting rundir]
 set vdd [dict get $setting vdd]
 
