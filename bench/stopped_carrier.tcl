@@ -31,7 +31,7 @@ proc carrier {vdd segments inverted} {
             }
         } else {
             lassign $segment kind high seconds
-            set next [expr {($high xor $inverted) ? $vdd : 0.0}]
+            set next [expr {($high != $inverted) ? $vdd : 0.0}]
             if {$next != $level} {
                 lappend points $t $level [expr {$t + $edge}] $next
                 set level $next
