@@ -36,16 +36,13 @@ of ``band`` at tt).
 
 Primary resonance inside the band
 ---------------------------------
-With about 0.95 pF from each drain to VSS (array 0.89 pF, detector taps, wire)
-the open-circuit resonance of each 22 nH primary falls near 1.45 GHz. The
-four primaries then form coupled resonators whose modes between ways sit in
-the band, and any asymmetry of the secondary chain is amplified. Way 0, at
-the output end, swings 25 to 30% more than way 3 at 2.0 GHz, and way balance
-is 13 to 20% at tt. C_bc centres the chain voltage but moves the balance
-only by a few points in this design. No fix yet: the way_balance row stays
-pending. A lower segment inductance with a larger C_out balances better in the
-linear model but loses the band edges, so the next attempt has to trade
-bandwidth for balance in the combiner itself.
+With about 0.95 pF from each drain to VSS the open-circuit resonance of each
+22 nH primary fell near 1.45 GHz, the modes between ways sat in the band, and
+way balance was 13 to 20% at tt with C_bc moving it by a few points. The
+combiner now grades C_in along the chain and tunes it with C_bc for the
+extracted drain. The linear deck gives 3.98% at worst from 1.2 to 2.0 GHz, and
+the whole chip at 2.0 GHz gives 3.75% at tt (``signoff sim`` of ``band``,
+drawn core extracted).
 
 Detector models not found
 -------------------------
@@ -56,7 +53,8 @@ Detector gate over 1.98 V
 -------------------------
 The first follower bias put VDB at 0.84 V and the gate at 2.18 V at code 63.
 VDB was lowered to 0.69 V with wider followers and the tap ratio trimmed to
-0.58 at code 16. The gate still reaches 2.03 V at -40 C, which is open.
+0.58 at code 16, and the gate still reached 2.03 V at -40 C. The native
+followers described below fixed it (1.84 V or less in the law deck).
 
 Test-pin readings still rising in the window
 --------------------------------------------
@@ -106,18 +104,46 @@ cycle 40 by a fraction of a femtosecond and the window check refused it. The
 band deck now runs a quarter cycle past cycle 40 and the window allows a
 relative slack of 1e-9.
 
-Slow corner short of power at 2.0 GHz
--------------------------------------
-At ss_hot the band deck gives 14.98 dBm at 2.0 GHz (17.45 at 1.6 GHz). The cell
-current is set by the switch resistance, which rises with temperature and falls
-with the 1.71 V gate drive, so ss_hot has half the current of ff_cold. Not fixed
-yet: a bias that tracks the switch resistance is the next attempt.
+Slow corner short of power at 2.0 GHz (function_corners)
+--------------------------------------------------------
+Three recorded attempts, all from ``band`` at ss_hot with the drawn core
+extracted except the first:
 
-Drain peak over 5.5 V at ff_cold
---------------------------------
-At ff_cold the drain of way 0 peaks at 5.56 to 5.80 V, and the common mode
-carries 0.4 to 0.8 V at twice the carrier. The same current ratio drives it, and
-way 0 sees the highest load at the output end. Not fixed yet.
+1. First cut, schematic: 14.98 dBm at 2.0 GHz (17.45 at 1.6 GHz). The cell
+   current, set by the switch, is half that of ff_cold.
+2. Array resized (2.2 um switch and 14 um cascode a unit) with the first
+   graded combiner, tuned for 0.35 pF drains: 17.20 dBm at 2.0 GHz but
+   16.28 dBm at 1.2 GHz, where the load was mostly reactive (84 ohm real of
+   149 ohm).
+3. Combiner with midpoint damping, tuned for the extracted 0.51 pF drains:
+   17.89 dBm at 1.2 GHz and 18.57 at 1.6 GHz, but 14.96 dBm at 2.0 GHz, where
+   the drains stay 1.25 V above VSS, so the cells run out of current before the
+   knee.
+
+The current spread between ff_cold and ss_hot (1.66 in the one-way bench) is
+the cause in every attempt. More current at ss_hot raises the ff_cold drain
+peak, which is already at its limit, and a lower VCAS trades one for the other
+(next entry). The row stays open with its best figure.
+
+Drain peak over 5.5 V at ff_cold (cascode_drain_peak)
+-----------------------------------------------------
+Three recorded attempts, ``band`` at ff_cold:
+
+1. First cut, schematic: 6.05 V at 1.8 GHz, with 0.5 to 0.8 V of common-mode
+   second harmonic.
+2. Array resized and the first graded combiner, drawn core extracted:
+   6.00 V at 1.4 GHz, common mode peaking 0.44 V above VDRAIN.
+3. VCAS lowered from 0.72 to 0.62 and 0.55 of VDRAIN (``band_point`` runs on
+   copies of the bias): 5.66 and 5.13 V at 1.4 GHz, but ss_hot fell to 13.4 and
+   10.3 dBm at 1.2 GHz, so the change was dropped.
+4. Combiner with midpoint damping, tuned for 0.51 pF drains: 5.05 to 5.60 V
+   over the band in 50 MHz steps (``make sweep-drain-peak``), worst 5.60 V at
+   1.35 GHz, with the common mode at 0.25 V and its second harmonic at 0.21 V.
+
+At ff_cold the drains reach 0.1 V once a cycle, so a sine alone would peak at
+5.15 V and the harmonics take it over 5.5 V. Coupling the halves at 0.9 instead
+of the specification's 0.75 brings it to 5.30 V (``make sweep-centre-tap``).
+The row stays open with its best figure on the final design.
 
 Test pin 2 dB high at ff_cold, code 63
 --------------------------------------

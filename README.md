@@ -12,13 +12,27 @@ one analog pin.
 
 ```
 CARP/CARN ─ hustel_carrier ─┬─ way 0: hustel_drive ─ hustel_array ═ DP0/DN0 ═╗ primary 0
-            (activity gate) ├─ way 1 ...            hustel_bias              ║
-                            ├─ way 2 ...            hustel_detector ─ HOLD0  ║ hustel_combiner:
+  (activity gate, decoder,  ├─ way 1 ...            hustel_bias              ║
+   graded unary lines)      ├─ way 2 ...            hustel_detector ─ HOLD0  ║ hustel_combiner:
                             └─ way 3 ...                                      ║ RFOUT─S0─S1─S2─S3─C_bc─VSS
 AMP[5:0], TEST, STROBE ─ hustel_seq ─ CODE[5:0] (one bus, all four ways)
                                     └─ SEL[4:0], DISCH ─ hustel_mux ─ ATEST
                                                          (HOLD0..3, hustel_replica)
 ```
+
+The carrier block gates the code with the carrier-activity detector and
+decodes the top three bits once for all four ways. Its seven unary lines reach
+the ways 0.3 ns apart, so a code step, a stopped carrier or a restart switches
+one unary cell's current at a time. Each way's array has 63 units a side, a
+unit being a 2.2/0.15 um nfet_01v8 finger under two 7/0.5 um g5v0d10v5 fingers.
+The combiner grades C_in along the chain (135, 69, 27 and 9 fF from the output
+end) with C_bc at 22.9 pF, and damps the common mode through a capacitor from
+each drain to a midpoint and 30 ohm to the centre tap. The detectors tap each
+drain through 77 fF into a native follower pair, which charges a 1 pF peak
+node, and a native follower drives HOLD.
+
+The array and the detector of one way are drawn by `layout/hustel_core.tcl`
+in Magic from the kit's device generators and run extracted in all four ways.
 
 ## Results
 
@@ -72,32 +86,48 @@ in `signoff/pending`, which CI prints.
 ## Set-up
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice with d_cosim and
-Icarus, Tcl 8.6, and `signoff`, the sign-off tool of this flow. Only a last line
-of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every
-failed item is on the pending list.
+Icarus, Magic, Tcl 8.6, and `signoff`, the sign-off tool of this flow. Only a
+last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
+means every failed item is on the pending list.
 
 ```
+make layout   # drawn array and detector: GDS and merged extraction under build/layout
 make sim      # whole amplifier at tt, 1.6 GHz, code 63: power, efficiency, supply power
 make check    # Tcl and RTL tests, then signoff run on every configuration in signoff/
 ```
 
-Other targets: `make trim` remakes the test-pin law and gain
-(`model/testpin_trim.tcl`), `make sweep-cbc` remakes the recorded C_bc sweep
-(`doc/sweeps/cbc.txt`), and `make cbc` prints C_bc from equations (1) to (3) of
-"1.2-2.8-GHz 32.4-dBm Digital Power Amplifier With Balance-Compensated
-Matching Network", Section II-A.
+The longer runs are make targets whose results are committed in `doc/sweeps/`:
+
+| Target | Record |
+|---|---|
+| `make combiner` | linear AC deck of the combiner: balance, load, efficiency, common mode, C_bc |
+| `make combiner-tune CDRAIN=0.51p WRITE=1` | C_in, C_bc and damping re-tuned for a drain capacitance |
+| `make sweep-codes` | every code at ff_cold, 1.2 and 2.0 GHz, with the knee code |
+| `make sweep-drain-peak` | drain peak at ff_cold from 1.2 to 2.0 GHz in 50 MHz steps |
+| `make sweep-centre-tap` | coupling of the primary halves from 0.5 to 0.9 |
+| `make sweep-cbc` | C_bc in the whole chip at tt |
+| `make stopped-carrier` | carrier stopped high and low, restarted, code step from 63 to 0 |
+| `make sweep-detector-law` | detector law at -40, 27 and 85 C and at ss_hot and ff_cold |
+| `make crossed` | each block's shortest bench at the crossed corners |
+| `make trim` | test-pin law and gain (`model/testpin_trim.tcl`) |
+| `make pictures` | layout pictures in `doc/` |
+
+`make cbc` prints C_bc from equations (1) to (3) of "1.2-2.8-GHz 32.4-dBm
+Digital Power Amplifier With Balance-Compensated Matching Network",
+Section II-A.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf block a file, and the levels `hustel_way`, `hustel_pa` and `hustel`, which only connect leaves |
+| `layout/` | the Magic script that draws the array and the detector, and the picture generator |
 | `rtl/` | the test sequencer and its pin packing for d_cosim |
-| `bench/` | the `band` deck, the `testpin` and `loading` benches, measurements, trim and sweep scripts |
+| `bench/` | the `band` deck, the `testpin` and `loading` benches, block benches, measurements, trim and sweep scripts |
 | `model/` | the C_bc model and the committed test-pin trim |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tcl tests of the measurements, the sequencer testbench, planted faults |
-| `doc/` | design review, failure notes, recorded sweeps |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | Tcl tests of the measurements, the sequencer testbench, test decks, planted faults |
+| `doc/` | design review, failure notes, recorded sweeps, layout pictures |
 
 ## CPU time
 
