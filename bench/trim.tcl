@@ -7,6 +7,7 @@ set here [file dirname [info script]]
 source [file join $here deck.tcl]
 source [file join $here measure.tcl]
 source [file join $here testpin_law.tcl]
+source [file join $here sweep_detector_law.tcl]
 
 set build [file join $deck::root build trim]
 set codes {16 24 32 40 48 56 63}
@@ -27,14 +28,11 @@ if {[catch {
     set handle [open [file join $build law run.log] r]
     set log [read $handle]
     close $handle
-    # every law point: cNN is code NN at 2.1 V full swing, aNNNN is NNNN mV of drain amplitude
+    # every law point, cNN for code NN and aNNNN for NNNN mV of drain amplitude
     set law {}
-    foreach {line label difference} [regexp -all -inline -line {^diff_mv_([ac]\d+) = (\S+)$} $log] {
-        if {![string is double -strict $difference]} {
-            error "detector law point $label is not a number"
-        }
-        set amplitude [expr {[string index $label 0] eq "c" ? 2.1 * [string range $label 1 end] / 63.0 : [scan [string range $label 1 end] %d] / 1000.0}]
-        lappend law [list [format %.5f [expr {$difference / 1000.0}]] [format %.5f $amplitude]]
+    foreach point [detector_law::points [detector_law::figures $log]] {
+        lassign $point label amplitude difference
+        lappend law [list [format %.5f $difference] [format %.5f $amplitude]]
     }
     set law [lsort -real -index 1 $law]
     foreach code $codes {
