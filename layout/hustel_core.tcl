@@ -577,6 +577,17 @@ proc extract_merged {cell} {
         if {[regexp -nocase {^\.subckt\s} $line]} {
             set line ".subckt $cell $ports"
         }
+        # k merged fingers become one device of k fingers, so that its
+        # mismatch follows the whole gate area as in the schematic
+        if {[regexp {^X.* M=(\d+)$} $line -> count]} {
+            regsub { M=\d+$} $line {} line
+            foreach name {w ad as pd ps} {
+                if {[regexp " $name=(\\S+)" $line -> value]} {
+                    regsub " $name=\\S+" $line " $name=[expr {$count * $value}]" line
+                }
+            }
+            append line " nf=$count"
+        }
         lappend lines $line
     }
     set handle [open [file join $build $cell.spice] w]
