@@ -145,20 +145,42 @@ At ff_cold the drains reach 0.1 V once a cycle, so a sine alone would peak at
 of the specification's 0.75 brings it to 5.30 V (``make sweep-centre-tap``).
 The row stays open with its best figure on the final design.
 
-Test pin 2 dB high at ff_cold, code 63
---------------------------------------
-At ff_cold the drains swing 2.61 V with strong harmonics. The detectors follow
-the peak, which is higher than the fundamental, and the reading lies beyond the
-top of the nominal law (2.1 V), so it is extrapolated. The error is 2.0 dB
-against 0.67 dB at tt. Not fixed yet: the law needs points above 2.1 V and the
-swing at ff_cold has to come down with the drain peak.
+Test pin over 1 dB at the corners
+--------------------------------------------------
+Recorded attempts, ``testpin`` at codes 16 and 63 with two mismatch samples:
 
-Detectors load the drains at ss_hot
------------------------------------
-The taps move output power by 0.22 dB at ss_hot with TEST low, against 0.07 dB
-at tt. The 48 to 55 fF of mostly reactive tap load detunes the primary, and at
-ss_hot the cells sit near the knee, where power is most sensitive to it. Not
-fixed yet.
+1. First cut, schematic: 2.00 dB at ff_cold and code 63, where the drains
+   swung past the top of the nominal law.
+2. Native followers, law to 2.7 V, drawn detector extracted with its merged
+   fingers written as repeats (``M=``): 1.37 dB at ss_hot, code 16, sample 2.
+   Each repeat took one mismatch draw for a single 5 um finger, which made the
+   follower pair about three times worse matched than drawn.
+3. The same with the merged fingers written as one device of many fingers,
+   so mismatch follows the whole gate area: 0.92 dB at worst (ss_hot, code 16,
+   sample 2), 0.15 to 0.92 dB over the twelve runs, so the row is met.
+
+The gain found at code 40 is 1.227, because the drawn taps carry 32 fF of
+wiring that the schematic law deck does not have, and the one gain absorbs
+that ratio.
+
+Detectors load the drains at ss_hot (detector_loading)
+------------------------------------------------------
+Three recorded attempts, ``loading`` at ss_hot, where the output moves most:
+
+1. First cut, schematic: 0.22 dB with 48 to 55 fF of tap on each drain.
+2. Native followers, 77 fF series taps, drawn detector extracted in all four
+   ways: 0.182 dB, with the tapped chip below the bare one (-0.18 dB with TEST
+   low, -0.12 dB with TEST high).
+3. On copies of the detector (``signoff sim`` of ``loading`` at ss_hot): series
+   taps of 55 fF gave 0.143 dB, and bias resistors of 20 kohm instead of
+   5 kohm gave 0.165 dB. Neither was kept, because the smaller tap falls to
+   about 0.25 V at code 16 and the larger resistor makes the taps recover
+   four times slower.
+
+The loss is largest with TEST low. The reset then holds the follower sources
+at VSS while the native followers still conduct, so their whole gate
+capacitance hangs on the taps. The next attempt is to turn the followers off
+in mission mode rather than to shrink the taps. The row stays open.
 
 Standalone runs at the wrong resistor and capacitor corner
 ----------------------------------------------------------

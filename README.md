@@ -32,56 +32,71 @@ drain through 77 fF into a native follower pair, which charges a 1 pF peak
 node, and a native follower drives HOLD.
 
 The array and the detector of one way are drawn by `layout/hustel_core.tcl`
-in Magic from the kit's device generators and run extracted in all four ways.
+in Magic from the kit's device generators, pass the kit's DRC and LVS, and run
+extracted in all four ways of every whole-chip bench.
 
 ## Results
 
-Every figure below is from the schematic, with the transformer as its lumped
-model, and names the run that made it. Nothing is drawn or extracted yet.
+The figures below come from the transistors: every block is its schematic
+with estimated wire loads, except the array and the detector, which run as
+their extraction from the drawn layout in all four ways, and the transformer,
+which is the specification's lumped model. Each names the run that made it.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Output power at 1.6 GHz, code 63 | 17 dBm or more | 19.62 dBm | 17.43 dBm | 21.12 dBm |
-| Output power over 1.2 to 2.0 GHz | 17 dBm or more | 18.13 to 20.10 dBm | 14.92 to 18.07 dBm | 20.5 to 21.3 dBm |
-| Drain efficiency at 1.6 GHz | 25% or more | 33.5% | 29.1% | 34.9% |
-| Way balance at 2.0 GHz, 3 mismatch samples | 6% or less | 13.2% | 18.7% | 10.3 to 10.4% |
-| Peak cascode drain, 1.2 to 2.0 GHz | 5.5 V or less at ff_cold | 4.85 V | 4.33 V | 6.05 V |
-| Test-pin error, codes 16 and 63 | 1 dB or less | 0.67 dB | 0.92 dB | 2.00 dB |
-| Supply power at 1.6 GHz | 500 mW or less at tt | 295 mW | 208 mW | 399 mW |
-| Output power moved by the detectors | 0.1 dB or less | 0.07 dB | 0.22 dB | 0.01 dB |
-| Second harmonic of (DP+DN)/2 | budget 0.25 V | 0.26 to 0.31 V | 0.13 to 0.27 V | 0.41 to 0.82 V |
-| Thin-oxide switch drain peak | budget 1.98 V | 0.79 to 0.88 V | 0.73 to 0.78 V | 0.85 to 0.93 V |
+| Output power at 1.6 GHz, code 63 | 17 dBm or more | 21.25 dBm | 18.61 dBm | 22.71 dBm |
+| Output power over 1.2 to 2.0 GHz | 17 dBm or more | 19.11 to 21.25 dBm | 15.02 to 18.61 dBm | 21.66 to 22.71 dBm |
+| Drain efficiency at 1.6 GHz | 25% or more | 39.92% | 30.09% | 42.30% |
+| Way balance at 2.0 GHz, 3 mismatch samples | 6% or less | 3.51 to 4.21% | 3.70 to 4.48% | 2.12 to 3.34% |
+| Peak cascode drain, 1.2 to 2.0 GHz | 5.5 V or less at ff_cold | 4.13 to 4.65 V | 3.43 to 4.03 V | 5.04 to 5.58 V |
+| Test-pin error, codes 16 and 63, 2 mismatch samples | 1 dB or less | 0.29 dB | 0.92 dB | 0.81 dB |
+| Supply power at 1.6 GHz | 500 mW or less at tt | 363.4 mW | 267.3 mW | 474.6 mW |
+| Output power moved by the detectors | 0.1 dB or less | 0.049 dB | 0.182 dB | 0.018 dB |
 
-The runs behind the table, all on the schematic:
+| Drain trough at 1.6 GHz, budget 0.6 V at ss_hot | | 0.35 V | 0.73 V | 0.15 V |
+| Common mode at 2f, 1.6 GHz, budget 0.25 V | | 0.05 V | 0.03 V | 0.21 V |
+| Follower gate peak, budget 1.98 V | | 1.08 V | 0.87 V | 1.31 V |
+| Thin-oxide switch drain peak, budget 1.98 V | | 1.05 V | 0.93 V | 1.22 V |
 
-- Every cell of the limit rows (output power, drain efficiency, balance, the
-  ff_cold drain peak, test-pin error, tt supply power, loading) comes from
-  `make check` in a fresh clone (`signoff run signoff/hustel.toml`, report in
-  `build/signoff/hustel/report.json`): `band` at 1.2, 1.6 and 2.0 GHz at every
-  corner, also 1.4 and 1.8 GHz at ff_cold, three mismatch samples at 2.0 GHz;
-  `testpin` at codes 16 and 63 with two mismatch samples; `loading` at each
-  corner.
-- The tt drain peak over 1.2 to 2.0 GHz and the tt harmonic and switch-drain
-  figures come from `signoff sim signoff/hustel.toml band --corner tt`.
-- The ss_hot drain peak, the ss_hot and ff_cold supply power, harmonic and
-  switch-drain figures come from standalone `bench/run_deck.tcl` runs of `band`
-  at 1.2, 1.6 and 2.0 GHz with `bench/band_post.tcl`, nominal only.
-- The switch-drain figure samples the binary 1-unit cell and the first unary
-  cell of both sides in ways 0 and 3, not every cell.
+Every cell of the table comes from one `signoff run signoff/hustel.toml`
+on this machine (report in `build/signoff/hustel/report.json`): `band` at 1.2,
+1.6 and 2.0 GHz at every corner, also 1.4 and 1.8 GHz at ff_cold, three
+mismatch samples at 2.0 GHz; `testpin` at codes 16 and 63 with two mismatch
+samples; `loading` at each corner. The last four lines are printed by the same
+`band` runs; the switch drain samples two cells of ways 0 and 3. The drawn
+blocks alone, in `signoff/hustel_array.toml` and `signoff/hustel_detector.toml`,
+give the same output power and loading (SIGNOFF PASS and OPEN).
 
-At tt the amplifier delivers 18.1 to 20.1 dBm across the band, so the main
-function is met at typical. The slow corner runs out of cell current at the
-top of the band, and the fast corner overdrives way 0. Way balance is the
-weakest figure: the equation value of C_bc (11.1 pF) was confirmed by the
-recorded sweep in `doc/sweeps/cbc.txt`, but in this combiner it moves the
-balance at 2.0 GHz by only 0.4 points, because each primary resonates near
-1.45 GHz with the array drains (see `doc/failures.rst`). The hold is 7 to
-28 mV at the end of a 2 ns DISCH, and the test pin reaches 42 mV at tt and
-139 mV at ss_hot at code 63, over the 20 mV budget, although every reading
-settles inside its window.
+The amplifier meets its power, efficiency, balance, test-pin and supply rows
+at every corner, with three rows open. At ss_hot the output falls to
+15.0 dBm at 2.0 GHz, where the load is lowest and the cells run out of current
+before the knee. At ff_cold the drains reach 0.1 V once a cycle, so they peak
+at 5.58 V, over the 5.5 V row. Both come from the current spread of 1.66
+between the two corners: more current for ss_hot raises the ff_cold peak.
+The detectors move the output by 0.18 dB at ss_hot, mostly with TEST low,
+when the reset holds the followers' sources at VSS. The attempts behind each
+open row are in `doc/failures.rst`, and `signoff/pending` lists them with the
+parts not built yet (the real-number model, the sequencer's sign-off bench and
+flow, the datasheet).
 
-Rows that are not met, and parts not built yet, are listed with their reasons
-in `signoff/pending`, which CI prints.
+The recorded runs, all with the drawn core extracted:
+
+| Record | Result |
+|---|---|
+| `doc/sweeps/combiner.txt` | imbalance 3.98% at worst from 1.2 to 2.0 GHz, 4.14% and 4.71% with capacitors 15% high and low, passive efficiency 75.2%, load 1.60 to 1, common mode 56 ohm at worst (linear deck, 0.51 pF drains) |
+| `doc/sweeps/codes.txt` | knee code 44 at 1.2 GHz and 46 at 2.0 GHz at ff_cold, no falling step, code 63 over code 1 32.9 and 33.7 dB, so the binary cells keep 1, 2 and 4 units |
+| `doc/sweeps/drain_peak.txt` | 5.05 to 5.60 V at ff_cold from 1.2 to 2.0 GHz |
+| `doc/sweeps/centre_tap.txt` | drain peak 5.46 to 5.53 V at 1.6 GHz for couplings from 0.5 to 0.8, 5.30 V at 0.9 |
+| `doc/sweeps/cbc.txt` | at tt, C_bc from 8.8 to 35 pF moves 2.0 GHz balance from 2.0 to 4.7% and power by 0.4 dB; the whole chip favours about 14 pF, below the 22.9 pF that the linear deck chose |
+| `doc/sweeps/stopped_carrier.txt` | VDRAIN current 0.27 to 0.30 mA with the carrier stopped either way, drain peak 5.52 V at ff_cold after the step from 63 to 0 |
+| `doc/sweeps/detector_law.txt` | law error after one gain within 0.73 dB from -40 to 85 C and at both corners from 0.35 V up, follower gate 1.88 V at most, tap 285 to 319 mV at code 16 |
+| `doc/sweeps/crossed.txt` | every block at its budgets at the four crossed corners except three lines, listed in `signoff/pending` |
+
+The drawn array covers 4140 um2 and the drawn detector 10938 um2 of one way.
+
+![Drawn array of one way](doc/hustel_array.png)
+
+![Drawn detector of one way](doc/hustel_detector.png)
 
 ## Set-up
 
