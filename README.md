@@ -146,12 +146,12 @@ Section II-A.
 
 ## CPU time
 
-One `band` run at tt and 1.6 GHz took 105 CPU-seconds on one thread, and one
-`testpin` run at tt and code 63 took 665 CPU-seconds, both as standalone runs
-(`bench/run_deck.tcl` and `bench/testpin.tcl`, which include the 12 s model
-load) on this 8-core machine with five to nine other simulations running. A whole
-`signoff run` makes 20 `band` runs (3 frequencies at tt and ss_hot, 5 at ff_cold,
-and 3 mismatch samples at 2.0 GHz at each corner), 3 more for the planted fault,
-12 `testpin` runs and 3 `loading` runs of three chips each, about 190
-CPU-minutes in all. The whole `.ci/run` took 1731 s (28.9 minutes) in a fresh
-clone on this machine, of which `make check` took 1728 s.
+One `band` run at tt and 1.6 GHz took 62 CPU-seconds and one `testpin` run at
+tt and code 63 took 284 CPU-seconds, each on one thread as a standalone run
+(`bench/run_deck.tcl` and `bench/testpin.tcl`) with the drawn core extracted,
+on this 8-core machine with one other simulation running. A whole
+`make check` makes 23 `band` runs for `signoff/hustel.toml` (3 frequencies at
+tt and ss_hot, 5 at ff_cold, 3 mismatch samples at 2.0 GHz at each corner, and
+3 for the planted fault), 3 more for `signoff/hustel_array.toml`, 12 `testpin`
+runs, and 6 `loading` runs of three chips each for the two configurations that
+run it. CI_CPU_LINE
