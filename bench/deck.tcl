@@ -230,6 +230,20 @@ proc deck::pulses {vdd pulses} {
     return "pwl([join $points { }])"
 }
 
+# A record made of section files, each after a blank line when spaced
+proc deck::join_record {path header sections {spaced 1}} {
+    set lines $header
+    foreach section $sections {
+        set handle [open $section r]
+        if {$spaced} {
+            lappend lines ""
+        }
+        lappend lines [string trimright [read $handle]]
+        close $handle
+    }
+    write $path $lines
+}
+
 # AMP bits as PWL sources for a list of {time code} steps, with 60 ps edges
 proc deck::code_sources {vdd steps} {
     set sources {}
