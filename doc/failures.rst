@@ -73,6 +73,9 @@ Hold ripple at the end of DISCH
 With the followers' drain switch open, the tap swing couples through the
 follower channels into the hold (31 mV peak). A 1 pF hold and a 32 um reset
 brought it to 18 mV at tt and 20.4 mV at ss_hot, just over the 20 mV budget.
+With the pin buffer the hold node is driven by its own follower and reset,
+and ``testpin`` gives 0.4 to 1.5 mV on the hold and 0 mV on ATEST at the end
+of DISCH at tt (``signoff sim`` of ``testpin``).
 
 Sequencer saw two STROBE edges
 ------------------------------
