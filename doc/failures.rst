@@ -123,8 +123,8 @@ extracted except the first:
    the drains stay 1.25 V above VSS, so the cells run out of current before the
    knee.
 
-The current spread between ff_cold and ss_hot (1.66 in the one-way bench) is
-the cause in every attempt. More current at ss_hot raises the ff_cold drain
+The current spread between ff_cold and ss_hot (1.8 in ``bench/one_way.sp`` at
+code 63 into 200 ohm) is the cause in every attempt. More current at ss_hot raises the ff_cold drain
 peak, which is already at its limit, and a lower VCAS trades one for the other
 (next entry). The row stays open with its best figure.
 

@@ -11,8 +11,8 @@
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 VCAS DP DN VSS
 
 * P side binary cells
-XSP0 P0 SP0 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 1 unit: about 0.4 mA at ss_hot, 26 mA a side at code 63 reaches the knee into 230 ohm
-XCP0 DP VCAS P0 VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 1 unit: 14 um carries the ff_cold unit current, drain near 0.3 pF a side in all
+XSP0 P0 SP0 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 1 unit: about 0.43 mA on at ss_hot, 27 mA a side at code 63
+XCP0 DP VCAS P0 VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=14 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 1 unit: 14 um carries the ff_cold unit current, 0.47 pF on each drain in all
 XSP1 P1 SP1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4.4 nf=2 ad=0.638 as=1.276 pd=4.98 ps=9.96 $ 2 units
 XCP1 DP VCAS P1 VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ 2 units
 XSP2 P2 SP2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8.8 nf=4 ad=1.276 as=1.914 pd=9.96 ps=14.94 $ 4 units

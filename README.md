@@ -71,8 +71,8 @@ The amplifier meets its power, efficiency, balance, test-pin and supply rows
 at every corner, with three rows open. At ss_hot the output falls to
 15.0 dBm at 2.0 GHz, where the load is lowest and the cells run out of current
 before the knee. At ff_cold the drains reach 0.1 V once a cycle, so they peak
-at 5.58 V, over the 5.5 V row. Both come from the current spread of 1.66
-between the two corners: more current for ss_hot raises the ff_cold peak.
+at 5.58 V, over the 5.5 V row. Both come from the ff_cold cells carrying
+about 1.8 times the ss_hot current: more current for ss_hot raises the ff_cold peak.
 The detectors move the output by 0.18 dB at ss_hot, mostly with TEST low,
 when the reset holds the followers' sources at VSS. The attempts behind each
 open row are in `doc/failures.rst`, and `signoff/pending` lists them with the
