@@ -1,4 +1,4 @@
-* hustel_carrier: carrier receivers, buffer tree and carrier-activity gate
+* hustel_carrier: carrier receivers, buffer tree, carrier-activity gate and unary decoder
 
 * KPk follows CARP and KNk follows CARN. Each takes three inversions from the
 * opposite input, so the tree is the same for both phases and all eight way-sides.

@@ -1,4 +1,4 @@
-* hustel_drive: decoder, carrier gating and switch drivers for one way
+* hustel_drive: carrier gating and switch drivers for one way
 
 * Every switch gate is the AND of its carrier side and its code line, made as a
 * NAND2 into an inverter sized to its cell. Binary lines pass two inverters
