@@ -48,22 +48,23 @@ which is the specification's lumped model. Each names the run that made it.
 | Output power over 1.2 to 2.0 GHz | 17 dBm or more | 19.11 to 21.25 dBm | 15.02 to 18.61 dBm | 21.66 to 22.71 dBm |
 | Drain efficiency at 1.6 GHz | 25% or more | 39.92% | 30.09% | 42.30% |
 | Way balance at 2.0 GHz, 3 mismatch samples | 6% or less | 3.51 to 4.21% | 3.70 to 4.48% | 2.12 to 3.34% |
-| Peak cascode drain, 1.2 to 2.0 GHz | 5.5 V or less at ff_cold | 4.13 to 4.65 V | 3.43 to 4.03 V | 5.04 to 5.58 V |
+| Peak cascode drain, 1.2 to 2.0 GHz | 5.5 V or less at ff_cold | 4.13 to 4.69 V | 3.43 to 4.03 V | 5.04 to 5.58 V |
 | Test-pin error, codes 16 and 63, 2 mismatch samples | 1 dB or less | 0.29 dB | 0.92 dB | 0.81 dB |
 | Supply power at 1.6 GHz | 500 mW or less at tt | 363.4 mW | 267.3 mW | 474.6 mW |
-| Output power moved by the detectors | 0.1 dB or less | 0.049 dB | 0.182 dB | 0.018 dB |
+| Output power moved by the detectors | 0.1 dB or less | 0.049 dB | 0.181 dB | 0.018 dB |
+| Drain trough at 1.6 GHz | budget 0.6 V or less at ss_hot | 0.35 V | 0.73 V | 0.15 V |
+| Common mode at 2f, 1.6 GHz | budget 0.25 V | 0.05 V | 0.03 V | 0.21 V |
+| Follower gate peak, 1.2 to 2.0 GHz | budget 1.98 V | 1.08 V | 0.87 V | 1.31 V |
+| Thin-oxide switch drain peak, 1.2 to 2.0 GHz | budget 1.98 V | 1.05 V | 0.93 V | 1.22 V |
 
-| Drain trough at 1.6 GHz, budget 0.6 V at ss_hot | | 0.35 V | 0.73 V | 0.15 V |
-| Common mode at 2f, 1.6 GHz, budget 0.25 V | | 0.05 V | 0.03 V | 0.21 V |
-| Follower gate peak, budget 1.98 V | | 1.08 V | 0.87 V | 1.31 V |
-| Thin-oxide switch drain peak, budget 1.98 V | | 1.05 V | 0.93 V | 1.22 V |
-
-Every cell of the table comes from one `signoff run signoff/hustel.toml`
-on this machine (report in `build/signoff/hustel/report.json`): `band` at 1.2,
+Every cell of the table comes from `signoff run signoff/hustel.toml` in the
+fresh-clone `.ci/run` on commit 5c3d6c5 (report in
+`build/signoff/hustel/report.json`): `band` at 1.2,
 1.6 and 2.0 GHz at every corner, also 1.4 and 1.8 GHz at ff_cold, three
 mismatch samples at 2.0 GHz; `testpin` at codes 16 and 63 with two mismatch
-samples; `loading` at each corner. The last four lines are printed by the same
-`band` runs; the switch drain samples two cells of ways 0 and 3. The drawn
+samples; `loading` at each corner. The last four lines are budgets of the
+plan, printed by the same `band` runs; the switch drain samples two cells of
+ways 0 and 3. The drawn
 blocks alone, in `signoff/hustel_array.toml` and `signoff/hustel_detector.toml`,
 give the same output power and loading (SIGNOFF PASS and OPEN).
 
