@@ -155,7 +155,8 @@ on this 8-core machine with one other simulation running. A whole
 tt and ss_hot, 5 at ff_cold, 3 mismatch samples at 2.0 GHz at each corner, and
 3 for the planted fault), 3 more for `signoff/hustel_array.toml`, 12 `testpin`
 runs, and 6 `loading` runs of three chips each for the two configurations that
-run it. That run used 8557 CPU-seconds (143 CPU-minutes) in the first
-fresh-clone `.ci/run` on commit 5c3d6c5, which took 1784 s on this 8-core
-machine, 1780 s of it in `make check`. On 2 cores the same work needs about
-75 minutes.
+run it. In the fresh-clone `.ci/run` on commit 5123c75 that work used
+8493 CPU-seconds (142 CPU-minutes), and the whole `.ci/run` took 1730 s on this
+8-core machine, 1727 s of it in `make check`. An earlier fresh-clone run on
+5c3d6c5 gave the same figures in 1784 s and 8557 CPU-seconds. On 2 cores the
+same work needs about 75 minutes.
