@@ -162,9 +162,12 @@ Recorded attempts, ``testpin`` at codes 16 and 63 with two mismatch samples:
    so mismatch follows the whole gate area: 0.92 dB at worst (ss_hot, code 16,
    sample 2), 0.15 to 0.92 dB over the twelve runs, so the row is met.
 
-The gain found at code 40 is 1.227, because the drawn taps carry 32 fF of
-wiring that the schematic law deck does not have, and the one gain absorbs
-that ratio.
+The gain found at code 40 is 1.227 (1.8 dB). The law deck runs the detector
+schematic, which lost its estimated wire loads when the layout landed, while
+the drawn taps carry 32 fF of wiring each, so the one gain absorbs a tap ratio
+that the law does not know. This is a fix at the wrong depth and stays open as
+a known weakness: the law should come from the extracted detector, or the law
+deck should carry the tap wiring, and the trim then be made again.
 
 Detectors load the drains at ss_hot (detector_loading)
 ------------------------------------------------------

@@ -1,7 +1,7 @@
 # Drawn core of one way: hustel_array and hustel_detector, from the kit's device generators
 #
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/hustel_core.tcl
-# Writes build/layout/hustel_array.gds and build/layout/hustel_detector.gds.
+# Writes the GDS of both blocks and their merged extraction under build/layout.
 
 set build [file normalize [file join [file dirname [info script]] .. build layout]]
 file delete -force $build

@@ -4,7 +4,7 @@
 
 * windings
 * half 3.25 nH, whole primary 11.4 nH: with the damping and drain capacitance
-* the primary resonates inside the band and each way sees 160 to 240 ohm
+* the primary resonates inside the band and each way sees 148 to 236 ohm
 .param lhalf=3.25n
 * segment 0.925 nH sets that load from 50 ohm
 .param lseg=0.925n
@@ -78,7 +78,7 @@ CGB3 S4 VSS 200f
 CPA3 S3 DP3 50f
 CPB3 S4 DN3 50f
 
-* C_in graded along the chain
+* C_in graded along the chain, largest at the output end
 XCIN0 DP0 DN0 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ 135 fF
 XCIN1 DP1 DN1 sky130_fd_pr__cap_mim_m3_1 w=5.73 l=5.73 $ 69 fF
 XCIN2 DP2 DN2 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53 $ 27 fF
@@ -87,8 +87,9 @@ XCIN3 DP3 DN3 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ 9 fF
 * common-mode damping
 * DP and DN each reach a midpoint through 1.07 pF, and the midpoint reaches the
 * centre tap through 30 ohm. The differential mode sees only 0.54 pF across the
-* primary, so it is lossless tuning. The drain capacitance and this capacitor
-* tune alike, so keep their sum at 1.42 pF per side when the drain changes.
+* primary, so it is lossless tuning. C_in and C_bc below are tuned for 0.51 pF
+* on each drain (extracted array and tap); make combiner-tune moves C_in to
+* hold each way's differential capacitance when the drain changes.
 XDPM0 DP0 M0 sky130_fd_pr__cap_mim_m3_1 w=22.99 l=22.99 $ 1.07 pF
 XDNM0 DN0 M0 sky130_fd_pr__cap_mim_m3_1 w=22.99 l=22.99
 XRM0 M0 VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=4 $ 30 ohm, mostly contact heads

@@ -68,9 +68,4 @@ xbsink HOLD NB VSS VSS sky130_fd_pr__nfet_01v8 w=108 l=0.5 nf=12 ad=15.66 as=18.
 * 32 um, HOLD under 20 mV at the end of DISCH
 xbrst HOLD DISCHL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=18.32 ps=22.9
 
-* wire loads
-
-
-
-
 .ends hustel_detector
