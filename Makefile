@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/hustel_seq.sv rtl/hustel_seq_cosim.sv
 
-.PHONY: all rtl layout sim test check trim sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune pictures cbc clean
+.PHONY: all rtl layout sim test check trim sweep-model sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune pictures cbc clean
 
 all: rtl layout
 
@@ -44,6 +44,15 @@ check: rtl layout
 # test-pin law and gain, written to model/testpin_trim.tcl
 trim: rtl
 	$(TCLSH) bench/trim.tcl
+
+# real-number model over every code at the three corners, doc/sweeps/model.txt
+MODEL_CORNERS := tt ss_hot ff_cold
+sweep-model: rtl layout
+	$(MAKE) -j3 $(MODEL_CORNERS:%=build/sweep_model/%/model.txt)
+	$(TCLSH) bench/model.tcl join doc/sweeps/model.txt $(MODEL_CORNERS:%=build/sweep_model/%/model.txt)
+
+build/sweep_model/%/model.txt: bench/model.tcl bench/model_runs.tcl model/hustel_model.sv
+	$(TCLSH) bench/model.tcl build/sweep_model/$* $*
 
 # C_bc in the whole chip at tt, 1.6 and 2.0 GHz, from 5 to 20 units (13 tuned), doc/sweeps/cbc.txt
 CBC_POINTS := $(foreach m,5 8 10 13 16 20,$(foreach f,1600 2000,build/points/cbc_$(m)_$(f).txt))

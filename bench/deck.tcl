@@ -168,6 +168,16 @@ proc deck::setup {usage names} {
     return $setting
 }
 
+# Models and leaf cells: sign-off's header and netlist, or the standalone ones
+proc deck::cells_header {setting} {
+    if {[dict get $setting signoff]} {
+        # an analog configuration gives only its drawn block
+        set lines [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+        return [concat $lines [leaf_includes [defined_cells $::env(SIGNOFF_NETLIST)]]]
+    }
+    return [concat [standalone_header [dict get $setting corner]] [leaf_includes]]
+}
+
 # Whole chip in a deck: models and cells, supplies, carrier, inputs and loads.
 # test and strobe are the source values of TEST and STROBE. options may give
 # amp, a source value for each AMP bit from bit 0 up, and carp and carn, the
@@ -177,15 +187,7 @@ proc deck::chip {title setting top fcarrier test strobe {extra {}} {options {}}}
     set vdd [dict get $setting vdd]
     set cycle [expr {1.0 / $fcarrier}]
     set edge 60e-12
-    set lines [list "* $title"]
-    if {[dict get $setting signoff]} {
-        # an analog configuration gives only its drawn block
-        lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
-        set lines [concat $lines [leaf_includes [defined_cells $::env(SIGNOFF_NETLIST)]]]
-    } else {
-        set lines [concat $lines [standalone_header [dict get $setting corner]] [leaf_includes]]
-    }
-    set lines [concat $lines [level_includes] $extra]
+    set lines [concat [list "* $title"] [cells_header $setting] [level_includes] $extra]
     lappend lines \
         ".options klu" \
         ".model hustel_seq_model d_cosim delay=10p simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/hustel_seq.vvp\"\]" \
