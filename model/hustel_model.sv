@@ -102,34 +102,44 @@ module hustel_model (
     return knee_i[knee_count-1];
   endfunction
 
-  // Fundamental (harmonic 1) and mean (harmonic 0) of the half-cycle current pulse
-  // while the drain swings by amplitude about VDRAIN, both relative to a square pulse.
-  function automatic real pulse_share(input real amplitude, input int harmonic);
-    real sum, angle;
-    sum = 0.0;
+  // Mean, in-phase and quadrature fundamental of the half-cycle current pulse of
+  // the cells of one side, relative to a square pulse, while that side's drain
+  // swings by amplitude about VDRAIN. The drain trough sits load_angle after the
+  // middle of the pulse, so a reactive load clips the pulse unevenly and turns
+  // the phase of its fundamental.
+  task automatic pulse(input real amplitude, input real load_angle,
+                       output real mean, output real in_phase, output real quadrature);
+    real angle, current;
+    mean = 0.0;
+    in_phase = 0.0;
+    quadrature = 0.0;
     for (int step = 0; step < ANGLES; step++) begin
       angle = -PI / 2.0 + PI * (step + 0.5) / ANGLES;
-      sum += knee(vdrain - amplitude * $cos(angle)) * (harmonic == 1 ? $cos(angle) : 1.0);
+      current = knee(vdrain - amplitude * $cos(angle + load_angle));
+      mean += current / ANGLES;
+      in_phase += current * $cos(angle) * PI / ANGLES / 2.0;
+      quadrature += current * $sin(angle) * PI / ANGLES / 2.0;
     end
-    return harmonic == 1 ? sum * PI / ANGLES / 2.0 : sum / ANGLES;
-  endfunction
+  endtask
 
-  // Drain amplitude A that solves A = A_linear * share(A), by bisection
-  function automatic real drain_amplitude(input real linear);
-    real low, high, middle;
+  // Drain amplitude A that solves A = A_linear * |share(A)|, by bisection
+  task automatic drain_amplitude(input real linear, input real load_angle, output real amplitude);
+    real low, high, middle, mean, in_phase, quadrature;
     low = 0.0;
     high = linear;
     for (int step = 0; step < BISECTIONS; step++) begin
       middle = (low + high) / 2.0;
-      if (middle < linear * pulse_share(middle, 1)) low = middle;
+      pulse(middle, load_angle, mean, in_phase, quadrature);
+      if (middle < linear * $sqrt(in_phase ** 2 + quadrature ** 2)) low = middle;
       else high = middle;
     end
-    return (low + high) / 2.0;
-  endfunction
+    amplitude = (low + high) / 2.0;
+  endtask
 
   // four ways into RFOUT, and the swing of the way the mux picks (none for the replica)
   always @(code or sel or loaded) begin
-    real current_re, current_im, current_dc, linear, share;
+    real current_re, current_im, current_dc, linear, load_angle;
+    real mean, in_phase, quadrature, way_re, way_im;
     real out_re, out_im, supply;
     current_re = 0.0;
     current_im = 0.0;
@@ -145,11 +155,23 @@ module hustel_model (
     supply = 0.0;
     for (int way = 0; way < WAYS; way++) begin
       linear = $sqrt((zway_re[way] ** 2 + zway_im[way] ** 2) * (current_re ** 2 + current_im ** 2)) / 2.0;
-      swing[way] = loaded ? drain_amplitude(linear) : 0.0;
-      share = linear > 0.0 ? swing[way] / linear : 1.0;
-      out_re += share * (tway_re[way] * current_re - tway_im[way] * current_im);
-      out_im += share * (tway_re[way] * current_im + tway_im[way] * current_re);
-      supply += current_dc * (loaded ? pulse_share(swing[way], 0) : 0.0);
+      load_angle = $atan2(zway_im[way], zway_re[way]);
+      if (loaded) begin
+        drain_amplitude(linear, load_angle, swing[way]);
+        pulse(swing[way], load_angle, mean, in_phase, quadrature);
+      end else begin
+        swing[way] = 0.0;
+        mean = 0.0;
+        in_phase = 1.0;
+        quadrature = 0.0;
+      end
+
+      // way current: the cells' current turned by the clipped pulse, share in_phase - j quadrature
+      way_re = current_re * in_phase + current_im * quadrature;
+      way_im = current_im * in_phase - current_re * quadrature;
+      out_re += tway_re[way] * way_re - tway_im[way] * way_im;
+      out_im += tway_re[way] * way_im + tway_im[way] * way_re;
+      supply += current_dc * mean;
     end
     rfout_v = $sqrt(out_re ** 2 + out_im ** 2);
     rfout_deg = $atan2(out_im, out_re) * 180.0 / PI;
