@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/hustel_seq.sv rtl/hustel_seq_cosim.sv
 
-.PHONY: all rtl layout sim test check trim sweep-model sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune pictures cbc clean
+.PHONY: all rtl layout sim test check trim sweep-model sweep-band plots sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune pictures cbc clean
 
 all: rtl layout
 
@@ -53,6 +53,21 @@ sweep-model: rtl layout
 
 build/sweep_model/%/model.txt: bench/model.tcl bench/model_runs.tcl model/hustel_model.sv
 	$(TCLSH) bench/model.tcl build/sweep_model/$* $*
+
+# output power, efficiency, balance and drain swing over the band at the sign-off corners, doc/sweeps/band.txt
+BAND_POINTS := $(foreach c,tt ss_hot ff_cold,$(foreach f,1200 1400 1600 1800 2000,build/points/band_$(c)_$(f).txt))
+sweep-band: rtl layout
+	$(MAKE) -j4 $(BAND_POINTS)
+	$(TCLSH) bench/sweep_table.tcl doc/sweeps/band.txt "Band at the sign-off corners, code 63, drawn core extracted" \
+		"corner fcarrier pout_dbm drain_eff_pct balance_pct drain_peak_v drain_trough_v" $(BAND_POINTS)
+
+build/points/band_%.txt: bench/band_point.tcl
+	mkdir -p build/points
+	$(TCLSH) bench/band_point.tcl $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) $(lastword $(subst _, ,$*))e6 $@
+
+# datasheet plots in doc/ from the committed records, written with gnuplot
+plots:
+	$(TCLSH) doc/plots/plots.tcl
 
 # C_bc in the whole chip at tt, 1.6 and 2.0 GHz, from 5 to 20 units (13 tuned), doc/sweeps/cbc.txt
 CBC_POINTS := $(foreach m,5 8 10 13 16 20,$(foreach f,1600 2000,build/points/cbc_$(m)_$(f).txt))
