@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/hustel_seq.sv rtl/hustel_seq_cosim.sv
 
-.PHONY: all rtl layout sim test check trim sweep-model sweep-band plots sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune pictures cbc clean
+.PHONY: all rtl layout sim test check flow trim sweep-model sweep-band plots sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune pictures cbc clean
 
 all: rtl layout
 
@@ -40,6 +40,10 @@ check: rtl layout
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# sequencer through the stock OpenROAD flow on sky130hd, run folder build/flow
+flow:
+	$(TCLSH) bench/flow.tcl
 
 # test-pin law and gain, written to model/testpin_trim.tcl
 trim: rtl

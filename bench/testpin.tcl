@@ -27,7 +27,7 @@ if {![dict exists $strobes $code]} {
 # Timeline. Code 16 starts with 10 cycles at TEST low and AMP 63, so its first
 # reading shows that nothing carries over from reset. The other codes start in
 # test mode, after a 0.2 ns TEST low that resets the sequencer, and reach their
-# code with STROBEs of 0.5 ns every 1 ns. The first
+# code with the tester's fastest STROBEs, 1 ns high every 2 ns. The first
 # reading is taken at cycles 30 to 40 at the code, and each later one at cycles
 # 8 to 18 after the end of its 2 ns STROBE.
 set fcarrier 1.6e9
@@ -39,12 +39,12 @@ if {$code == 16} {
     set reference [expr {$testRise + $edge}]
 } else {
     set testRise 0.2e-9
-    set t 0.5e-9
+    set t [expr {$testRise + 1.0e-9}]
     for {set i 0} {$i < [dict get $strobes $code]} {incr i} {
-        lappend pulses [list $t 0.5e-9]
-        set t [expr {$t + 1.0e-9}]
+        lappend pulses [list $t 1.0e-9]
+        set t [expr {$t + 2.0e-9}]
     }
-    set reference [expr {$t - 0.5e-9 + $edge}]
+    set reference [expr {$t - 1.0e-9 + $edge}]
 }
 set windows [list [list [expr {$reference + 30 * $cycle}] [expr {$reference + 40 * $cycle}]]]
 set disch {}

@@ -3,7 +3,9 @@
 // While TEST is high every rising STROBE steps the source through way 0, 1, 2, 3 and
 // the replica, and after the replica steps the code through the list 16, 40, 63.
 // SEL is dropped and DISCH raised for as long as STROBE is high, so every reading
-// starts from an empty hold.
+// starts from an empty hold. Source and code are kept one-hot, with way 0 and code
+// 16 as the all-zero states, so every register loads from at most one gate and the
+// tester's 2 ns STROBE closes at the slow library corner.
 `timescale 1ns / 1ps
 
 module hustel_seq (
@@ -15,37 +17,37 @@ module hustel_seq (
     output logic       disch
 );
 
-  localparam logic [2:0] REPLICA = 3'd4;
-  localparam logic [1:0] LAST_CODE = 2'd2;
-
-  logic [1:0] code_index;
-  logic [2:0] source;
+  logic [4:1] source;  // ways 1 to 3, then the replica in bit 4
+  logic [2:1] step;    // code 40, then code 63
+  logic       way_zero;
+  logic       replica;
   logic [5:0] list_code;
+
+  assign way_zero = ~|source;
+  assign replica  = source[4];
 
   // step on STROBE, reset while TEST is low
   always_ff @(posedge strobe or negedge test) begin
     if (!test) begin
-      code_index <= 2'd0;
-      source <= 3'd0;
-    end else if (source == REPLICA) begin
-      source <= 3'd0;
-      code_index <= (code_index == LAST_CODE) ? 2'd0 : code_index + 2'd1;
+      source <= 4'b0000;
+      step   <= 2'b00;
     end else begin
-      source <= source + 3'd1;
+      source <= {source[3:1], way_zero};
+      if (replica) step <= {step[1], ~|step};
     end
   end
 
   // code list
   always_comb begin
-    case (code_index)
-      2'd0:    list_code = 6'd16;
-      2'd1:    list_code = 6'd40;
-      default: list_code = 6'd63;
+    case (step)
+      2'b01:   list_code = 6'd40;
+      2'b10:   list_code = 6'd63;
+      default: list_code = 6'd16;
     endcase
   end
 
   assign code  = test ? list_code : amp;
   assign disch = strobe | ~test;
-  assign sel   = (test && !strobe) ? (5'b00001 << source) : 5'b00000;
+  assign sel   = (test && !strobe) ? {source, way_zero} : 5'b00000;
 
 endmodule
