@@ -41,8 +41,10 @@ that covers it now. "Next" marks a run that is planned and not yet made.
        current within 1% from code 1 to 40 at tt; the 1.4 times wider switch
        has been run at code 63 only.
      - Array bench ``bench/array_cell.sp`` (``code`` parameter) at codes 1, 8,
-       16, 40 and 63 with the first switch width. The ``model`` dynamic-range
-       rows, ``agreement`` and the every-code sweep are next.
+       16, 40 and 63 with the first switch width. ``make sweep-codes`` records
+       every code in the whole chip at ff_cold. The ``model`` bench gives the
+       dynamic-range and monotonic rows at every corner, and ``agreement``
+       holds the model to the whole chip at codes 16 and 63.
    * - 3
      - Peak detection in weak inversion reads short of the tap amplitude by 2
        to 3 nVt, so a 157 mV tap at code 16 reads 1.7 to 2.8 dB low after a
@@ -72,7 +74,9 @@ that covers it now. "Next" marks a run that is planned and not yet made.
      - major
      - While TEST is low SEL is zero and DISCH high, and DISCH also opens a
        series switch in each follower's drain.
-     - ``tests/cases/hustel_seq_tb.sv`` checks the reset outputs in Icarus
+     - ``seqbench`` checks SEL at zero and DISCH high from power-up around the
+       model and counts unknown outputs after reset (sequencer_bench,
+       sequencer_reset); ``tests/cases/hustel_seq_tb.sv`` checks the RTL alone
        (``make test``). ``testpin`` starts with 30 cycles at TEST low and
        AMP 63 and prints hold_end_disch_mv, atest_end_disch_mv and
        vdd_disch_ma.
@@ -124,7 +128,8 @@ that covers it now. "Next" marks a run that is planned and not yet made.
      - major
      - Knee code recorded before the binary cells are changed.
      - ``make sweep-codes`` (``doc/sweeps/codes.txt``) gives the knee code at
-       ff_cold at 1.2 and 2.0 GHz. The ``model`` rows are next.
+       ff_cold at 1.2 and 2.0 GHz (44 and 46). The ``model`` rows
+       dynamic_range_1g2 and dynamic_range_2g0 run at every corner.
    * - 12
      - The follower gate reached 2.03 V at -40 C, and the law stopped at 2.1 V
        while ff_cold drains swing 2.6 V.
@@ -187,7 +192,7 @@ that covers it now. "Next" marks a run that is planned and not yet made.
 Changes made while building
 ---------------------------
 
-Three changes depart from the plan. They were worked through on the benches
+Five changes depart from the plan. They were worked through on the benches
 named here and have not had a separate review.
 
 .. list-table::
@@ -211,3 +216,17 @@ named here and have not had a separate review.
    * - The replica runs at four times the detector's current.
      - At equal current the law moved by 0.7 dB from -40 to 85 C.
      - ``make sweep-detector-law``.
+   * - The tester's fastest STROBE is 1 ns high every 2 ns, and the sequencer
+       keeps its source and code step one-hot.
+     - The kit's reset flip-flop alone needs about 1 ns at the slow library
+       corner, so a 1 ns STROBE cannot close through the stock flow.
+     - ``flow`` (setup and hold at both library corners with the 5% derate);
+       ``seqbench``; ``testpin`` strobes at 2 ns.
+   * - The model's parameters come from four block runs at the corner: the way
+       with its drains held at VDRAIN, the array's DC knee, the drain
+       admittance of the array and detector, and the combiner as a linear
+       network loaded with that admittance.
+     - Each runs in seconds, so the model and agreement benches fit the CI
+       budget, and each is on the netlist the transistor rows use.
+     - ``agreement`` at every corner; ``make sweep-model`` against
+       ``make sweep-codes``.

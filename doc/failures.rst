@@ -289,3 +289,38 @@ ngspice reads a MIM's capacitance including ``m`` but ``alter`` writes one
 unit, so a 15% corner on an ``m=4`` MIM first scaled it 4.6 times in the
 linear deck. The driver divides by ``@dev[m]`` and reads every device with
 ``let`` first, because ``alter`` on a misspelt device does nothing.
+
+Model low at code 63 by 0.57 dB
+-------------------------------
+The first model put each drain's small-signal conductance, conducting and off
+sides averaged, into the combiner run as a load resistor. The conducting
+cascode's output conductance (2.8 mS at 2.5 V) is already in the knee run's
+I-V curve, so the model counted it twice and gave 20.68 dBm at tt and 1.6 GHz,
+code 63, against 21.25 dBm from the whole chip. The combiner run now loads
+each drain with the off side's conductance alone, and the model gives
+21.23 dBm there (``bench/model.tcl`` standalone at tt, drawn core extracted).
+
+Model output phase flat over the code
+-------------------------------------
+The first model clipped each way's current pulse evenly about its middle, so
+only the different delays of the binary and unary drivers moved the output
+phase: 3 degrees over codes 8 to 63 at ff_cold and 1.2 GHz, where the
+every-code transistor sweep gives 19 degrees. The per-way load there is
+160 ohm at 45 degrees, so the drain trough falls late in the pulse and the
+knee cuts one flank more than the other. The model now places the trough at
+the load angle and takes both parts of the clipped pulse's fundamental. It
+gives 18 degrees over the same codes (``make sweep-model``).
+
+Sequencer too slow for a 1 ns STROBE
+------------------------------------
+The test-pin bench first reached its code with STROBEs of 0.5 ns every 1 ns.
+Through the stock OpenROAD flow at that period, with the 5% derate, setup at
+the slow library corner (ss_100C_1v60) missed by 1.43 ns. The kit's reset
+flip-flop alone takes 0.70 ns from clock to Q and 0.30 ns of setup there, so
+no next-state logic fits in 1 ns. At 2 ns the binary source counter still
+missed by 0.25 ns through its replica decode into the code-step enable. The
+source and the code step are now one-hot shift registers with way 0 and code
+16 as the all-zero states, the outputs that feed the decoder and the mux get
+a second period, and the sequencer closes at 2 ns with 0.08 ns of setup slack
+at the slow corner. The tester's fastest STROBE is 1 ns high every 2 ns, and
+``testpin`` now strobes at that rate.
