@@ -109,17 +109,21 @@ module hustel_model (
   // the phase of its fundamental.
   task automatic pulse(input real amplitude, input real load_angle,
                        output real mean, output real in_phase, output real quadrature);
-    real angle, current;
+    real angle, current, square;
     mean = 0.0;
     in_phase = 0.0;
     quadrature = 0.0;
+    square = 0.0;
     for (int step = 0; step < ANGLES; step++) begin
       angle = -PI / 2.0 + PI * (step + 0.5) / ANGLES;
       current = knee(vdrain - amplitude * $cos(angle + load_angle));
       mean += current / ANGLES;
-      in_phase += current * $cos(angle) * PI / ANGLES / 2.0;
-      quadrature += current * $sin(angle) * PI / ANGLES / 2.0;
+      in_phase += current * $cos(angle);
+      quadrature += current * $sin(angle);
+      square += $cos(angle);
     end
+    in_phase /= square;
+    quadrature /= square;
   endtask
 
   // Drain amplitude A that solves A = A_linear * |share(A)|, by bisection

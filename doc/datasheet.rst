@@ -1,0 +1,389 @@
+Hustel datasheet
+================
+
+Hustel is a digital polar power amplifier macro in SKY130 for the high-band
+transmitter of a cellular IoT chip. A 6-bit code sets the output amplitude and
+a differential carrier from 1.2 to 2.0 GHz sets its phase. Four ways of
+switched current cells (nfet_01v8 switches under g5v0d10v5 cascodes) drive the
+four primaries of a series-combining transformer, whose secondary runs from
+RFOUT through four segments and the balance-compensation capacitor C_bc to
+ground. C_bc evens the current along the secondary, and C_in graded along the
+chain does the rest, so the four ways see nearly the same load. In test mode a
+sequencer steps the code and a mux, so a tester can read each way's drain
+swing from a peak detector on one analog pin.
+
+The transformer is the specification's lumped model (k of 0.75, Q of 12) and
+sits outside the macro. The array and the detector of one way are drawn; the
+rest of the circuit is schematic.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Pin
+     - Dir
+     - Function
+   * - CARP, CARN
+     - in
+     - Differential carrier, 1.2 to 2.0 GHz, each side 0 V to VDD
+   * - AMP[5:0]
+     - in
+     - Amplitude code while TEST is low, static CMOS levels
+   * - TEST
+     - in
+     - High selects test mode; low holds the sequencer in reset
+   * - STROBE
+     - in
+     - Each rising edge steps the test sequence
+   * - RFOUT
+     - out
+     - RF output into 50 ohm
+   * - ATEST
+     - out
+     - Analog test pin, for a load of 5 pF in parallel with 1 Mohm
+   * - VDD
+     - supply
+     - Logic, drivers and detectors
+   * - VDRAIN
+     - supply
+     - Primary centre taps and cascode bias
+   * - VSS
+     - ground
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Corner names
+   * - VDD
+     - 1.71 to 1.89 V
+     - ss_hot, ff_cold
+   * - VDRAIN
+     - 2.375 to 2.625 V
+     - ss_hot, ff_cold
+   * - Temperature
+     - -40 to 85 C
+     - ff_cold, ss_hot
+   * - Carrier
+     - 1.2 to 2.0 GHz, from 50 ohm with 60 ps edges
+     -
+   * - STROBE
+     - period 2 ns or more, high for 1 ns or more, and 2 ns before a reading
+     -
+   * - TEST
+     - rises 1 ns or more before the next rising STROBE
+     -
+
+The typical corner (tt) is 1.8 V, 2.5 V and 27 C. The slow corner (ss_hot)
+has both supplies 5% low at 85 C with resistors and capacitors high, and the
+fast corner (ff_cold) has both 5% high at -40 C with resistors and capacitors
+low.
+
+Normal operation
+----------------
+
+With TEST low the code on AMP goes to all four ways at once. Every code step
+adds one unit of cell current: the low three bits switch binary cells of 1, 2
+and 4 units, and the top three bits switch up to seven unary cells of 8 units
+through a thermometer decoder. The unary lines reach their cells 0.3 ns apart,
+so a code step or a stopped carrier switches one unary cell at a time. At low
+codes the cells are current sources and the amplitude rises in even steps. At
+high codes the drains reach the cascode knee once a cycle and the amplitude
+flattens, most at ff_cold, where the cells carry the most current. The
+every-code transistor sweep puts the knee code at ff_cold at 44 (1.2 GHz) and
+46 (2.0 GHz), so the binary cells keep their full weights and every code
+between 0 and 63 gives a distinct amplitude with no gaps.
+
+A carrier that stops, high or low, turns every cell off within 2 ns of its
+last edge (1.27 to 1.54 ns at tt in ``tests/cases/carrier_activity.sp``), and
+the macro then draws 0.27 to 0.30 mA from VDRAIN (``make stopped-carrier``,
+``doc/sweeps/stopped_carrier.txt``).
+
+Test mode
+---------
+
+TEST rising starts the test sequence at code 16 with way 0 on ATEST. Each
+rising STROBE selects the next source, in the order way 0, 1, 2, 3 and the
+replica, and after the replica it steps the code through 16, 40 and 63 and
+back to 16. While STROBE is high, DISCH empties every hold and pulls ATEST
+down, so every reading rises from zero. A reading is valid from 30 carrier
+cycles after the code changes, or from 8 cycles after STROBE falls when only
+the source changed.
+
+The tester subtracts the replica's reading from a way's reading and turns the
+difference into drain amplitude through the nominal detector law and one gain
+(1.227), both in ``model/testpin_trim.tcl`` from ``make trim``. The law runs
+from 0.35 to 2.7 V of drain amplitude, which covers every corner's swing at
+code 63 without extrapolation (``make sweep-detector-law``).
+
+Results
+-------
+
+Every transistor figure below is from ``signoff run signoff/hustel.toml`` on
+commit 70a4966, with the drawn array and detector extracted in all four ways
+and every other block as its schematic with estimated wire loads. The model
+rows come from the real-number model in the same run, with its parameters
+taken from block runs at that corner on the same netlists. The sequencer rows
+come from its Icarus bench and the stock OpenROAD flow in the same run. The
+drawn blocks alone give the last two lines, in ``signoff run`` of
+``signoff/hustel_array.toml`` and ``signoff/hustel_detector.toml`` on the same
+commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 14 14 16
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - From
+   * - Output power, code 63, 1.6 GHz
+     - 17 dBm min
+     - 21.25 dBm
+     - 18.61 dBm
+     - 22.71 dBm
+     - extracted core
+   * - Output power, code 63, 1.2, 1.6 and 2.0 GHz
+     - 17 dBm min
+     - 19.11 dBm
+     - **15.02 dBm**
+     - 21.66 dBm
+     - extracted core
+   * - Drain efficiency, code 63, 1.6 GHz
+     - 25% min
+     - 39.92%
+     - 30.09%
+     - 42.30%
+     - extracted core
+   * - Way balance, 2.0 GHz, worst of 3 mismatch samples
+     - 6% max
+     - 4.21%
+     - 4.48%
+     - 3.34%
+     - extracted core
+   * - Peak cascode drain, 1.2 to 2.0 GHz
+     - 5.5 V max at ff_cold
+     -
+     -
+     - **5.58 V**
+     - extracted core
+   * - Test-pin error, codes 16 and 63, worst of 2 mismatch samples
+     - 1 dB max
+     - 0.29 dB
+     - 0.92 dB
+     - 0.81 dB
+     - extracted core
+   * - Supply power, 1.6 GHz
+     - 500 mW max at tt
+     - 363.4 mW
+     - 267.3 mW
+     - 474.6 mW
+     - extracted core
+   * - Output power moved by the detectors
+     - 0.1 dB max
+     - 0.049 dB
+     - **0.181 dB**
+     - 0.018 dB
+     - extracted core
+   * - Dynamic range, code 63 over code 1, 1.2 GHz
+     - 30 dB min
+     - 34.33 dB
+     - 34.86 dB
+     - 33.33 dB
+     - model
+   * - Dynamic range, code 63 over code 1, 2.0 GHz
+     - 30 dB min
+     - 34.82 dB
+     - 35.19 dB
+     - 33.25 dB
+     - model
+   * - Falling code steps at 1.2, 1.6 and 2.0 GHz
+     - none
+     - 0
+     - 0
+     - 0
+     - model
+   * - Model against transistors, codes 16 and 63, 1.6 GHz
+     - 0.5 dB max
+     - 0.047 dB
+     - 0.164 dB
+     - 0.156 dB
+     - model and extracted core
+   * - Drain efficiency at 6 dB back-off, 1.6 GHz (stretch)
+     - 15% min
+     - 20.36%
+     - 15.16%
+     - 23.40%
+     - model
+   * - Output phase spread, codes 8 to 63, 1.6 GHz (stretch)
+     - 12 deg max
+     - 6.56 deg
+     - 8.06 deg
+     - 5.89 deg
+     - model
+   * - Drawn array alone, output power, 1.6 GHz
+     - 17 dBm min
+     - 21.25 dBm
+     - 18.61 dBm
+     - 22.71 dBm
+     - extracted array
+   * - Drawn detector alone, output power moved
+     - 0.1 dB max
+     - 0.049 dB
+     - **0.181 dB**
+     - 0.018 dB
+     - extracted detector
+
+Figures in bold miss their limit. The supply power is bound at tt only and
+the cascode drain peak at ff_cold only, as the specification sets them. The
+dynamic-range rows use code 1, where the cells are current sources, against
+code 63, where ff_cold is deepest into the knee.
+
+The model agrees with the whole chip at 1.6 GHz as follows (dBm, same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, code 16
+     - Chip, code 16
+     - Model, code 63
+     - Chip, code 63
+   * - tt
+     - 11.93
+     - 11.89
+     - 21.23
+     - 21.25
+   * - ss_hot
+     - 8.00
+     - 7.94
+     - 18.77
+     - 18.61
+   * - ff_cold
+     - 15.60
+     - 15.57
+     - 22.56
+     - 22.71
+
+The test sequencer, in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - Failures of the self-checking bench around the model
+     - none
+     - 0
+   * - Unknown outputs after reset in Icarus
+     - none
+     - 0
+   * - Violations after detailed routing
+     - none
+     - 0
+   * - Setup slack at ss_100C_1v60 with a 5% derate, 2 ns STROBE
+     - 0 ns min
+     - 0.084 ns
+   * - Hold slack at ss_100C_1v60
+     - 0 ns min
+     - 0.846 ns
+   * - Setup slack at ff_n40C_1v95
+     - 0 ns min
+     - 1.057 ns
+   * - Hold slack at ff_n40C_1v95
+     - 0 ns min
+     - 0.272 ns
+
+The drawn array covers 4140 um2 and the drawn detector 10938 um2 of one way,
+from the LVS check of the two drawn blocks' configurations.
+
+Over the band
+-------------
+
+.. figure:: plot_band.png
+
+   Output power and drain efficiency at code 63 from 1.2 to 2.0 GHz at the
+   three corners, drawn core extracted (``make sweep-band``, recorded in
+   ``doc/sweeps/band.txt``).
+
+The output peaks between 1.4 and 1.6 GHz. At ss_hot it stays at 17.9 dBm or more from
+1.2 to 1.6 GHz but falls to 16.8 dBm at 1.8 GHz and 15.0 dBm at 2.0 GHz,
+where the combiner's load is lowest and the slow cells run out of current
+before the knee. Drain efficiency falls with it, to 12.6% at ss_hot and
+2.0 GHz.
+
+Amplitude and phase against the code
+------------------------------------
+
+.. figure:: plot_codes.png
+
+   Output amplitude and phase, relative to code 63, against the code at 1.2,
+   1.6 and 2.0 GHz from the model at the three corners (``make sweep-model``,
+   ``doc/sweeps/model.txt``), with the every-code transistor sweep at ff_cold
+   (``make sweep-codes``, ``doc/sweeps/codes.txt``) as points.
+
+The model's phase steps at codes 8, 16, 24 and so on because the binary cells
+switch about 30 ps later than the unary cells (the model's way run at tt and
+1.6 GHz). Above the knee the
+phase turns by up to 18 degrees at ff_cold and 1.2 GHz, where the per-way load
+is 45 degrees inductive and the knee clips one flank of each current pulse
+more than the other. The transistor sweep shows the same turn.
+
+Test-pin reading
+----------------
+
+.. figure:: plot_testpin.png
+
+   Reading above the replica against drain amplitude for one way's detector,
+   schematic, at tt and 27 C (the nominal law) and at -40 and 85 C, ss_hot
+   and ff_cold (``make sweep-detector-law``, ``doc/sweeps/detector_law.txt``).
+   The other curves are drawn from their recorded errors against the law.
+
+Drawn core
+----------
+
+.. figure:: hustel_array.png
+
+   Array of one way: the DP and DN sides mirror each other about the centre
+   line, and the unary cells sit in common-centroid order along the drain
+   straps (``make pictures``).
+
+.. figure:: hustel_detector.png
+
+   Detector of one way: the follower pair interdigitated with dummies, the
+   tap capacitors side by side over it (``make pictures``).
+
+Known limits
+------------
+
+Three rows are not met, each after three or more recorded attempts.
+
+* At ss_hot the output is 15.0 dBm at 2.0 GHz. More cell current would bring
+  it up, but the ff_cold cells carry about 1.8 times the ss_hot current, and
+  their drains already peak at 5.58 V.
+* At ff_cold the cascode drains peak at 5.58 V at 1.4 GHz, over the 5.5 V
+  limit. The drains reach 0.1 V once a cycle there, so the fundamental alone
+  peaks near 5.15 V and the common mode and harmonics add the rest.
+* The detectors move the output by 0.18 dB at ss_hot. With TEST low the reset
+  holds the followers' sources at VSS while they conduct, so their whole gate
+  capacitance loads the taps.
+
+The model takes the cascode knee from a DC sweep of the array and the per-way
+load from a linear run of the combiner, so it leaves out the drain
+capacitance's dependence on swing. At code 63 it gives 0.1 to 0.5 dB more
+than the band record at 1.2 and 2.0 GHz, most at ff_cold and 1.2 GHz
+(22.17 dBm from the model, 21.66 dBm from the transistors).
+The back-off efficiency at ss_hot, 15.2%, is a model figure close to its
+stretch goal.

@@ -35,12 +35,23 @@ The array and the detector of one way are drawn by `layout/hustel_core.tcl`
 in Magic from the kit's device generators, pass the kit's DRC and LVS, and run
 extracted in all four ways of every whole-chip bench.
 
+`model/hustel_model.sv` is a real-number SystemVerilog model of the macro for
+chip simulations. It runs the sequencer RTL, sums each way's cell current
+through the combiner, and limits each way at the cascode knee. Its parameters
+come from four short block runs at the corner: the way with its drains held at
+VDRAIN, a DC sweep of the array's knee, the drain admittance of the array and
+detector, and the combiner as a linear network. The sequencer
+(`rtl/hustel_seq.sv`) keeps its source and code step one-hot and goes through
+the stock OpenROAD flow on sky130hd at the tester's 2 ns STROBE. The datasheet
+is `doc/datasheet.rst`.
+
 ## Results
 
-The figures below come from the transistors: every block is its schematic
-with estimated wire loads, except the array and the detector, which run as
-their extraction from the drawn layout in all four ways, and the transformer,
-which is the specification's lumped model. Each names the run that made it.
+The transistor figures below come from every block as its schematic with
+estimated wire loads, except the array and the detector, which run as their
+extraction from the drawn layout in all four ways, and the transformer, which
+is the specification's lumped model. The model figures come from the
+real-number model with parameters from block runs on the same netlists.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -48,37 +59,48 @@ which is the specification's lumped model. Each names the run that made it.
 | Output power over 1.2 to 2.0 GHz | 17 dBm or more | 19.11 to 21.25 dBm | 15.02 to 18.61 dBm | 21.66 to 22.71 dBm |
 | Drain efficiency at 1.6 GHz | 25% or more | 39.92% | 30.09% | 42.30% |
 | Way balance at 2.0 GHz, 3 mismatch samples | 6% or less | 3.51 to 4.21% | 3.70 to 4.48% | 2.12 to 3.34% |
-| Peak cascode drain, 1.2 to 2.0 GHz | 5.5 V or less at ff_cold | 4.13 to 4.69 V | 3.43 to 4.03 V | 5.04 to 5.58 V |
+| Peak cascode drain, 1.2 to 2.0 GHz | 5.5 V or less at ff_cold | | | 5.04 to 5.58 V |
 | Test-pin error, codes 16 and 63, 2 mismatch samples | 1 dB or less | 0.29 dB | 0.92 dB | 0.81 dB |
 | Supply power at 1.6 GHz | 500 mW or less at tt | 363.4 mW | 267.3 mW | 474.6 mW |
 | Output power moved by the detectors | 0.1 dB or less | 0.049 dB | 0.181 dB | 0.018 dB |
+| Dynamic range at 1.2 GHz (model) | 30 dB or more | 34.33 dB | 34.86 dB | 33.33 dB |
+| Dynamic range at 2.0 GHz (model) | 30 dB or more | 34.82 dB | 35.19 dB | 33.25 dB |
+| Falling code steps at 1.2, 1.6 and 2.0 GHz (model) | none | 0 | 0 | 0 |
+| Model against the chip, codes 16 and 63, 1.6 GHz | 0.5 dB or less | 0.047 dB | 0.164 dB | 0.156 dB |
+| Drain efficiency at 6 dB back-off (model, stretch) | 15% or more | 20.36% | 15.16% | 23.40% |
+| Phase spread over codes 8 to 63 (model, stretch) | 12 deg or less | 6.56 deg | 8.06 deg | 5.89 deg |
 | Drain trough at 1.6 GHz | budget 0.6 V or less at ss_hot | 0.35 V | 0.73 V | 0.15 V |
 | Common mode at 2f, 1.6 GHz | budget 0.25 V | 0.05 V | 0.03 V | 0.21 V |
-| Follower gate peak, 1.2 to 2.0 GHz | budget 1.98 V | 1.08 V | 0.87 V | 1.31 V |
-| Thin-oxide switch drain peak, 1.2 to 2.0 GHz | budget 1.98 V | 1.05 V | 0.93 V | 1.22 V |
+| Follower gate peak, every `band` run | budget 1.98 V | 1.08 V | 0.87 V | 1.31 V |
+| Thin-oxide switch drain peak, every `band` run | budget 1.98 V | 1.05 V | 0.93 V | 1.22 V |
 
-Every cell of the table comes from `signoff run signoff/hustel.toml` in the
-fresh-clone `.ci/run` on commit 5c3d6c5 (report in
-`build/signoff/hustel/report.json`): `band` at 1.2,
-1.6 and 2.0 GHz at every corner, also 1.4 and 1.8 GHz at ff_cold, three
-mismatch samples at 2.0 GHz; `testpin` at codes 16 and 63 with two mismatch
-samples; `loading` at each corner. The last four lines are budgets of the
-plan, printed by the same `band` runs; the switch drain samples two cells of
-ways 0 and 3. The drawn
-blocks alone, in `signoff/hustel_array.toml` and `signoff/hustel_detector.toml`,
-give the same output power and loading (SIGNOFF PASS and OPEN).
+The sequencer's bench around the model finds no failure and no unknown output
+after reset. Through the stock flow it routes with no violation, and with the
+5% derate at the 2 ns STROBE it has 0.084 ns of setup and 0.846 ns of hold
+slack at ss_100C_1v60 and 1.057 ns and 0.272 ns at ff_n40C_1v95.
 
-The amplifier meets its power, efficiency, balance, test-pin and supply rows
-at every corner, with three rows open. At ss_hot the output falls to
-15.0 dBm at 2.0 GHz, where the load is lowest and the cells run out of current
-before the knee. At ff_cold the drains reach 0.1 V once a cycle, so they peak
-at 5.58 V, over the 5.5 V row. Both come from the ff_cold cells carrying
-about 1.8 times the ss_hot current: more current for ss_hot raises the ff_cold peak.
-The detectors move the output by 0.18 dB at ss_hot, mostly with TEST low,
-when the reset holds the followers' sources at VSS. The attempts behind each
-open row are in `doc/failures.rst`, and `signoff/pending` lists them with the
-parts not built yet (the real-number model, the sequencer's sign-off bench and
-flow, the datasheet).
+Every figure above comes from `signoff run signoff/hustel.toml` on commit
+70a4966 (`band` at 1.2, 1.6 and 2.0 GHz at every corner, also 1.4 and 1.8 GHz
+at ff_cold, three mismatch samples at 2.0 GHz; `testpin` at codes 16 and 63
+with two mismatch samples; `loading`, `model` and `agreement` at each corner;
+`seqbench` and `flow` once). The last four lines of the table are budgets of
+the plan, printed by the same `band` runs; the switch drain samples two cells
+of ways 0 and 3. The drawn blocks alone, in
+`signoff/hustel_array.toml` and `signoff/hustel_detector.toml`, give the same
+output power and loading.
+
+The amplifier meets its power, efficiency, balance, test-pin, supply,
+dynamic-range, monotonic and model rows at every corner, and the sequencer
+meets its bench, reset, route and slack rows. Three rows stay open. At ss_hot
+the output falls to 15.0 dBm at 2.0 GHz, where the load is lowest and the
+cells run out of current before the knee. At ff_cold the drains reach 0.1 V
+once a cycle, so they peak at 5.58 V, over the 5.5 V row. Both come from the
+ff_cold cells carrying about 1.8 times the ss_hot current: more current for
+ss_hot raises the ff_cold peak. The detectors move the output by 0.18 dB at
+ss_hot, mostly with TEST low, when the reset holds the followers' sources at
+VSS. The attempts behind each open row are in `doc/failures.rst`, and
+`signoff/pending` lists them with three recorded lines of `make crossed` and
+`make stopped-carrier` that miss their budgets.
 
 The recorded runs, all with the drawn core extracted:
 
@@ -92,8 +114,14 @@ The recorded runs, all with the drawn core extracted:
 | `doc/sweeps/stopped_carrier.txt` | VDRAIN current 0.27 to 0.30 mA with the carrier stopped either way, drain peak 5.52 V at ff_cold after the step from 63 to 0 |
 | `doc/sweeps/detector_law.txt` | law error after one gain within 0.73 dB from -40 to 85 C and at both corners from 0.35 V up, follower gate 1.88 V at most, tap 285 to 319 mV at code 16 |
 | `doc/sweeps/crossed.txt` | every block at its budgets at the four crossed corners except three lines, listed in `signoff/pending` |
+| `doc/sweeps/band.txt` | at code 63 from 1.2 to 2.0 GHz: 19.11 to 21.25 dBm at tt, 15.02 to 19.29 dBm at ss_hot (under 17 dBm at 1.8 and 2.0 GHz), 21.66 to 22.71 dBm at ff_cold; drain efficiency 12.6% (ss_hot, 2.0 GHz) to 42.3% |
+| `doc/sweeps/model.txt` | the model over every code at three frequencies and corners: no falling step, code 63 over code 1 30.6 to 35.2 dB, within 0.51 dB of `band.txt` at code 63 |
 
 The drawn array covers 4140 um2 and the drawn detector 10938 um2 of one way.
+
+![Output power and drain efficiency over the band](doc/plot_band.png)
+
+![Output amplitude and phase against the code](doc/plot_codes.png)
 
 ![Drawn array of one way](doc/hustel_array.png)
 
@@ -102,9 +130,11 @@ The drawn array covers 4140 um2 and the drawn detector 10938 um2 of one way.
 ## Set-up
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice with d_cosim and
-Icarus, Magic, Tcl 8.6, and `signoff`, the sign-off tool of this flow. Only a
-last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
-means every failed item is on the pending list.
+Icarus, Magic, Tcl 8.6, OpenROAD-flow-scripts under `$FLOW_HOME` with
+OpenROAD, Yosys and OpenSTA, gnuplot with PNG output (Debian's gnuplot-nox)
+for `make plots`, and `signoff`, the sign-off tool of this flow. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
+every failed item is on the pending list.
 
 ```
 make layout   # drawn array and detector: GDS and merged extraction under build/layout
@@ -125,6 +155,10 @@ The longer runs are make targets whose results are committed in `doc/sweeps/`:
 | `make stopped-carrier` | carrier stopped high and low, restarted, code step from 63 to 0 |
 | `make sweep-detector-law` | detector law at -40, 27 and 85 C and at ss_hot and ff_cold |
 | `make crossed` | each block's shortest bench at the crossed corners |
+| `make sweep-band` | output power, efficiency, balance, drain peak and trough at tt, ss_hot and ff_cold from 1.2 to 2.0 GHz |
+| `make sweep-model` | the real-number model over every code at 1.2, 1.6 and 2.0 GHz at the three corners |
+| `make flow` | the sequencer through the stock OpenROAD flow, in `build/flow` |
+| `make plots` | datasheet plots in `doc/` from the records (gnuplot) |
 | `make trim` | test-pin law and gain (`model/testpin_trim.tcl`) |
 | `make pictures` | layout pictures in `doc/` |
 
@@ -139,11 +173,12 @@ Section II-A.
 | `spice/` | one leaf block a file, and the levels `hustel_way`, `hustel_pa` and `hustel`, which only connect leaves |
 | `layout/` | the Magic script that draws the array and the detector, and the picture generator |
 | `rtl/` | the test sequencer and its pin packing for d_cosim |
-| `bench/` | the `band` deck, the `testpin` and `loading` benches, block benches, measurements, trim and sweep scripts |
-| `model/` | the C_bc model and the committed test-pin trim |
+| `flow/` | the sequencer's design set-up for the stock OpenROAD flow |
+| `bench/` | the `band` deck, the `testpin`, `loading`, `model`, `agreement`, `seqbench` and `flow` benches, block benches, measurements, trim and sweep scripts |
+| `model/` | the real-number model, the C_bc model and the committed test-pin trim |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | Tcl tests of the measurements, the sequencer testbench, test decks, planted faults |
-| `doc/` | design review, failure notes, recorded sweeps, layout pictures |
+| `doc/` | datasheet, design review, failure notes, recorded sweeps, plots and their generator, layout pictures |
 
 ## CPU time
 
