@@ -235,7 +235,7 @@ commit.
    * - Drawn array alone, output power, 1.6 GHz
      - 17 dBm min
      - 21.25 dBm
-     - 18.61 dBm
+     - 18.63 dBm
      - 22.71 dBm
      - extracted array
    * - Drawn detector alone, output power moved
