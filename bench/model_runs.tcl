@@ -19,6 +19,18 @@ proc modelruns::finite {value} {
     return [expr {abs($value) < 1e300}]
 }
 
+# One deck in its own folder; returns the ngspice log
+proc modelruns::simulate {folder name lines} {
+    file mkdir $folder
+    deck::write [file join $folder $name.sp] $lines
+    deck::spiceinit $folder
+    deck::run_ngspice $folder $name.sp
+    set handle [open [file join $folder run.log] r]
+    set log [read $handle]
+    close $handle
+    return $log
+}
+
 proc modelruns::code_lines {vdd cycle} {
     variable steps
     variable lead
@@ -78,10 +90,7 @@ proc modelruns::way_run {setting fcarrier folder} {
         ".save i(vdp) i(vdn)" \
         ".tran [expr {$cycle / 64}] $stop [expr {($lead - 1) * $cycle}]" \
         ".control" "run" "set wr_singlescale" "set wr_vecnames" "wrdata way.dat i(vdp) i(vdn)" ".endc" ".end"]]
-    file mkdir $folder
-    deck::write [file join $folder way.sp] $lines
-    deck::spiceinit $folder
-    deck::run_ngspice $folder way.sp
+    simulate $folder way $lines
     return [way_cells_from [measure::read_table [file join $folder way.dat]] $fcarrier]
 }
 
@@ -138,10 +147,7 @@ proc modelruns::knee_run {setting folder} {
         "XBIAS vdrain vcas 0 hustel_bias" \
         ".dc VDP 0 $vdrain [expr {$vdrain / $knee_points}]" \
         ".control" "run" "set wr_singlescale" "set wr_vecnames" "wrdata knee.dat i(vdp)" ".endc" ".end"
-    file mkdir $folder
-    deck::write [file join $folder knee.sp] $lines
-    deck::spiceinit $folder
-    deck::run_ngspice $folder knee.sp
+    simulate $folder knee $lines
     return [knee_from [measure::read_table [file join $folder knee.dat]]]
 }
 
@@ -187,14 +193,7 @@ proc modelruns::drain_run {setting fcarrier folder} {
         "print -i(vdp)" \
         "alter @vdp\[acmag\]=0" "alter @vdn\[acmag\]=1" "run" \
         "print -i(vdn)" ".endc" ".end"
-    file mkdir $folder
-    deck::write [file join $folder drain.sp] $lines
-    deck::spiceinit $folder
-    deck::run_ngspice $folder drain.sp
-    set handle [open [file join $folder run.log] r]
-    set log [read $handle]
-    close $handle
-    return [drain_from $log $fcarrier]
+    return [drain_from [simulate $folder drain $lines] $fcarrier]
 }
 
 # Mean drain capacitance of the two states, and the conductance of the drain
@@ -246,14 +245,7 @@ proc modelruns::combiner_run {setting fcarrier drain folder} {
         lappend lines "run" "echo way $way" "print v(dp0)-v(dn0) v(dp1)-v(dn1) v(dp2)-v(dn2) v(dp3)-v(dn3) v(rfout)"
     }
     lappend lines ".endc" ".end"
-    file mkdir $folder
-    deck::write [file join $folder combiner.sp] $lines
-    deck::spiceinit $folder
-    deck::run_ngspice $folder combiner.sp
-    set handle [open [file join $folder run.log] r]
-    set log [read $handle]
-    close $handle
-    return [combiner_from $log]
+    return [combiner_from [simulate $folder combiner $lines]]
 }
 
 # Active drain impedance of each way (all four driven) and each way's transfer to RFOUT
@@ -316,7 +308,8 @@ proc modelruns::parameters {setting fcarrier knee folder} {
     return $path
 }
 
-# The model over every code in Icarus: one row {code amplitude phase dbm efficiency} a code
+# The model over every code in Icarus: one row {code amplitude phase dbm efficiency} a code,
+# with the drain current and way 0's drain amplitude read but not kept
 proc modelruns::sweep {parameters folder} {
     set image [file join $folder model_sweep.vvp]
     if {![file exists $image]} {
@@ -332,10 +325,10 @@ proc modelruns::sweep {parameters folder} {
 proc modelruns::sweep_from {output} {
     set rows {}
     foreach line [split $output "\n"] {
-        if {![regexp {^code (\d+) (\S+) (\S+) (\S+) (\S+)$} $line -> code amplitude phase dbm efficiency]} {
+        if {![regexp {^code (\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> code amplitude phase dbm efficiency current swing]} {
             continue
         }
-        foreach value [list $amplitude $phase $dbm $efficiency] {
+        foreach value [list $amplitude $phase $dbm $efficiency $current $swing] {
             if {![finite $value]} {
                 error "model printed '$line'"
             }
@@ -365,10 +358,7 @@ proc modelruns::chip_run {setting fcarrier code folder} {
         ".save v(rfout)" \
         ".tran [expr {$cycle / 64}] [expr {40.25 * $cycle}] [expr {29 * $cycle}]" \
         ".control" "run" "set wr_singlescale" "set wr_vecnames" "wrdata chip.dat v(rfout)" ".endc" ".end"
-    file mkdir $folder
-    deck::write [file join $folder chip.sp] $lines
-    deck::spiceinit $folder
-    deck::run_ngspice $folder chip.sp
+    simulate $folder chip $lines
     set table [measure::read_table [file join $folder chip.dat]]
     set phasor [measure::phasor [measure::column $table time] [measure::column $table v(rfout)] \
         $fcarrier [expr {30 * $cycle}] [expr {40 * $cycle}]]

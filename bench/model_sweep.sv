@@ -18,7 +18,8 @@ module hustel_model_sweep;
     strobe = 0;
     for (int code = 0; code < 64; code++) begin
       amp = code;
-      #1 $display("code %0d %.6e %.4f %.4f %.4f", code, rfout_v, rfout_deg, pout_dbm, drain_eff_pct);
+      #1 $display("code %0d %.9e %.6f %.6f %.9e %.9e %.9e", code, rfout_v, rfout_deg, pout_dbm, drain_eff_pct,
+                  drain_ma, model.swing[0]);
     end
     $finish;
   end

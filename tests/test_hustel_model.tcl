@@ -6,8 +6,8 @@ source [file join $root tests check.tcl]
 
 set build [file join $root build tests model]
 file mkdir $build
-set image [file join $build hustel_model_tb.vvp]
-if {[catch {exec iverilog -g2012 -o $image -s hustel_model_tb [file join $root tests cases hustel_model_tb.sv] \
+set image [file join $build model_sweep.vvp]
+if {[catch {exec iverilog -g2012 -o $image -s hustel_model_sweep [file join $root bench model_sweep.sv] \
         [file join $root model hustel_model.sv] [file join $root rtl hustel_seq.sv] 2>@1} message]} {
     puts "FAIL model testbench did not compile: $message"
     puts "0 passed, 1 failed"
@@ -39,13 +39,13 @@ proc parameters {name knee {angle 0.0}} {
     return $path
 }
 
-# rows {code rfout deg drain_ma efficiency swing} from one run
+# rows {rfout deg drain_ma efficiency swing} by code, from one run
 proc run {path} {
     global image
     set output [exec vvp -n $image +params=$path]
     set rows [dict create]
     foreach line [split $output "\n"] {
-        if {[regexp {^code (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> code rfout deg current efficiency swing]} {
+        if {[regexp {^code (\d+) (\S+) (\S+) \S+ (\S+) (\S+) (\S+)$} $line -> code rfout deg efficiency current swing]} {
             dict set rows $code [list $rfout $deg $current $efficiency $swing]
         }
     }

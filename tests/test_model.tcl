@@ -128,7 +128,7 @@ check combiner_missing_way {[raises {modelruns::combiner_from [string range $log
 # model output: 64 codes in order, or a failure
 set output ""
 for {set code 0} {$code < 64} {incr code} {
-    append output "code $code 1.0e-01 -5.0 1.0 2.0\n"
+    append output "code $code 1.0e-01 -5.0 1.0 2.0 30.0 0.5\n"
 }
 check sweep_rows {[llength [modelruns::sweep_from $output]] == 64}
 check sweep_short {[raises {modelruns::sweep_from [string range $output 0 [string last "code 63" $output]-1]}]}
