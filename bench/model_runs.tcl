@@ -129,6 +129,19 @@ proc modelruns::way_cells_from {table fcarrier} {
     return $cells
 }
 
+# Array and bias with every P-side cell on and every N-side cell off
+proc modelruns::conducting_array {vdd} {
+    set lines {}
+    foreach index {0 1 2 3 4 5 6 7 8 9} {
+        lappend lines "VSP$index sp$index 0 $vdd" "VSN$index sn$index 0 0"
+    }
+    lappend lines \
+        "XARRAY sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9" \
+        "+ vcas dp dn 0 hustel_array" \
+        "XBIAS vdrain vcas 0 hustel_bias"
+    return $lines
+}
+
 # Knee run: DC current of every conducting cell against its drain voltage
 proc modelruns::knee_run {setting folder} {
     variable knee_points
@@ -138,13 +151,8 @@ proc modelruns::knee_run {setting folder} {
         "VVDRAIN vdrain 0 $vdrain" \
         "VDP dp 0 $vdrain" \
         "VDN vdrain dn 0"]]
-    foreach index {0 1 2 3 4 5 6 7 8 9} {
-        lappend lines "VSP$index sp$index 0 $vdd" "VSN$index sn$index 0 0"
-    }
+    set lines [concat $lines [conducting_array $vdd]]
     lappend lines \
-        "XARRAY sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9" \
-        "+ vcas dp dn 0 hustel_array" \
-        "XBIAS vdrain vcas 0 hustel_bias" \
         ".dc VDP 0 $vdrain [expr {$vdrain / $knee_points}]" \
         ".control" "run" "set wr_singlescale" "set wr_vecnames" "wrdata knee.dat i(vdp)" ".endc" ".end"
     simulate $folder knee $lines
@@ -179,13 +187,8 @@ proc modelruns::drain_run {setting fcarrier folder} {
         "VDISCH disch 0 $vdd" \
         "VDP dp vdrain dc 0 ac 1" \
         "VDN dn vdrain dc 0 ac 0"]]
-    foreach index {0 1 2 3 4 5 6 7 8 9} {
-        lappend lines "VSP$index sp$index 0 $vdd" "VSN$index sn$index 0 0"
-    }
+    set lines [concat $lines [conducting_array $vdd]]
     lappend lines \
-        "XARRAY sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9" \
-        "+ vcas dp dn 0 hustel_array" \
-        "XBIAS vdrain vcas 0 hustel_bias" \
         "XDET dp dn vdb nb disch hold vdd 0 hustel_detector" \
         "XREPLICA disch vdb nb rhold vdd 0 hustel_replica" \
         ".ac lin 1 $fcarrier $fcarrier" \
