@@ -128,15 +128,15 @@ code 63 without extrapolation (``make sweep-detector-law``).
 Results
 -------
 
-Every transistor figure below is from ``signoff run signoff/hustel.toml`` on
-commit 70a4966, with the drawn array and detector extracted in all four ways
+Every transistor figure below is from ``signoff run signoff/hustel.toml`` in
+the fresh-clone ``.ci/run`` on commit 41a5384, with the drawn array and detector extracted in all four ways
 and every other block as its schematic with estimated wire loads. The model
 rows come from the real-number model in the same run, with its parameters
 taken from block runs at that corner on the same netlists. The sequencer rows
 come from its Icarus bench and the stock OpenROAD flow in the same run. The
 drawn blocks alone give the last two lines, in ``signoff run`` of
-``signoff/hustel_array.toml`` and ``signoff/hustel_detector.toml`` on the same
-commit.
+``signoff/hustel_array.toml`` and ``signoff/hustel_detector.toml`` in the same
+``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +198,7 @@ commit.
      - extracted core
    * - Dynamic range, code 63 over code 1, 1.2 GHz
      - 30 dB min
-     - 34.33 dB
+     - 34.34 dB
      - 34.86 dB
      - 33.33 dB
      - model
@@ -206,7 +206,7 @@ commit.
      - 30 dB min
      - 34.82 dB
      - 35.19 dB
-     - 33.25 dB
+     - 33.26 dB
      - model
    * - Falling code steps at 1.2, 1.6 and 2.0 GHz
      - none
@@ -216,15 +216,15 @@ commit.
      - model
    * - Model against transistors, codes 16 and 63, 1.6 GHz
      - 0.5 dB max
-     - 0.047 dB
-     - 0.164 dB
-     - 0.156 dB
+     - 0.044 dB
+     - 0.161 dB
+     - 0.157 dB
      - model and extracted core
    * - Drain efficiency at 6 dB back-off, 1.6 GHz (stretch)
      - 15% min
-     - 20.36%
-     - 15.16%
-     - 23.40%
+     - 20.35%
+     - 15.15%
+     - 23.39%
      - model
    * - Output phase spread, codes 8 to 63, 1.6 GHz (stretch)
      - 12 deg max
@@ -271,9 +271,9 @@ The model agrees with the whole chip at 1.6 GHz as follows (dBm, same run):
      - 18.77
      - 18.61
    * - ff_cold
-     - 15.60
+     - 15.59
      - 15.57
-     - 22.56
+     - 22.55
      - 22.71
 
 The test sequencer, in the same run:
@@ -383,7 +383,8 @@ Three rows are not met, each after three or more recorded attempts.
 The model takes the cascode knee from a DC sweep of the array and the per-way
 load from a linear run of the combiner, so it leaves out the drain
 capacitance's dependence on swing. At code 63 it gives 0.1 to 0.5 dB more
-than the band record at 1.2 and 2.0 GHz, most at ff_cold and 1.2 GHz
-(22.17 dBm from the model, 21.66 dBm from the transistors).
-The back-off efficiency at ss_hot, 15.2%, is a model figure close to its
+than the transistors at 1.2 and 2.0 GHz, most at ff_cold and 1.2 GHz
+(22.17 dBm in ``doc/sweeps/model.txt`` against 21.66 dBm in
+``doc/sweeps/band.txt``).
+The back-off efficiency at ss_hot, 15.15%, is a model figure close to its
 stretch goal.

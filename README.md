@@ -63,11 +63,11 @@ real-number model with parameters from block runs on the same netlists.
 | Test-pin error, codes 16 and 63, 2 mismatch samples | 1 dB or less | 0.29 dB | 0.92 dB | 0.81 dB |
 | Supply power at 1.6 GHz | 500 mW or less at tt | 363.4 mW | 267.3 mW | 474.6 mW |
 | Output power moved by the detectors | 0.1 dB or less | 0.049 dB | 0.181 dB | 0.018 dB |
-| Dynamic range at 1.2 GHz (model) | 30 dB or more | 34.33 dB | 34.86 dB | 33.33 dB |
-| Dynamic range at 2.0 GHz (model) | 30 dB or more | 34.82 dB | 35.19 dB | 33.25 dB |
+| Dynamic range at 1.2 GHz (model) | 30 dB or more | 34.34 dB | 34.86 dB | 33.33 dB |
+| Dynamic range at 2.0 GHz (model) | 30 dB or more | 34.82 dB | 35.19 dB | 33.26 dB |
 | Falling code steps at 1.2, 1.6 and 2.0 GHz (model) | none | 0 | 0 | 0 |
-| Model against the chip, codes 16 and 63, 1.6 GHz | 0.5 dB or less | 0.047 dB | 0.164 dB | 0.156 dB |
-| Drain efficiency at 6 dB back-off (model, stretch) | 15% or more | 20.36% | 15.16% | 23.40% |
+| Model against the chip, codes 16 and 63, 1.6 GHz | 0.5 dB or less | 0.044 dB | 0.161 dB | 0.157 dB |
+| Drain efficiency at 6 dB back-off (model, stretch) | 15% or more | 20.35% | 15.15% | 23.39% |
 | Phase spread over codes 8 to 63 (model, stretch) | 12 deg or less | 6.56 deg | 8.06 deg | 5.89 deg |
 | Drain trough at 1.6 GHz | budget 0.6 V or less at ss_hot | 0.35 V | 0.73 V | 0.15 V |
 | Common mode at 2f, 1.6 GHz | budget 0.25 V | 0.05 V | 0.03 V | 0.21 V |
@@ -79,8 +79,8 @@ after reset. Through the stock flow it routes with no violation, and with the
 5% derate at the 2 ns STROBE it has 0.084 ns of setup and 0.846 ns of hold
 slack at ss_100C_1v60 and 1.057 ns and 0.272 ns at ff_n40C_1v95.
 
-Every figure above comes from `signoff run signoff/hustel.toml` on commit
-70a4966 (`band` at 1.2, 1.6 and 2.0 GHz at every corner, also 1.4 and 1.8 GHz
+Every figure above comes from `signoff run signoff/hustel.toml` in the
+fresh-clone `.ci/run` on commit 41a5384 (`band` at 1.2, 1.6 and 2.0 GHz at every corner, also 1.4 and 1.8 GHz
 at ff_cold, three mismatch samples at 2.0 GHz; `testpin` at codes 16 and 63
 with two mismatch samples; `loading`, `model` and `agreement` at each corner;
 `seqbench` and `flow` once). The last four lines of the table are budgets of
@@ -182,16 +182,30 @@ Section II-A.
 
 ## CPU time
 
-One `band` run at tt and 1.6 GHz took 62 CPU-seconds and one `testpin` run at
-tt and code 63 took 284 CPU-seconds, each on one thread as a standalone run
-(`bench/run_deck.tcl` and `bench/testpin.tcl`) with the drawn core extracted,
-on this 8-core machine with one other simulation running. A whole
-`make check` makes 23 `band` runs for `signoff/hustel.toml` (3 frequencies at
-tt and ss_hot, 5 at ff_cold, 3 mismatch samples at 2.0 GHz at each corner, and
-3 for the planted fault), 3 more for `signoff/hustel_array.toml`, 12 `testpin`
-runs, and 6 `loading` runs of three chips each for the two configurations that
-run it. In the fresh-clone `.ci/run` on commit 5123c75 that work used
-8493 CPU-seconds (142 CPU-minutes), and the whole `.ci/run` took 1730 s on this
-8-core machine, 1727 s of it in `make check`. An earlier fresh-clone run on
-5c3d6c5 gave the same figures in 1784 s and 8557 CPU-seconds. On 2 cores the
-same work needs about 75 minutes.
+Each bench's CPU on one thread, from standalone runs with the drawn core
+extracted on this 8-core machine:
+
+| Bench | Run | CPU-seconds |
+|---|---|---|
+| `band` | tt, 1.6 GHz, 40 cycles | 62 |
+| `testpin` | tt, code 63, 10 STROBEs of 2 ns and five readings | 328 |
+| `model` | one corner: knee run, way, drain and combiner runs at three frequencies, three Icarus sweeps | 39 to 50 |
+| `agreement` | tt: block runs at 1.6 GHz and two whole-chip runs | 167 |
+| `flow` | the sequencer through the stock flow and STA at both library corners | 100 |
+| `seqbench` | the bench around the model in Icarus | under 1 |
+
+The `testpin` figure was taken while a whole CI run used the other cores; the
+same run with the earlier 1 ns STROBEs took 284 CPU-seconds on a quieter
+machine. It is over the plan's 300 CPU-second line because the code-63 run
+now spends 32 cycles on its STROBEs instead of 16.
+
+A whole `make check` makes, for `signoff/hustel.toml`, 23 `band` runs (3
+frequencies at tt and ss_hot, 5 at ff_cold, 3 mismatch samples at 2.0 GHz at
+each corner, and 3 for a planted fault), 12 `testpin` runs, 3 `loading` runs
+of three chips each, 3 `model` runs and 3 more for a planted fault, 3
+`agreement` runs, 2 `seqbench` runs and one `flow` run; 3 `band` runs for
+`signoff/hustel_array.toml`; and 3 `loading` runs for
+`signoff/hustel_detector.toml`. In the fresh-clone `.ci/run` on commit 41a5384
+that work used 9652 CPU-seconds (161 CPU-minutes, against the plan's 180), and
+the whole `.ci/run` took 1934 s on this 8-core machine, 1930 s of it in
+`make check`. On 2 cores the same work needs about 81 minutes.
