@@ -67,6 +67,9 @@ module hustel_model (
       while (!$feof(handle)) begin
         count = $fscanf(handle, "%s %d %f\n", name, index, value);
         if (count != 3) $fatal(1, "hustel_model: unreadable line in %s", path);
+        if (index < 0 || index >= (name == "cell_re" || name == "cell_im" || name == "cell_dc" ? CELLS :
+                                   name == "knee_v" || name == "knee_i" ? KNEE_POINTS : WAYS))
+          $fatal(1, "hustel_model: index %0d of %0s out of range", index, name);
         case (name)
           "vdrain": vdrain = value;
           "rload": rload = value;
@@ -88,6 +91,8 @@ module hustel_model (
       end
       $fclose(handle);
       if (knee_count < 2 || vdrain <= 0.0) $fatal(1, "hustel_model: %s lacks the knee or vdrain", path);
+      for (int point = 1; point < knee_count; point++)
+        if (knee_v[point] <= knee_v[point-1]) $fatal(1, "hustel_model: knee voltages do not rise in %s", path);
       loaded = 1;
     end
   end

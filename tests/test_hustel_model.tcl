@@ -105,5 +105,11 @@ set handle [open $path a]
 puts $handle "zway_mag 0 100"
 close $handle
 check unknown_name {[catch {exec vvp -n $image +params=$path}]}
+set path [parameters outside $flat]
+set handle [open $path a]
+puts $handle "cell_re 10 1e-3"
+close $handle
+check index_out_of_range {[catch {exec vvp -n $image +params=$path}]}
+check knee_not_rising {[catch {exec vvp -n $image +params=[parameters falling {{0.0 1.0} {2.0 1.0} {1.0 1.0}}]}]}
 
 report
