@@ -324,3 +324,14 @@ source and the code step are now one-hot shift registers with way 0 and code
 a second period, and the sequencer closes at 2 ns with 0.08 ns of setup slack
 at the slow corner. The tester's fastest STROBE is 1 ns high every 2 ns, and
 ``testpin`` now strobes at that rate.
+
+Unary lines crowded on a quick restart at ff_rc_high
+----------------------------------------------------
+``make crossed`` gives 0.143 ns between unary lines on the restart at ff with
+resistors and capacitors high, against the 0.15 ns budget. The carrier test
+restarts the carrier 3.8 ns after stopping it, but at that corner the lines
+take 4.7 ns to fall one after another, so the last RC nodes are still
+discharging when the restart drives them up again, and they cross the
+threshold close together. A copy of ``tests/cases/carrier_activity.sp`` that
+restarts 7.8 ns after the stop, run by ``bench/run_deck.tcl`` at ff_rc_high,
+gives 0.386 ns. No change has been tried; the line stays in the pending list.
