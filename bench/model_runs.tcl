@@ -53,8 +53,7 @@ proc modelruns::code_lines {vdd cycle} {
     return $lines
 }
 
-# Cells as ngspice sees them: drive, array and bias, and the detector with the
-# replica that biases it
+# Drive, array and bias of one way
 proc modelruns::way_cells {} {
     return {
         "XDRIVE kp kn g0 g1 g2 u1 u2 u3 u4 u5 u6 u7"

@@ -134,7 +134,7 @@ module seqbench;
     // normal mode, every AMP value, STROBE ignored
     drop_test("normal mode");
     for (int k = 0; k < 64; k++) begin
-      if (k % 2 == 0) pulse(0.5, 0.5, 6'((k + 1) * 23), $sformatf("normal mode, fast STROBE %0d", k));
+      if (k % 2 == 0) pulse(1.0, 1.0, 6'((k + 1) * 23), $sformatf("normal mode, fast STROBE %0d", k));
       else pulse(2.0, 3.0, 6'((k + 1) * 23), $sformatf("normal mode, slow STROBE %0d", k));
     end
     amp = 6'd0;
@@ -148,17 +148,17 @@ module seqbench;
     #1 check("normal mode, long STROBE ended");
     amp = 6'd63;
 
-    // test list twice round from AMP 63, fastest STROBE then slower
+    // test list twice round from AMP 63, the tester's fastest STROBE then slower
     raise_test("test list");
     for (int k = 0; k < 2 * CODES * SOURCES; k++)
-      pulse(0.5, 0.5, 6'(k * 37), $sformatf("test list, fast STROBE %0d", k));
+      pulse(1.0, 1.0, 6'(k * 37), $sformatf("test list, fast STROBE %0d", k));
     for (int k = 0; k < 8; k++) pulse(2.0, 3.0, 6'(k * 11), $sformatf("test list, slow STROBE %0d", k));
 
     // TEST falls mid-list and the list restarts
     drop_test("mid-list drop");
-    for (int k = 0; k < 4; k++) pulse(0.5, 0.5, 6'(k * 13), $sformatf("mid-list drop, STROBE %0d", k));
+    for (int k = 0; k < 4; k++) pulse(1.0, 1.0, 6'(k * 13), $sformatf("mid-list drop, STROBE %0d", k));
     raise_test("restart");
-    for (int k = 0; k < 7; k++) pulse(0.5, 0.5, 6'(60 - k), $sformatf("restart, STROBE %0d", k));
+    for (int k = 0; k < 7; k++) pulse(1.0, 1.0, 6'(60 - k), $sformatf("restart, STROBE %0d", k));
 
     // TEST falls while STROBE is high
     strobe = 1;
@@ -168,7 +168,7 @@ module seqbench;
     strobe = 0;
     #0.25 check("drop under STROBE, STROBE low");
     raise_test("restart after drop under STROBE");
-    for (int k = 0; k < 3; k++) pulse(0.5, 0.5, 6'd63, $sformatf("after drop under STROBE, STROBE %0d", k));
+    for (int k = 0; k < 3; k++) pulse(1.0, 1.0, 6'd63, $sformatf("after drop under STROBE, STROBE %0d", k));
 
     // 0.2 ns TEST low
     test = 0;

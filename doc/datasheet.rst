@@ -77,7 +77,8 @@ Operating conditions
      - 1.2 to 2.0 GHz, from 50 ohm with 60 ps edges
      -
    * - STROBE
-     - period 2 ns or more, high for 1 ns or more, and 2 ns before a reading
+     - period 2 ns or more, high for 1 ns or more, and for 2 ns on the STROBE
+       that starts a reading
      -
    * - TEST
      - rises 1 ns or more before the next rising STROBE
@@ -99,8 +100,8 @@ so a code step or a stopped carrier switches one unary cell at a time. At low
 codes the cells are current sources and the amplitude rises in even steps. At
 high codes the drains reach the cascode knee once a cycle and the amplitude
 flattens, most at ff_cold, where the cells carry the most current. The
-every-code transistor sweep puts the knee code at ff_cold at 44 (1.2 GHz) and
-46 (2.0 GHz), so the binary cells keep their full weights and every code
+every-code transistor sweep (``make sweep-codes``, drawn core extracted) puts
+the knee code at ff_cold at 44 (1.2 GHz) and 46 (2.0 GHz), so the binary cells keep their full weights and every code
 between 0 and 63 gives a distinct amplitude with no gaps.
 
 A carrier that stops, high or low, turns every cell off within 2 ns of its
@@ -117,7 +118,8 @@ replica, and after the replica it steps the code through 16, 40 and 63 and
 back to 16. While STROBE is high, DISCH empties every hold and pulls ATEST
 down, so every reading rises from zero. A reading is valid from 30 carrier
 cycles after the code changes, or from 8 cycles after STROBE falls when only
-the source changed.
+the source changed; ``testpin`` reads in these windows and prints how far the
+pin still moves in each.
 
 The tester subtracts the replica's reading from a way's reading and turns the
 difference into drain amplitude through the nominal detector law and one gain
@@ -334,8 +336,8 @@ Amplitude and phase against the code
    ``doc/sweeps/model.txt``), with the every-code transistor sweep at ff_cold
    (``make sweep-codes``, ``doc/sweeps/codes.txt``) as points.
 
-The model's phase steps at codes 8, 16, 24 and so on because the binary cells
-switch about 30 ps later than the unary cells (the model's way run at tt and
+The model's phase steps at codes 8, 16, 24 and so on because the unary cells
+switch about 30 ps later than the binary cells (the model's way run at tt and
 1.6 GHz). Above the knee the
 phase turns by up to 18 degrees at ff_cold and 1.2 GHz, where the per-way load
 is 45 degrees inductive and the knee clips one flank of each current pulse

@@ -33,7 +33,7 @@ set_output_delay {*}$outside -min 0.0 $outputs
 # against the next STROBE and leave out removal.
 set_false_path -hold -from [get_ports test]
 
-# SEL and DISCH are STROBE gated (the clock as data) and read ten carrier cycles later, so one period from the pin bounds them
+# SEL and DISCH are STROBE gated (the clock as data) and read eight or more carrier cycles later, so one period from the pin bounds them
 set strobe_outputs [get_ports {sel[*] disch}]
 set_max_delay $period -from [get_ports strobe] -to $strobe_outputs
 set_false_path -hold -from [get_ports strobe] -to $strobe_outputs
