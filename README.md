@@ -208,4 +208,8 @@ of three chips each, 3 `model` runs and 3 more for a planted fault, 3
 `signoff/hustel_detector.toml`. In the fresh-clone `.ci/run` on commit 41a5384
 that work used 9652 CPU-seconds (161 CPU-minutes, against the plan's 180), and
 the whole `.ci/run` took 1934 s on this 8-core machine, 1930 s of it in
-`make check`. On 2 cores the same work needs about 81 minutes.
+`make check`. On 2 cores the same work needs about 81 minutes. Two later
+fresh-clone runs of the same work, on 0fab580 and c5a596c, used 9196 and
+10182 CPU-seconds (153 and 170 CPU-minutes) in 1793 and 1952 s; the spread is
+the machine's other load, and the larger figure needs about 85 minutes on
+2 cores.
