@@ -68,6 +68,9 @@ lappend vectors v(xdut.xpa.rhold)
 foreach bit {0 1 2 3 4 5} {
     lappend vectors v(xdut.code$bit)
 }
+foreach line {0 1 2 3 4} {
+    lappend vectors v(xdut.sel$line)
+}
 lappend lines \
     ".save [join $vectors { }]" \
     ".tran [expr {$cycle / 64}] [expr {$stop + 0.25 * $cycle}]" \
@@ -85,7 +88,7 @@ if {[catch {
     deck::spiceinit $rundir
     deck::run_ngspice $rundir testpin.sp
     set table [measure::read_table [file join $rundir testpin.dat]]
-    set figures [testpin::figures $table $windows $disch $fcarrier $vdd]
+    set figures [testpin::figures $table $windows $disch $fcarrier $vdd $code]
 } message]} {
     puts stderr "testpin: $message"
     exit 1

@@ -51,15 +51,44 @@ proc testpin::load_trim {} {
     return [list $::testpin::trim::law $::testpin::trim::gain]
 }
 
-# Readings, swings and errors of one run. Windows are the five reading windows
-# (ways 0 to 3, then the replica); disch holds the DISCH pulses.
-proc testpin::figures {table windows disch fcarrier vdd {law {}} {gain {}}} {
+# Every window must read its own source at the requested code: the bus shows
+# the code, and SEL picks way k in window k and the replica in the last one.
+proc testpin::check_windows {table windows code vdd} {
+    set times [measure::column $table time]
+    set threshold [expr {0.5 * $vdd}]
+    foreach window $windows source {0 1 2 3 4} {
+        lassign $window t0 t1
+        set seen [measure::code_seen $table $t0 $t1 $vdd]
+        if {$seen != $code} {
+            error "window $source read code $seen, not $code"
+        }
+        foreach line {0 1 2 3 4} {
+            set values [measure::column $table v(xdut.sel$line)]
+            if {$line == $source} {
+                set low [measure::trough $times $values $t0 $t1]
+                if {$low < $threshold} {
+                    error "SEL$line falls to [format %.3f $low] V in the window of source $source"
+                }
+            } else {
+                set high [measure::peak $times $values $t0 $t1]
+                if {$high > $threshold} {
+                    error "SEL$line rises to [format %.3f $high] V in the window of source $source"
+                }
+            }
+        }
+    }
+}
+
+# Readings, swings and errors of one run at one code. Windows are the five
+# reading windows (ways 0 to 3, then the replica); disch holds the DISCH pulses.
+proc testpin::figures {table windows disch fcarrier vdd code {law {}} {gain {}}} {
     if {$law eq {}} {
         lassign [load_trim] law gain
     }
     if {[llength $windows] != 5} {
         error "testpin needs five reading windows"
     }
+    check_windows $table $windows $code $vdd
     set times [measure::column $table time]
     set atest [measure::column $table v(atest)]
 

@@ -24,7 +24,7 @@ check error_no_swing {[raises {testpin::error_db 1.0 0.0}]}
 # a made-up run: five windows of 10 cycles with known readings and drain swings
 set f 1.6e9
 set pi [expr {acos(-1)}]
-proc made_up_run {order} {
+proc made_up_run {order {garble {}}} {
     global f pi
     set windows {}
     for {set k 0} {$k < 5} {incr k} {
@@ -51,6 +51,9 @@ proc made_up_run {order} {
     foreach bit {0 1 2 3 4 5} {
         dict set table v(xdut.code$bit) {}
     }
+    foreach line {0 1 2 3 4} {
+        dict set table v(xdut.sel$line) {}
+    }
     set end [expr {250.0 / $f}]
     for {set i 0} {$i <= 250 * 64} {incr i} {
         set t [expr {$i / (64.0 * $f)}]
@@ -70,12 +73,27 @@ proc made_up_run {order} {
             dict lappend table v(xdut.xpa.dn$way) [expr {2.5 - $swing}]
             dict lappend table v(xdut.xpa.hold$way) 0.004
         }
+        # SEL one-hot on the window's source, unless garbled
+        set code 16
+        set high [list $window]
+        switch -- $garble {
+            sel_wrong { if {$window == 2} { set high 3 } }
+            sel_two { if {$window == 1} { set high {0 1} } }
+            sel_none { if {$window == 4} { set high {} } }
+            code_wrong { if {$window == 3} { set code 40 } }
+        }
         foreach bit {0 1 2 3 4 5} {
-            dict lappend table v(xdut.code$bit) [expr {(16 >> $bit) & 1 ? 1.8 : 0.0}]
+            dict lappend table v(xdut.code$bit) [expr {($code >> $bit) & 1 ? 1.8 : 0.0}]
+        }
+        foreach line {0 1 2 3 4} {
+            dict lappend table v(xdut.sel$line) [expr {$line in $high ? 1.8 : 0.0}]
         }
     }
+    if {$garble eq "sel_missing"} {
+        dict unset table v(xdut.sel2)
+    }
     set disch [list [list [expr {45.0 / $f}] [expr {48.0 / $f}]]]
-    return [testpin::figures $table $windows $disch $f 1.8 {{0.0 0.0} {1.0 2.0}} 1.1]
+    return [testpin::figures $table $windows $disch $f 1.8 16 {{0.0 0.0} {1.0 2.0}} 1.1]
 }
 foreach order {3 0} {
     set figures [made_up_run $order]
@@ -90,6 +108,11 @@ check code_seen {[dict get $figures code_seen] == 16}
 check replica_reading {[near [dict get $figures replica_mv] 70.0 0.1]}
 check hold_at_disch {[near [dict get $figures hold_end_disch_mv] 5.0 0.01]}
 check vdd_during_disch {[near [dict get $figures vdd_disch_ma] 12.0 0.01]}
-check four_windows_fail {[raises {testpin::figures [dict create] {{0 1} {1 2}} {} 1.6e9 1.8 {{0 0} {1 1}} 1.0}]}
+check four_windows_fail {[raises {testpin::figures [dict create] {{0 1} {1 2}} {} 1.6e9 1.8 16 {{0 0} {1 1}} 1.0}]}
+
+# a reading tied to the wrong source or code fails the run
+foreach garble {sel_wrong sel_two sel_none code_wrong sel_missing} {
+    check window_$garble {[raises {made_up_run 3 $garble}]}
+}
 
 report
