@@ -3,7 +3,10 @@
 .include spice/hustel_array.spice
 .include spice/hustel_bias.spice
 
-.param code=63 fc=1.6e9 rload=200 tedge=60p
+.param code=63
+.param fc=1.6e9
+.param rload=200
+.param tedge=60p
 .param period={1/fc} width={period/2-tedge} omega={6.283185307*fc}
 * halves of the combiner's primary, tuned with the extracted drain capacitance
 .param lhalf=3.6n cdrain=0.47p
@@ -52,6 +55,7 @@ BCOS cosine 0 v={(v(dp)-v(dn))*cos(omega*time)}
 BSIN sine 0 v={(v(dp)-v(dn))*sin(omega*time)}
 
 .csparam period={period}
+.csparam half={vdd/2}
 .options klu
 .tran {period/64} {40.25*period}
 
@@ -67,6 +71,14 @@ meas tran peak max v(dp) from=$&t0 to=$&t1
 meas tran trough min v(dp) from=$&t0 to=$&t1
 meas tran switch max v(xarray.p3) from=$&t0 to=$&t1
 meas tran cascode avg v(vcas) from=$&t0 to=$&t1
+meas tran rise0 when v(sp0)=$&half rise=1 from=$&t0
+meas tran rise1 when v(sp1)=$&half rise=1 from=$&t0
+meas tran rise2 when v(sp2)=$&half rise=1 from=$&t0
+meas tran rise3 when v(sp3)=$&half rise=1 from=$&t0
+meas tran rise9 when v(sp9)=$&half rise=1 from=$&t0
+meas tran fall0 when v(sp0)=$&half fall=1 from=$&t0
+meas tran fall3 when v(sp3)=$&half fall=1 from=$&t0
+meas tran fall9 when v(sp9)=$&half fall=1 from=$&t0
 let amplitude = 2*sqrt(fcos^2+fsin^2)/(t1-t0)
 let side = idrain*500
 echo "amplitude_v = $&amplitude"
@@ -75,5 +87,11 @@ echo "drain_peak_v = $&peak"
 echo "drain_trough_v = $&trough"
 echo "switch_peak_v = $&switch"
 echo "vcas_v = $&cascode"
+let unary_late_ps = 1e12*(rise3-rise0)
+let unary_late_fall_ps = 1e12*(fall3-fall0)
+let spread = 1e12*(max(max(rise0,rise1),max(rise2,max(rise3,rise9)))-min(min(rise0,rise1),min(rise2,min(rise3,rise9))))
+echo "unary_late_ps = $&unary_late_ps"
+echo "unary_late_fall_ps = $&unary_late_fall_ps"
+echo "rise_spread_ps = $&spread"
 .endc
 .end
