@@ -7,7 +7,7 @@ namespace eval modelruns {
     # codes of the way run: each adds one cell, binary cells first, then unary ones
     variable steps {1 2 4 8 16 24 32 40 48 56}
     variable lead 2
-    variable dwell 3
+    variable dwell 6
     variable knee_points 40
 }
 
@@ -60,7 +60,7 @@ proc modelruns::way_cells {} {
         "+ sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 vdd 0 hustel_drive"
         "XARRAY sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9"
         "+ vcas dp dn 0 hustel_array"
-        "XBIAS vdrain vcas 0 hustel_bias"
+        "XBIAS vdrain vcas vdd 0 hustel_bias"
     }
 }
 
@@ -90,7 +90,9 @@ proc modelruns::way_run {setting fcarrier folder} {
         ".tran [expr {$cycle / 64}] $stop [expr {($lead - 1) * $cycle}]" \
         ".control" "run" "set wr_singlescale" "set wr_vecnames" "wrdata way.dat i(vdp) i(vdn)" ".endc" ".end"]]
     simulate $folder way $lines
-    return [way_cells_from [measure::read_table [file join $folder way.dat]] $fcarrier]
+    set table [measure::read_table [file join $folder way.dat]]
+    deck::write [file join $folder settling.txt] [list [format "way_settling_pct %.6f" [way_settling_pct $table $fcarrier]]]
+    return [way_cells_from $table $fcarrier]
 }
 
 # Each cell's fundamental phasor of (iDP - iDN)/2 and mean of iDP + iDN, read
@@ -128,6 +130,36 @@ proc modelruns::way_cells_from {table fcarrier} {
     return $cells
 }
 
+# Largest change of the way's fundamental from the second last to the last
+# cycle of any step, in percent of that step's fundamental. Each cell is the
+# difference of two steps, so a step still drifting would land on the next cell.
+proc modelruns::way_settling_pct {table fcarrier} {
+    variable steps
+    variable lead
+    variable dwell
+    set cycle [expr {1.0 / $fcarrier}]
+    set times [measure::column $table time]
+    set difference {}
+    foreach a [measure::column $table i(vdp)] b [measure::column $table i(vdn)] {
+        lappend difference [expr {($a - $b) / 2.0}]
+    }
+    set worst 0.0
+    set number 0
+    foreach code $steps {
+        # a quarter cycle short of the next code line's edge
+        set t1 [expr {($lead + $dwell * ($number + 1) - 0.25) * $cycle}]
+        lassign [measure::phasor $times $difference $fcarrier [expr {$t1 - $cycle}] $t1] re1 im1
+        lassign [measure::phasor $times $difference $fcarrier [expr {$t1 - 2 * $cycle}] [expr {$t1 - $cycle}]] re0 im0
+        set size [expr {hypot($re1, $im1)}]
+        if {$size <= 0.0} {
+            error "way run has no fundamental at code $code"
+        }
+        set worst [expr {max($worst, 100.0 * hypot($re1 - $re0, $im1 - $im0) / $size)}]
+        incr number
+    }
+    return $worst
+}
+
 # Array and bias with every P-side cell on and every N-side cell off
 proc modelruns::conducting_array {vdd} {
     set lines {}
@@ -137,7 +169,7 @@ proc modelruns::conducting_array {vdd} {
     lappend lines \
         "XARRAY sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9" \
         "+ vcas dp dn 0 hustel_array" \
-        "XBIAS vdrain vcas 0 hustel_bias"
+        "XBIAS vdrain vcas vdd 0 hustel_bias"
     return $lines
 }
 
@@ -147,6 +179,7 @@ proc modelruns::knee_run {setting folder} {
     set vdd [dict get $setting vdd]
     set vdrain [dict get $setting vdrain]
     set lines [concat [list "* knee run"] [deck::cells_header $setting] [list \
+        "VVDD vdd 0 $vdd" \
         "VVDRAIN vdrain 0 $vdrain" \
         "VDP dp 0 $vdrain" \
         "VDN vdrain dn 0"]]
@@ -391,6 +424,79 @@ proc modelruns::falling_steps {rows} {
         }
     }
     return $count
+}
+
+# Smallest rise in dB from one code to the next over codes 1 to 63
+proc modelruns::smallest_step_db {rows} {
+    set smallest {}
+    for {set code 2} {$code < [llength $rows]} {incr code} {
+        set below [amplitude $rows [expr {$code - 1}]]
+        set above [amplitude $rows $code]
+        if {$below <= 0.0 || $above <= 0.0} {
+            error "code [expr {$code - 1}] or $code gives no output"
+        }
+        set step [expr {20.0 * log10($above / $below)}]
+        if {$smallest eq {} || $step < $smallest} {
+            set smallest $step
+        }
+    }
+    if {$smallest eq {}} {
+        error "no code steps to compare"
+    }
+    return $smallest
+}
+
+# Amplitude of every code from one section of a model or every-code record,
+# the section headed "# CORNER, F GHz:"
+proc modelruns::record_amplitudes {path corner fcarrier} {
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set heading [format "# %s, %.1f GHz:" $corner [expr {$fcarrier / 1e9}]]
+    set inside 0
+    set amplitudes {}
+    foreach line $lines {
+        if {[string first $heading $line] == 0} {
+            set inside 1
+            continue
+        }
+        if {!$inside || [string match "#*" $line]} {
+            continue
+        }
+        if {[string trim $line] eq {}} {
+            break
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields code amplitude
+        if {[llength $fields] < 2 || ![string is integer -strict $code] || ![finite $amplitude]
+                || $code != [llength $amplitudes]} {
+            error "$path: line '$line' of $corner at $fcarrier Hz is not a code and amplitude"
+        }
+        lappend amplitudes $amplitude
+    }
+    if {[llength $amplitudes] != 64} {
+        error "$path has [llength $amplitudes] codes of $corner at $fcarrier Hz, not 64"
+    }
+    return $amplitudes
+}
+
+# Rise in dB into each unary boundary code (8, 16 ... 56), model against chip,
+# as rows {code model_db chip_db}
+proc modelruns::boundary_steps {model chip} {
+    set rows {}
+    foreach code {8 16 24 32 40 48 56} {
+        set steps {}
+        foreach amplitudes [list $model $chip] {
+            set below [lindex $amplitudes [expr {$code - 1}]]
+            set above [lindex $amplitudes $code]
+            if {$below <= 0.0 || $above <= 0.0} {
+                error "no output at code [expr {$code - 1}] or $code"
+            }
+            lappend steps [expr {20.0 * log10($above / $below)}]
+        }
+        lappend rows [concat $code $steps]
+    }
+    return $rows
 }
 
 # Widest spread of output phase over a span of codes, each taken about the

@@ -40,7 +40,7 @@ XDRIVE kp kn g0 g1 g2 u1 u2 u3 u4 u5 u6 u7
 + sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 vdd 0 hustel_drive
 XARRAY sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9
 + vcas dp dn 0 hustel_array
-XBIAS vdrain vcas 0 hustel_bias
+XBIAS vdrain vcas vdd 0 hustel_bias
 
 * primary halves written from the drain end, load and tuning across the primary
 LA dp tap {lhalf}
