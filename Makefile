@@ -24,10 +24,11 @@ build/layout/hustel_array.gds: layout/hustel_core.tcl spice/hustel_array.spice s
 	$(MAGIC) layout/hustel_core.tcl > build/layout.log 2>&1 </dev/null || (tail -20 build/layout.log; exit 1)
 	test -s build/layout/hustel_array.spice && test -s build/layout/hustel_detector.spice
 
-# whole amplifier at tt, 1.6 GHz, code 63
+# whole amplifier at tt, 1.6 GHz, code 63, with the drawn core extracted as sign-off runs it
 sim: rtl layout
-	$(TCLSH) bench/run_deck.tcl bench/band.sp build/sim/band tt fcarrier=1.6e9
-	$(TCLSH) bench/band_post.tcl build/sim/band
+	mkdir -p build/sim
+	$(TCLSH) bench/band_point.tcl tt 1600e6 build/sim/band.txt
+	cat build/sim/band.txt
 
 # measurement and model tests
 test:
@@ -49,11 +50,13 @@ flow:
 trim: rtl
 	$(TCLSH) bench/trim.tcl
 
-# real-number model over every code at the three corners, doc/sweeps/model.txt
+# real-number model over every code at the three corners, doc/sweeps/model.txt, and its
+# unary steps against the every-code record at ff_cold, doc/sweeps/model_steps.txt
 MODEL_CORNERS := tt ss_hot ff_cold
 sweep-model: rtl layout
 	$(MAKE) -j3 $(MODEL_CORNERS:%=build/sweep_model/%/model.txt)
 	$(TCLSH) bench/model.tcl join doc/sweeps/model.txt $(MODEL_CORNERS:%=build/sweep_model/%/model.txt)
+	$(TCLSH) bench/model.tcl boundaries doc/sweeps/model_steps.txt doc/sweeps/model.txt doc/sweeps/codes.txt
 
 build/sweep_model/%/model.txt: bench/model.tcl bench/model_runs.tcl model/hustel_model.sv
 	$(TCLSH) bench/model.tcl build/sweep_model/$* $*

@@ -134,4 +134,36 @@ check sweep_rows {[llength [modelruns::sweep_from $output]] == 64}
 check sweep_short {[raises {modelruns::sweep_from [string range $output 0 [string last "code 63" $output]-1]}]}
 check sweep_garbled {[raises {modelruns::sweep_from [string map {"code 5 1.0e-01" "code 5 nan"} $output]}]}
 
+# way settling: a step still rising by 1% a cycle shows, a settled run shows none
+check way_settled {[near [modelruns::way_settling_pct [dict create time $times i(vdp) $idp i(vdn) $idn] $f] 0.0 1e-3]}
+# (iDP drifting by 1% a cycle moves (iDP - iDN)/2 by half that, largest at the first step)
+set drifting {}
+foreach t $times value $idp {
+    lappend drifting [expr {$value * (1.0 + 0.01 * $t / $cycle)}]
+}
+set drift [modelruns::way_settling_pct [dict create time $times i(vdp) $drifting i(vdn) $idn] $f]
+check way_drifting {[near $drift [expr {0.5 / (1.0 + 0.01 * 6.75)}] 0.03]}
+check way_settling_missing {[raises {modelruns::way_settling_pct [dict create time $times i(vdp) $idp] $f}]}
+
+# smallest step: a linear ramp's smallest rise is its last, a flat step gives 0 dB
+check smallest_step {[near [modelruns::smallest_step_db $rows] [expr {20.0 * log10(63.0 / 62.0)}] 1e-9]}
+check smallest_step_flat {[near [modelruns::smallest_step_db $flat] 0.0 1e-9]}
+check smallest_step_no_output {[raises {modelruns::smallest_step_db [lreplace $rows 5 5 {5 0.0 0.0 -999.0 0.0}]}]}
+
+# unary boundaries, model against chip, from record sections in either order
+set record [file join $root tests cases model_boundaries.txt]
+set model [modelruns::record_amplitudes $record ff_cold 1.2e9]
+set chip [modelruns::record_amplitudes $record ff_cold 2.0e9]
+check record_codes {[llength $model] == 64 && [near [lindex $model 8] 0.8 1e-9] && [near [lindex $chip 8] 0.9 1e-9]}
+set boundaries [modelruns::boundary_steps $model $chip]
+check boundary_codes {[lsort -integer [lmap row $boundaries {lindex $row 0}]] eq {8 16 24 32 40 48 56}}
+check boundary_model {[near [lindex $boundaries 0 1] [expr {20.0 * log10(0.8 / 0.7)}] 1e-9]}
+check boundary_chip {[near [lindex $boundaries 0 2] [expr {20.0 * log10(0.9 / 0.7)}] 1e-9]}
+set swapped [modelruns::boundary_steps $chip $model]
+check boundary_swapped {[near [lindex $swapped 0 1] [lindex $boundaries 0 2] 1e-12] && [near [lindex $swapped 0 2] [lindex $boundaries 0 1] 1e-12]}
+check record_missing_section {[raises {modelruns::record_amplitudes $record tt 1.2e9}]}
+check record_short {[raises {modelruns::record_amplitudes [file join $root tests cases model_boundaries_short.txt] ff_cold 1.2e9}]}
+check record_garbled {[raises {modelruns::record_amplitudes [file join $root tests cases model_boundaries_garbled.txt] ff_cold 1.2e9}]}
+check record_no_file {[raises {modelruns::record_amplitudes [file join $root tests cases no_such_record.txt] ff_cold 1.2e9}]}
+
 report
