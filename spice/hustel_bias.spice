@@ -10,7 +10,7 @@
 .subckt hustel_bias VDRAIN VCAS VDD VSS
 
 * divider
-XRTOP VDRAIN VCAS VSS sky130_fd_pr__res_high_po w=5.73 l=3.1 $ 250 ohm, about 2.6 mA into the replica at tt
+XRTOP VDRAIN VCAS VSS sky130_fd_pr__res_high_po w=5.73 l=4.0 $ 300 ohm, about 2.2 mA into the replica at tt; sets the ff_cold drain peak near 5.42 V
 XRBOT VCAS MID VSS sky130_fd_pr__res_high_po w=1 l=54 $ 18 kohm, keeps VCAS defined with the replica off
 XRBOT2 MID VSS VSS sky130_fd_pr__res_high_po w=1 l=54 $ 18 kohm, bottom leg split in two equal bars
 
