@@ -19,10 +19,16 @@ build/rtl/hustel_seq.vvp: $(RTL)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/hustel_array.gds
 
-build/layout/hustel_array.gds: layout/hustel_core.tcl spice/hustel_array.spice spice/hustel_detector.spice
+# The extraction is refused, and the GDS removed, when a schematic port is not
+# extracted or the substrate is left as VSUBS, since either would float in every run.
+build/layout/hustel_array.gds: layout/hustel_core.tcl layout/check_extraction.tcl spice/hustel_array.spice spice/hustel_detector.spice
 	mkdir -p build
 	$(MAGIC) layout/hustel_core.tcl > build/layout.log 2>&1 </dev/null || (tail -20 build/layout.log; exit 1)
 	test -s build/layout/hustel_array.spice && test -s build/layout/hustel_detector.spice
+	$(TCLSH) layout/check_extraction.tcl spice/hustel_array.spice hustel_array \
+		build/layout/hustel_array_raw.spice build/layout/hustel_array.spice || (rm -f $@; exit 1)
+	$(TCLSH) layout/check_extraction.tcl spice/hustel_detector.spice hustel_detector \
+		build/layout/hustel_detector_raw.spice build/layout/hustel_detector.spice || (rm -f $@; exit 1)
 
 # whole amplifier at tt, 1.6 GHz, code 63
 sim: rtl layout
