@@ -13,7 +13,9 @@ set blocks {
         parameters {}
         budgets {
             {start_ns 0 2} {stop_high_ns 0 2} {restart_ns 0 2} {stop_low_ns 0 2}
-            {grade_off_ns 0.15 0.5} {grade_on_ns 0.15 0.5} {duty_pct 47 53} {running_fraction 0.9 {}}
+            {grade_off_ns 0.15 0.5} {grade_on_ns 0.15 0.5} {first_off_ns 0.15 0.5} {first_on_ns 0.15 0.5}
+            {gap_off_min_ns 0.15 {}} {gap_off_max_ns {} 0.5} {gap_on_min_ns 0.15 {}} {gap_on_max_ns {} 0.5}
+            {duty_pct 47 53} {running_fraction 0.9 {}}
         }
     }
     detector {

@@ -210,3 +210,44 @@ proc measure::dbm {amplitude resistance} {
     }
     return [expr {10.0 * log10(1000.0 * $amplitude * $amplitude / (2.0 * $resistance))}]
 }
+
+# Delay from a code step at tstep to the envelope of a carrier, as the time
+# from tstep to 50% and to 90% of the change. The envelope is the fundamental
+# over a one-cycle window, dated at the window's centre. The old level is read
+# over the two cycles before tstep and the new over the two cycles ending at
+# tstep + settle.
+proc measure::envelope_delay {times values frequency tstep settle} {
+    set cycle [expr {1.0 / $frequency}]
+    set before [magnitude [phasor $times $values $frequency [expr {$tstep - 2 * $cycle}] $tstep]]
+    set after [magnitude [phasor $times $values $frequency [expr {$tstep + $settle - 2 * $cycle}] [expr {$tstep + $settle}]]]
+    set change [expr {$after - $before}]
+    if {abs($change) < 0.1 * max(abs($before), abs($after))} {
+        error "envelope moves from $before to $after, no step"
+    }
+    set delays {}
+    foreach share {0.5 0.9} {
+        set level [expr {$before + $share * $change}]
+        set previous {}
+        set found {}
+        for {set i 0} {$i <= 32 * $settle / $cycle} {incr i} {
+            set centre [expr {$tstep - $cycle / 2 + $i * $cycle / 32}]
+            set size [magnitude [phasor $times $values $frequency [expr {$centre - $cycle / 2}] [expr {$centre + $cycle / 2}]]]
+            set beyond [expr {($size - $level) * $change >= 0.0}]
+            if {$beyond && $previous ne {}} {
+                lassign $previous earlier earlierSize
+                set share [expr {($level - $earlierSize) / ($size - $earlierSize)}]
+                set found [expr {$earlier + $share * ($centre - $earlier) - $tstep}]
+                break
+            } elseif {$beyond} {
+                set found [expr {$centre - $tstep}]
+                break
+            }
+            set previous [list $centre $size]
+        }
+        if {$found eq {}} {
+            error "envelope never reaches [expr {int(100 * $share)}]% of its step"
+        }
+        lappend delays $found
+    }
+    return $delays
+}

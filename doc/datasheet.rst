@@ -95,8 +95,9 @@ Normal operation
 With TEST low the code on AMP goes to all four ways at once. Every code step
 adds one unit of cell current: the low three bits switch binary cells of 1, 2
 and 4 units, and the top three bits switch up to seven unary cells of 8 units
-through a thermometer decoder. The unary lines reach their cells 0.3 ns apart,
-so a code step or a stopped carrier switches one unary cell at a time. At low
+through a thermometer decoder. The first unary line follows the binary lines
+by about 0.3 ns and each later line the one before by as much, so a code step,
+a stopped carrier or a restart switches one unary cell at a time. At low
 codes the cells are current sources and the amplitude rises in even steps. At
 high codes the drains reach the cascode knee once a cycle and the amplitude
 flattens, most at ff_cold, where the cells carry the most current. The
@@ -108,6 +109,13 @@ A carrier that stops, high or low, turns every cell off within 2 ns of its
 last edge (1.27 to 1.54 ns at tt in ``tests/cases/carrier_activity.sp``), and
 the macro then draws 0.27 to 0.30 mA from VDRAIN (``make stopped-carrier``,
 ``doc/sweeps/stopped_carrier.txt``).
+
+The RF envelope follows AMP after a delay that the graded unary lines and the
+transformer's bandwidth set. At 1.6 GHz the envelope (fundamental at RFOUT)
+makes half of a step from code 63 to 0 within 2.14 ns of the AMP edge at tt
+and 1.99 ns at ff_cold, and 90% of it within 3.11 and 2.70 ns. A step from 0
+to 63 takes 1.81 and 1.33 ns to half, and 2.74 and 1.82 ns to 90% (``make
+stopped-carrier``, drawn core extracted).
 
 Test mode
 ---------

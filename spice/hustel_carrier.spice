@@ -5,9 +5,9 @@
 * The activity gate holds every code line low until carrier edges arrive and
 * within about 1.5 ns of the last one, so a stopped carrier can never leave one
 * side's cells on. The top three bits are decoded here once for all four ways,
-* so every way takes the very same unary lines, each 0.3 ns behind the one
-* before. A stop, a restart or a code step then switches one unary cell's
-* current at a time.
+* so every way takes the very same unary lines. The first follows the binary
+* lines by about 0.3 ns and each later one the one before by as much, so a
+* stop, a restart or a code step switches one unary cell's current at a time.
 
 .subckt hustel_carrier CARP CARN C0 C1 C2 C3 C4 C5 G0 G1 G2 U1 U2 U3 U4 U5 U6 U7
 + KP0 KN0 KP1 KN1 KP2 KN2 KP3 KN3 VDD VSS
@@ -158,46 +158,75 @@ XT7IN T7O T7B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 XT7IP T7O T7B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * graded unary delays
-* Each unary line reaches its cells 0.3 ns after the one before, so a code step,
-* a stop or a restart switches one unary cell's current at a time.
-XD1AN T1S T1O VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ restores the slow RC edge
-XD1AP T1S T1O VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Unary line k reaches its cells about 0.3k ns after the binary lines. The
+* decoder itself gives the first line its 0.3 ns, and an RC sets each later one.
+* Once a delay node has crossed, a stack pins it to the rail it was heading for
+* until its line turns again. A restart soon after a stop then starts every
+* node from a full rail and keeps the whole grading, where a half-discharged
+* node would let the last lines rise together.
+XCD1 T1O VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF evens the rising and falling lag
+XD1AN T1S T1O VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ restores the slow edge
+XD1AP T1S T1O VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ threshold near VDD/2, so rising and falling delays match
 XD1BN U1 T1S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight NAND inputs in four ways and 100 fF of wire
 XD1BP U1 T1S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRD2 T2O T2R VSS sky130_fd_pr__res_high_po w=0.35 l=5.8 $ 5.6 kohm, 0.3 ns with the 77 fF below
-XCD2 T2R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, same on every line
+XRD2 T2O T2R VSS sky130_fd_pr__res_high_po w=0.35 l=0.5 $ 0.8 kohm with 54 fF, 0.6 ns
+XCD2 T2R VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ smaller, since the head resistance alone is near 0.4 kohm
 XD2AN T2S T2R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD2AP T2S T2R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD2AP T2S T2R VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.304 as=0.304 pd=2.68 ps=2.68
+XD2LN T2R T2S T2L VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pins the node low while the decoder output stays low
+XD2LM T2L T2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD2HP T2R T2S T2H VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pins it high while the output stays high
+XD2HQ T2H T2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XD2BN U2 T2S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD2BP U2 T2S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRD3 T3O T3R VSS sky130_fd_pr__res_high_po w=0.35 l=11.6 $ 11.2 kohm, 0.6 ns with the 77 fF below
-XCD3 T3R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, same on every line
+XRD3 T3O T3R VSS sky130_fd_pr__res_high_po w=0.35 l=4.8 $ 4.8 kohm with 77 fF, 0.9 ns
+XCD3 T3R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XD3AN T3S T3R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD3AP T3S T3R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD3AP T3S T3R VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.304 as=0.304 pd=2.68 ps=2.68
+XD3LN T3R T3S T3L VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD3LM T3L T3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD3HP T3R T3S T3H VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD3HQ T3H T3B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XD3BN U3 T3S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD3BP U3 T3S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRD4 T4O T4R VSS sky130_fd_pr__res_high_po w=0.35 l=17.4 $ 16.8 kohm, 0.9 ns with the 77 fF below
-XCD4 T4R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, same on every line
+XRD4 T4O T4R VSS sky130_fd_pr__res_high_po w=0.35 l=9.1 $ 8.7 kohm, 1.2 ns
+XCD4 T4R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XD4AN T4S T4R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD4AP T4S T4R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD4AP T4S T4R VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.304 as=0.304 pd=2.68 ps=2.68
+XD4LN T4R T4S T4L VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD4LM T4L T4B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD4HP T4R T4S T4H VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD4HQ T4H T4B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XD4BN U4 T4S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD4BP U4 T4S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRD5 T5O T5R VSS sky130_fd_pr__res_high_po w=0.35 l=23.2 $ 22.4 kohm, 1.2 ns with the 77 fF below
-XCD5 T5R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, same on every line
+XRD5 T5O T5R VSS sky130_fd_pr__res_high_po w=0.35 l=13.8 $ 13.0 kohm, 1.5 ns
+XCD5 T5R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XD5AN T5S T5R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD5AP T5S T5R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD5AP T5S T5R VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.304 as=0.304 pd=2.68 ps=2.68
+XD5LN T5R T5S T5L VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD5LM T5L T5B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD5HP T5R T5S T5H VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD5HQ T5H T5B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XD5BN U5 T5S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD5BP U5 T5S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRD6 T6O T6R VSS sky130_fd_pr__res_high_po w=0.35 l=29 $ 28.0 kohm, 1.5 ns with the 77 fF below
-XCD6 T6R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, same on every line
+XRD6 T6O T6R VSS sky130_fd_pr__res_high_po w=0.35 l=18.5 $ 17.3 kohm, 1.8 ns
+XCD6 T6R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XD6AN T6S T6R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD6AP T6S T6R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD6AP T6S T6R VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.304 as=0.304 pd=2.68 ps=2.68
+XD6LN T6R T6S T6L VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD6LM T6L T6B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD6HP T6R T6S T6H VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD6HQ T6H T6B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XD6BN U6 T6S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD6BP U6 T6S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRD7 T7O T7R VSS sky130_fd_pr__res_high_po w=0.35 l=34.8 $ 33.6 kohm, 1.8 ns with the 77 fF below
-XCD7 T7R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, same on every line
+XRD7 T7O T7R VSS sky130_fd_pr__res_high_po w=0.35 l=23.2 $ 21.6 kohm, 2.1 ns
+XCD7 T7R VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XD7AN T7S T7R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD7AP T7S T7R VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD7AP T7S T7R VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.304 as=0.304 pd=2.68 ps=2.68
+XD7LN T7R T7S T7L VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD7LM T7L T7B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD7HP T7R T7S T7H VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XD7HQ T7H T7B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XD7BN U7 T7S VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD7BP U7 T7S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

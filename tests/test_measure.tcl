@@ -44,6 +44,18 @@ check mean_of_offset_sine {[near [measure::mean $times $values $t0 $t1] 2.5 0.00
 lassign [sampled $f 41 {1.0 + 0.5 * cos(2*$::pi*$::f*$t)}] times values
 check peak_of_offset_sine {[near [measure::peak $times $values $t0 $t1] 1.5 0.001]}
 
+# envelope delay: amplitude stepped 0.7 ns after tstep, down and up
+set tstep [expr {20.0 / $f}]
+lassign [sampled $f 41 {($t < $::tstep + 0.7e-9 ? 2.0 : 0.4) * cos(2*$::pi*$::f*$t)}] times values
+lassign [measure::envelope_delay $times $values $f $tstep 10e-9] half most
+check envelope_falling_half {[near $half 0.7e-9 0.03e-9]}
+check envelope_falling_most {$most > $half && $most < 0.7e-9 + 0.5 / $f}
+lassign [sampled $f 41 {($t < $::tstep + 1.4e-9 ? 0.4 : 2.0) * cos(2*$::pi*$::f*$t)}] times values
+check envelope_rising_half {[near [lindex [measure::envelope_delay $times $values $f $tstep 10e-9] 0] 1.4e-9 0.03e-9]}
+lassign [sampled $f 41 {2.0 * cos(2*$::pi*$::f*$t)}] times values
+check envelope_no_step {[raises {measure::envelope_delay $times $values $f $tstep 10e-9}]}
+check envelope_past_waveform {[raises {measure::envelope_delay $times $values $f $tstep 20e-9}]}
+
 # balance: one way 6% high, in either order
 check balance_last {[near [measure::balance_pct {{1 0} {1 0} {1 0} {1.06 0}}] [expr {100*0.045/1.015}] 0.01]}
 check balance_first {[near [measure::balance_pct {{1.06 0} {1 0} {1 0} {1 0}}] [expr {100*0.045/1.015}] 0.01]}

@@ -21,9 +21,10 @@ AMP[5:0], TEST, STROBE ─ hustel_seq ─ CODE[5:0] (one bus, all four ways)
 ```
 
 The carrier block gates the code with the carrier-activity detector and
-decodes the top three bits once for all four ways. Its seven unary lines reach
-the ways 0.3 ns apart, so a code step, a stopped carrier or a restart switches
-one unary cell's current at a time. Each way's array has 63 units a side, a
+decodes the top three bits once for all four ways. Its first unary line
+follows the binary lines by about 0.3 ns and each later line the one before by
+as much, so a code step, a stopped carrier or a restart switches one unary
+cell's current at a time. Each way's array has 63 units a side, a
 unit being a 2.2/0.15 um nfet_01v8 finger under two 7/0.5 um g5v0d10v5 fingers.
 The combiner grades C_in along the chain (135, 69, 27 and 9 fF from the output
 end) with C_bc at 22.9 pF, and damps the common mode through a capacitor from
@@ -111,7 +112,7 @@ The recorded runs, all with the drawn core extracted:
 | `doc/sweeps/drain_peak.txt` | 5.05 to 5.60 V at ff_cold from 1.2 to 2.0 GHz |
 | `doc/sweeps/centre_tap.txt` | drain peak 5.46 to 5.53 V at 1.6 GHz for couplings from 0.5 to 0.8, 5.30 V at 0.9 |
 | `doc/sweeps/cbc.txt` | at tt, C_bc from 8.8 to 35 pF moves 2.0 GHz balance from 2.0 to 4.7% and power by 0.4 dB; the whole chip favours about 14 pF, below the 22.9 pF that the linear deck chose |
-| `doc/sweeps/stopped_carrier.txt` | VDRAIN current 0.27 to 0.30 mA with the carrier stopped either way, drain peak 5.52 V at ff_cold after the step from 63 to 0 |
+| `doc/sweeps/stopped_carrier.txt` | VDRAIN current 0.27 to 0.30 mA with the carrier stopped either way, drain peak 5.50 V at ff_cold after the step from 63 to 0 (5.51 V in the 20 running cycles before it), envelope delay of the code steps |
 | `doc/sweeps/detector_law.txt` | law error after one gain within 0.73 dB from -40 to 85 C and at both corners from 0.35 V up, follower gate 1.88 V at most, tap 285 to 319 mV at code 16 |
 | `doc/sweeps/crossed.txt` | every block at its budgets at the four crossed corners except three lines, listed in `signoff/pending` |
 | `doc/sweeps/band.txt` | at code 63 from 1.2 to 2.0 GHz: 19.11 to 21.25 dBm at tt, 15.02 to 19.29 dBm at ss_hot (under 17 dBm at 1.8 and 2.0 GHz), 21.66 to 22.71 dBm at ff_cold; drain efficiency 12.6% (ss_hot, 2.0 GHz) to 42.3% |
