@@ -108,4 +108,15 @@ XCOUT RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF
 
 * C_bc in series at the ground end
 XCBC S4 VSS sky130_fd_pr__cap_mim_m3_1 w=29.51 l=29.51 m=13 $ 22.87 pF, tuned with the C_in grading
+
+* wire loads
+* 7 fF of drain feed up to the primary and 6 fF of detector tap on every drain
+CWDP0 DP0 VSS 13f
+CWDN0 DN0 VSS 13f
+CWDP1 DP1 VSS 13f
+CWDN1 DN1 VSS 13f
+CWDP2 DP2 VSS 13f
+CWDN2 DN2 VSS 13f
+CWDP3 DP3 VSS 13f
+CWDN3 DN3 VSS 13f
 .ends hustel_combiner

@@ -65,5 +65,7 @@ xbrst RHOLD DISCHL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5
 cwvdb VDB VSS 80f
 cwnb NB VSS 80f
 cwrhold RHOLD VSS 20f
+* DISCH along the four detectors, the mux and the replica
+cwdisch DISCH VSS 210f
 
 .ends hustel_replica

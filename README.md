@@ -46,6 +46,41 @@ detector, and the combiner as a linear network. The sequencer
 the stock OpenROAD flow on sky130hd at the tester's 2 ns STROBE. The datasheet
 is `doc/datasheet.rst`.
 
+## Floorplan
+
+The four ways sit side by side along the transformer at a pitch of about
+500 um, way 0 at the output end, each under its own primary. The primaries are
+drawn in met5 and met4 and take about 450 um above the ways. Each primary opens
+towards its way, with the DP and DN terminals a few microns either side of the
+way's centre line and the centre tap on the far side of the loop. A 30 um gap
+separates the windings from any active device.
+
+Each way is a column below its primary, from the top down: the array with its
+cascodes towards the transformer, the drive along the array's switch gates, and
+the detector. The bias divider and its 10 pF decoupling capacitor sit at the
+outer end of the array. The carrier receivers, decoder and buffer tree sit in
+the middle of the macro below the four detectors, with one branch up to each
+way's drive. The mux and the replica sit at the way 3 end, next to the ATEST
+pin, and the sequencer beside them.
+
+The drain straps of the array run along the top of each side and are fed from
+their inner ends, so DP and DN leave the array next to the centre line and rise
+straight to the primary. The detector taps each strap at its inner end too.
+
+| Wire | Layer and size | Capacitance | Resistance |
+|---|---|---|---|
+| Drain feed, strap to primary terminal (each of DP and DN, every way) | met5, 6 um wide, 50 um | 7 fF | 0.24 ohm |
+| Detector tap, strap to detector input (each drain) | met4, 1 um wide, 60 um | 6 fF | 2.8 ohm |
+| DISCH, sequencer buffer to the mux, replica and four detectors | met3, 1 um wide, 1.9 mm with drops | 210 fF | 90 ohm |
+
+The capacitances come from the area and edge capacitance to substrate of the
+kit's technology LEF (sky130_fd_sc_hd, nominal), with about 20% added for
+neighbours. The drain loads (13 fF on every drain) are placed in the
+combiner's drain ports and the DISCH load in the replica, because the array and
+detector run as their extraction. The resistances are left out of the
+schematic. The 0.24 ohm feed is in series with a load of 95 ohm or more, and
+DISCH has an RC of about 20 ps on its kit buffer.
+
 ## Results
 
 The transistor figures below come from every block as its schematic with
