@@ -135,8 +135,8 @@ ff_cold cells carrying about 1.8 times the ss_hot current: more current for
 ss_hot raises the ff_cold peak. The detectors move the output by 0.18 dB at
 ss_hot, mostly with TEST low, when the reset holds the followers' sources at
 VSS. The attempts behind each open row are in `doc/failures.rst`, and
-`signoff/pending` lists them with three recorded lines of `make crossed` and
-`make stopped-carrier` that miss their budgets.
+`signoff/pending` lists them with two recorded lines, from `make crossed` and
+`make stopped-carrier`, that miss their budgets.
 
 The recorded runs, all with the drawn core extracted:
 
@@ -149,7 +149,7 @@ The recorded runs, all with the drawn core extracted:
 | `doc/sweeps/cbc.txt` | at tt, C_bc from 8.8 to 35 pF moves 2.0 GHz balance from 2.0 to 4.7% and power by 0.4 dB; the whole chip favours about 14 pF, below the 22.9 pF that the linear deck chose |
 | `doc/sweeps/stopped_carrier.txt` | VDRAIN current 0.27 to 0.30 mA with the carrier stopped either way, drain peak 5.50 V at ff_cold after the step from 63 to 0 (5.51 V in the 20 running cycles before it), envelope delay of the code steps |
 | `doc/sweeps/detector_law.txt` | law error after one gain within 0.73 dB from -40 to 85 C and at both corners from 0.35 V up, follower gate 1.88 V at most, tap 285 to 319 mV at code 16 |
-| `doc/sweeps/crossed.txt` | every block at its budgets at the four crossed corners except three lines, listed in `signoff/pending` |
+| `doc/sweeps/crossed.txt` | every block at its budgets at the four crossed corners except the detector's settling at ff_hot_low and ff_rc_high, listed in `signoff/pending` |
 | `doc/sweeps/band.txt` | at code 63 from 1.2 to 2.0 GHz: 19.11 to 21.25 dBm at tt, 15.02 to 19.29 dBm at ss_hot (under 17 dBm at 1.8 and 2.0 GHz), 21.66 to 22.71 dBm at ff_cold; drain efficiency 12.6% (ss_hot, 2.0 GHz) to 42.3% |
 | `doc/sweeps/model.txt` | the model over every code at three frequencies and corners: no falling step, code 63 over code 1 30.6 to 35.2 dB, within 0.51 dB of `band.txt` at code 63 |
 
