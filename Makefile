@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/hustel_seq.sv rtl/hustel_seq_cosim.sv
 
-.PHONY: all rtl layout sim test check flow trim sweep-model sweep-band plots sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune pictures cbc clean
+.PHONY: all rtl layout sim test check flow trim sweep-model sweep-band plots sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed straps sweep-detector-law combiner combiner-tune pictures cbc clean
 
 all: rtl layout
 
@@ -143,6 +143,10 @@ crossed: layout
 build/crossed/%.txt: bench/crossed.tcl
 	mkdir -p build/crossed
 	$(TCLSH) bench/crossed.tcl run $(subst +, ,$*) $@
+
+# drawn array's straps at ff_cold from an extraction with resistance: drop, cell weights, current density, doc/sweeps/straps.txt
+straps: layout
+	$(TCLSH) bench/straps.tcl run doc/sweeps/straps.txt
 
 # detector law at -40, 27 and 85 C and at ss_hot and ff_cold, doc/sweeps/detector_law.txt
 sweep-detector-law:

@@ -91,19 +91,23 @@ proc array_cell {index x side} {
     place $switch $x 0
     place $cascode $x $cascodeY
 
-    # switch strips: source to VSS bar, drain to the middle node
+    # Switch strips: source to VSS bar, drain to the middle node. Each strip
+    # carries two units, so it takes three via1 cuts to stay inside the kit's
+    # average current per cut at the ff_cold peak. The one-finger device has
+    # its gate pad under the source strip, which then keeps to two cuts.
     set half [expr {$switchWidth / 2.0}]
+    set sourceEnd [expr {$units == 1 ? -0.93 : -1.11}]
     for {set i 0} {$i <= $units} {incr i} {
         set strip [expr {$x + ($i - $units / 2.0) * $switchPitch}]
         if {$i % 2 == 0} {
-            strip_via1 $strip -0.95 -0.3
+            strip_via1 $strip $sourceEnd -0.09
         } else {
-            strip_via1 $strip 0.3 0.95
+            strip_via1 $strip 0.09 1.11
         }
     }
     set switchLeft [expr {$x - $units / 2.0 * $switchPitch - 0.16}]
     set switchRight [expr {$x + $units / 2.0 * $switchPitch + 0.16}]
-    rect metal2 $switchLeft 0.3 $switchRight 0.95
+    rect metal2 $switchLeft 0.09 $switchRight 1.11
 
     # switch gate: pads alternate top and bottom, tied by a met1 loop
     set tie [expr {$side > 0 ? $switchLeft - 0.17 - 0.3 : $switchRight + 0.17}]
@@ -154,31 +158,46 @@ proc draw_array {} {
     }
     set sideWidth [tcl::mathop::+ {*}$widths]
     set ties {}
+    set allSpans {}
     foreach side {1 -1} drain {DP DN} prefix {SP SN} {
         # cells from the outer end inwards
         set edge [expr {-$side * ($sideWidth + 1.0)}]
+        set spans {}
         foreach index $cellOrder width $widths {
             set x [expr {$edge + $side * $width / 2.0}]
             set tie [array_cell $index $x $side]
             lassign $tie x1 x2 y1 y2
             port_label $prefix$index metal1 $x1 $y1 $x2 $y2
+            lappend spans [list [expr {$x - ($width - $gap) / 2.0}] [expr {$x + ($width - $gap) / 2.0}]]
             set edge [expr {$edge + $side * $width}]
         }
+        lappend allSpans {*}$spans
 
-        # Drain strap: 2.2 um of met2 and met3 in parallel over the strip ends,
-        # about 0.9 ohm end to end, so a side's 50 mA peak at ff_cold drops
-        # under 30 mV along it. A wider strap would only add drain capacitance.
+        # Drain strap: 2.2 um of met2 to met5 stacked over the strip ends, about
+        # 0.65 ohm end to end. The feed to the primary leaves at the inner end,
+        # so the outer cell sees about half of that under a side's whole current.
+        # A wider strap would only add drain capacitance.
         set outer [expr {-$side * ($sideWidth + 1.0)}]
         set inner [expr {-$side * 1.0}]
-        via2_area $outer [expr {$cascodeY + 1.0}] $inner [expr {$cascodeY + 3.2}]
-        port_label $drain metal3 [expr {min($outer, $inner)}] [expr {$cascodeY + 1.0}] [expr {max($outer, $inner)}] [expr {$cascodeY + 3.2}]
+        set low [expr {$cascodeY + 1.0}]
+        set high [expr {$cascodeY + 3.2}]
+        foreach layer {metal2 metal3 metal4 metal5} {
+            rect $layer $outer $low $inner $high
+        }
+        strap_vias $spans $low $high {m3contact via3 via4}
+        port_label $drain metal5 $inner $low [expr {$inner - $side * 4.0}] $high
     }
     set left [expr {-$sideWidth - 1.0}]
     set right [expr {$sideWidth + 1.0}]
 
-    # VSS: met2 on the switch sources and 2.9 um of met3 beneath the switches, for both sides' current
-    via2_area $left -0.95 $right -0.3
+    # VSS: met2 on the switch sources, and 2.9 um of met3 and met4 beneath the
+    # switches, about 2 ohm end to end. It is reached at both ends and at the
+    # centre line, so no cell sits more than a quarter of the row from a feed.
+    rect metal2 $left -1.11 $right -0.09
     rect metal3 $left -3.2 $right -0.3
+    rect metal4 $left -3.2 $right -0.3
+    strap_vias $allSpans -0.95 -0.3 {m3contact}
+    strap_vias $allSpans -3.2 -0.3 {via3}
 
     # VCAS bar on the cascode gate pads
     rect metal1 $left [expr {$cascodeY + 3.505}] $right [expr {$cascodeY + 4.3}]
@@ -193,7 +212,22 @@ proc draw_array {} {
         rect m2contact [expr {$x - 0.13}] -0.9 [expr {$x + 0.13}] -0.35
     }
     port_label VSS metal2 -1.0 -0.95 1.0 -0.3
+    port_label VSS metal4 $left -3.2 [expr {$left + 4.0}] -0.3
+    port_label VSS metal4 [expr {$right - 4.0}] -3.2 $right -0.3
+}
 
+# Via arrays of a strap over each cell's span only, each layer with its own
+# inset. Breaking the arrays between cells lets an extraction with resistance
+# place a node at every cell.
+proc strap_vias {spans y1 y2 layers} {
+    set insets {m3contact 0.1 via3 0.15 via4 0.2}
+    foreach span $spans {
+        lassign $span a b
+        foreach layer $layers {
+            set inset [dict get $insets $layer]
+            rect $layer [expr {$a + $inset}] [expr {$y1 + $inset}] [expr {$b - $inset}] [expr {$y2 - $inset}]
+        }
+    }
 }
 
 # p+ tap ring with li and met1, 0.6 um wide, outer box x1 y1 x2 y2

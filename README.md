@@ -150,6 +150,7 @@ The recorded runs, all with the drawn core extracted:
 | `doc/sweeps/stopped_carrier.txt` | VDRAIN current 0.27 to 0.30 mA with the carrier stopped either way, drain peak 5.50 V at ff_cold after the step from 63 to 0 (5.51 V in the 20 running cycles before it), envelope delay of the code steps |
 | `doc/sweeps/detector_law.txt` | law error after one gain within 0.73 dB from -40 to 85 C and at both corners from 0.35 V up, follower gate 1.88 V at most, tap 285 to 319 mV at code 16 |
 | `doc/sweeps/crossed.txt` | every block at its budgets at the four crossed corners except the detector's settling at ff_hot_low and ff_rc_high, listed in `signoff/pending` |
+| `doc/sweeps/straps.txt` | at ff_cold with a side's 54 mA DC peak, source rise 82 to 87 mV and drain drop 17 to 31 mV across the cells, 8-unit cells within 0.7% of the mean current per unit (the 1-unit cell 5.0% low); the switch strips' via1 at 1.004 of the kit's 90 C average limit |
 | `doc/sweeps/band.txt` | at code 63 from 1.2 to 2.0 GHz: 19.11 to 21.25 dBm at tt, 15.02 to 19.29 dBm at ss_hot (under 17 dBm at 1.8 and 2.0 GHz), 21.66 to 22.71 dBm at ff_cold; drain efficiency 12.6% (ss_hot, 2.0 GHz) to 42.3% |
 | `doc/sweeps/model.txt` | the model over every code at three frequencies and corners: no falling step, code 63 over code 1 30.6 to 35.2 dB, within 0.51 dB of `band.txt` at code 63 |
 
@@ -191,6 +192,7 @@ The longer runs are make targets whose results are committed in `doc/sweeps/`:
 | `make stopped-carrier` | carrier stopped high and low, restarted, code step from 63 to 0 |
 | `make sweep-detector-law` | detector law at -40, 27 and 85 C and at ss_hot and ff_cold |
 | `make crossed` | each block's shortest bench at the crossed corners |
+| `make straps` | the drawn array's straps at ff_cold from an extraction with resistance: drop, cell weights, current density |
 | `make sweep-band` | output power, efficiency, balance, drain peak and trough at tt, ss_hot and ff_cold from 1.2 to 2.0 GHz |
 | `make sweep-model` | the real-number model over every code at 1.2, 1.6 and 2.0 GHz at the three corners |
 | `make flow` | the sequencer through the stock OpenROAD flow, in `build/flow` |
