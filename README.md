@@ -21,9 +21,10 @@ AMP[5:0], TEST, STROBE ─ hustel_seq ─ CODE[5:0] (one bus, all four ways)
 ```
 
 The carrier block gates the code with the carrier-activity detector and
-decodes the top three bits once for all four ways. Its seven unary lines reach
-the ways 0.3 ns apart, so a code step, a stopped carrier or a restart switches
-one unary cell's current at a time. Each way's array has 63 units a side, a
+decodes the top three bits once for all four ways. Its first unary line
+follows the binary lines by about 0.3 ns and each later line the one before by
+as much, so a code step, a stopped carrier or a restart switches one unary
+cell's current at a time. Each way's array has 63 units a side, a
 unit being a 2.2/0.15 um nfet_01v8 finger under two 7/0.5 um g5v0d10v5 fingers.
 The combiner grades C_in along the chain (135, 69, 27 and 9 fF from the output
 end) with C_bc at 22.9 pF, and damps the common mode through a capacitor from
@@ -44,6 +45,41 @@ detector, and the combiner as a linear network. The sequencer
 (`rtl/hustel_seq.sv`) keeps its source and code step one-hot and goes through
 the stock OpenROAD flow on sky130hd at the tester's 2 ns STROBE. The datasheet
 is `doc/datasheet.rst`.
+
+## Floorplan
+
+The four ways sit side by side along the transformer at a pitch of about
+500 um, way 0 at the output end, each under its own primary. The primaries are
+drawn in met5 and met4 and take about 450 um above the ways. Each primary opens
+towards its way, with the DP and DN terminals a few microns either side of the
+way's centre line and the centre tap on the far side of the loop. A 30 um gap
+separates the windings from any active device.
+
+Each way is a column below its primary, from the top down: the array with its
+cascodes towards the transformer, the drive along the array's switch gates, and
+the detector. The bias divider and its 10 pF decoupling capacitor sit at the
+outer end of the array. The carrier receivers, decoder and buffer tree sit in
+the middle of the macro below the four detectors, with one branch up to each
+way's drive. The mux and the replica sit at the way 3 end, next to the ATEST
+pin, and the sequencer beside them.
+
+The drain straps of the array run along the top of each side and are fed from
+their inner ends, so DP and DN leave the array next to the centre line and rise
+straight to the primary. The detector taps each strap at its inner end too.
+
+| Wire | Layer and size | Capacitance | Resistance |
+|---|---|---|---|
+| Drain feed, strap to primary terminal (each of DP and DN, every way) | met5, 6 um wide, 50 um | 7 fF | 0.24 ohm |
+| Detector tap, strap to detector input (each drain) | met4, 1 um wide, 60 um | 6 fF | 2.8 ohm |
+| DISCH, sequencer buffer to the mux, replica and four detectors | met3, 1 um wide, 1.9 mm with drops | 210 fF | 90 ohm |
+
+The capacitances come from the area and edge capacitance to substrate of the
+kit's technology LEF (sky130_fd_sc_hd, nominal), with about 20% added for
+neighbours. The drain loads (13 fF on every drain) are placed in the
+combiner's drain ports and the DISCH load in the replica, because the array and
+detector run as their extraction. The resistances are left out of the
+schematic. The 0.24 ohm feed is in series with a load of 95 ohm or more, and
+DISCH has an RC of about 20 ps on its kit buffer.
 
 ## Results
 
@@ -99,8 +135,8 @@ ff_cold cells carrying about 1.8 times the ss_hot current: more current for
 ss_hot raises the ff_cold peak. The detectors move the output by 0.18 dB at
 ss_hot, mostly with TEST low, when the reset holds the followers' sources at
 VSS. The attempts behind each open row are in `doc/failures.rst`, and
-`signoff/pending` lists them with three recorded lines of `make crossed` and
-`make stopped-carrier` that miss their budgets.
+`signoff/pending` lists them with two recorded lines, from `make crossed` and
+`make stopped-carrier`, that miss their budgets.
 
 The recorded runs, all with the drawn core extracted:
 
@@ -111,9 +147,10 @@ The recorded runs, all with the drawn core extracted:
 | `doc/sweeps/drain_peak.txt` | 5.05 to 5.60 V at ff_cold from 1.2 to 2.0 GHz |
 | `doc/sweeps/centre_tap.txt` | drain peak 5.46 to 5.53 V at 1.6 GHz for couplings from 0.5 to 0.8, 5.30 V at 0.9 |
 | `doc/sweeps/cbc.txt` | at tt, C_bc from 8.8 to 35 pF moves 2.0 GHz balance from 2.0 to 4.7% and power by 0.4 dB; the whole chip favours about 14 pF, below the 22.9 pF that the linear deck chose |
-| `doc/sweeps/stopped_carrier.txt` | VDRAIN current 0.27 to 0.30 mA with the carrier stopped either way, drain peak 5.52 V at ff_cold after the step from 63 to 0 |
+| `doc/sweeps/stopped_carrier.txt` | VDRAIN current 0.27 to 0.30 mA with the carrier stopped either way, drain peak 5.50 V at ff_cold after the step from 63 to 0 (5.51 V in the 20 running cycles before it), envelope delay of the code steps |
 | `doc/sweeps/detector_law.txt` | law error after one gain within 0.73 dB from -40 to 85 C and at both corners from 0.35 V up, follower gate 1.88 V at most, tap 285 to 319 mV at code 16 |
-| `doc/sweeps/crossed.txt` | every block at its budgets at the four crossed corners except three lines, listed in `signoff/pending` |
+| `doc/sweeps/crossed.txt` | every block at its budgets at the four crossed corners except the detector's settling at ff_hot_low and ff_rc_high, listed in `signoff/pending` |
+| `doc/sweeps/straps.txt` | at ff_cold with a side's 54 mA DC peak, source rise 82 to 87 mV and drain drop 17 to 31 mV across the cells, 8-unit cells within 0.7% of the mean current per unit (the 1-unit cell 5.0% low); the switch strips' via1 at 1.004 of the kit's 90 C average limit |
 | `doc/sweeps/band.txt` | at code 63 from 1.2 to 2.0 GHz: 19.11 to 21.25 dBm at tt, 15.02 to 19.29 dBm at ss_hot (under 17 dBm at 1.8 and 2.0 GHz), 21.66 to 22.71 dBm at ff_cold; drain efficiency 12.6% (ss_hot, 2.0 GHz) to 42.3% |
 | `doc/sweeps/model.txt` | the model over every code at three frequencies and corners: no falling step, code 63 over code 1 30.6 to 35.2 dB, within 0.51 dB of `band.txt` at code 63 |
 
@@ -155,6 +192,7 @@ The longer runs are make targets whose results are committed in `doc/sweeps/`:
 | `make stopped-carrier` | carrier stopped high and low, restarted, code step from 63 to 0 |
 | `make sweep-detector-law` | detector law at -40, 27 and 85 C and at ss_hot and ff_cold |
 | `make crossed` | each block's shortest bench at the crossed corners |
+| `make straps` | the drawn array's straps at ff_cold from an extraction with resistance: drop, cell weights, current density |
 | `make sweep-band` | output power, efficiency, balance, drain peak and trough at tt, ss_hot and ff_cold from 1.2 to 2.0 GHz |
 | `make sweep-model` | the real-number model over every code at 1.2, 1.6 and 2.0 GHz at the three corners |
 | `make flow` | the sequencer through the stock OpenROAD flow, in `build/flow` |
