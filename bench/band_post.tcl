@@ -35,6 +35,7 @@ if {[catch {
     set drain_trough $vdrain
     set cm_peak -$vdrain
     set cm_2f 0.0
+    set cm_4f 0.0
     foreach way {0 1 2 3} {
         set dp [measure::column $table v(xdut.xpa.dp$way)]
         set dn [measure::column $table v(xdut.xpa.dn$way)]
@@ -44,7 +45,18 @@ if {[catch {
         set average [measure::average $dp $dn]
         set cm_peak [expr {max($cm_peak, [measure::peak $times $average $t0 $t1] - $vdrain)}]
         set cm_2f [expr {max($cm_2f, [measure::magnitude [measure::phasor $times $average $frequency $t0 $t1 2]])}]
+        set cm_4f [expr {max($cm_4f, [measure::magnitude [measure::phasor $times $average $frequency $t0 $t1 4]])}]
     }
+
+    # crest of the drain that peaks, and harmonics at the output
+    set pairs {}
+    foreach way {0 1 2 3} {
+        lappend pairs [list [measure::column $table v(xdut.xpa.dp$way)] [measure::column $table v(xdut.xpa.dn$way)]]
+    }
+    set crest [measure::crest_parts $times $pairs $frequency $t0 $t1]
+    set rfout [measure::column $table v(rfout)]
+    set rfout_h2 [measure::harmonic_dbc $times $rfout $frequency $t0 $t1 2]
+    set rfout_h3 [measure::harmonic_dbc $times $rfout $frequency $t0 $t1 3]
 
     # follower gates of the detectors
     set gate_peak 0.0
@@ -83,6 +95,15 @@ puts [format "gate_peak_v = %.4f" $gate_peak]
 puts [format "switch_peak_v = %.4f" $switch_peak]
 puts [format "balance_pct = %.3f" [measure::balance_pct $phasors]]
 puts [format "cm_2f_v = %.4f" $cm_2f]
+puts [format "cm_4f_v = %.4f" $cm_4f]
+puts [format "drain_peak_way = %d" [dict get $crest way]]
+puts [format "drain_mean_v = %.4f" [dict get $crest mean]]
+puts [format "drain_h1_v = %.4f" [dict get $crest h1]]
+puts [format "dm_3f_v = %.4f" [dict get $crest dm3]]
+puts [format "crest_cm_2f_v = %.4f" [dict get $crest cm2]]
+puts [format "crest_cm_4f_v = %.4f" [dict get $crest cm4]]
+puts [format "rfout_h2_dbc = %.2f" $rfout_h2]
+puts [format "rfout_h3_dbc = %.2f" $rfout_h3]
 foreach way {0 1 2 3} phasor $phasors {
     puts [format "way%d_amplitude_v = %.4f" $way [measure::magnitude $phasor]]
 }

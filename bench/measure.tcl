@@ -210,3 +210,51 @@ proc measure::dbm {amplitude resistance} {
     }
     return [expr {10.0 * log10(1000.0 * $amplitude * $amplitude / (2.0 * $resistance))}]
 }
+
+# Harmonic over the fundamental of one vector, in dBc
+proc measure::harmonic_dbc {times values frequency t0 t1 harmonic} {
+    set fundamental [magnitude [phasor $times $values $frequency $t0 $t1]]
+    if {$fundamental <= 0.0} {
+        error "no fundamental to refer harmonic $harmonic to"
+    }
+    set level [magnitude [phasor $times $values $frequency $t0 $t1 $harmonic]]
+    if {$level <= 0.0} {
+        error "no harmonic $harmonic at all"
+    }
+    return [expr {20.0 * log10($level / $fundamental)}]
+}
+
+# Parts of the crest of the drain that peaks highest, over pairs {dp dn} of
+# one way each: that drain's mean and fundamental, the differential third
+# harmonic of (dp-dn)/2 and the common-mode second and fourth of (dp+dn)/2 of
+# its way. Returns a dict with way, side (p or n) and the peak as well.
+proc measure::crest_parts {times pairs frequency t0 t1} {
+    if {[llength $pairs] == 0} {
+        error "crest of no drains"
+    }
+    set best {}
+    set way 0
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "way $way is not a pair of drains"
+        }
+        foreach side {p n} values $pair {
+            set top [peak $times $values $t0 $t1]
+            if {$best eq {} || $top > [dict get $best peak]} {
+                set best [dict create way $way side $side peak $top values $values pair $pair]
+            }
+        }
+        incr way
+    }
+    lassign [dict get $best pair] dp dn
+    set values [dict get $best values]
+    set half [lmap x [difference $dp $dn] {expr {0.5 * $x}}]
+    set common [average $dp $dn]
+    set parts [dict create way [dict get $best way] side [dict get $best side] peak [dict get $best peak] \
+        mean [mean $times $values $t0 $t1] \
+        h1 [magnitude [phasor $times $values $frequency $t0 $t1]] \
+        dm3 [magnitude [phasor $times $half $frequency $t0 $t1 3]] \
+        cm2 [magnitude [phasor $times $common $frequency $t0 $t1 2]] \
+        cm4 [magnitude [phasor $times $common $frequency $t0 $t1 4]]]
+    return $parts
+}

@@ -44,6 +44,45 @@ check mean_of_offset_sine {[near [measure::mean $times $values $t0 $t1] 2.5 0.00
 lassign [sampled $f 41 {1.0 + 0.5 * cos(2*$::pi*$::f*$t)}] times values
 check peak_of_offset_sine {[near [measure::peak $times $values $t0 $t1] 1.5 0.001]}
 
+# harmonics in dBc: 0.1 of the fundamental is -20 dBc, 0.5 is -6.02 dBc
+lassign [sampled $f 41 {2.0 * cos(2*$::pi*$::f*$t) + 0.2 * cos(4*$::pi*$::f*$t) + 1.0 * sin(6*$::pi*$::f*$t)}] times values
+check harmonic_second_dbc {[near [measure::harmonic_dbc $times $values $f $t0 $t1 2] -20.0 0.05]}
+check harmonic_third_dbc {[near [measure::harmonic_dbc $times $values $f $t0 $t1 3] -6.02 0.05]}
+lassign [sampled $f 41 {0.0 * $t}] times flat
+check harmonic_no_fundamental {[raises {measure::harmonic_dbc $times $flat $f $t0 $t1 2}]}
+
+# Crest parts: one way peaks at 2.5 + 2.0 + 0.3 + 0.2 + 0.1, with every
+# harmonic in phase at the crest, the other way at 2.5 + 1.5. The differential
+# third is 0.3 and the common-mode second 0.2, fourth 0.1.
+proc crest_pair {a third second fourth} {
+    global f
+    set dp {}
+    set dn {}
+    lassign [sampled $f 41 {$t}] times
+    foreach t $times {
+        set w [expr {2*$::pi*$f*$t}]
+        set difference [expr {$a*cos($w) + $third*cos(3*$w)}]
+        set common [expr {$second*cos(2*$w) + $fourth*cos(4*$w)}]
+        lappend dp [expr {2.5 - $difference + $common}]
+        lappend dn [expr {2.5 + $difference + $common}]
+    }
+    return [list $times [list $dp $dn]]
+}
+lassign [crest_pair 2.0 0.3 0.2 0.1] times high
+lassign [crest_pair 1.5 0.0 0.0 0.0] times low
+foreach order {forward backward} pairs [list [list $low $high] [list $high $low]] way {1 0} {
+    set parts [measure::crest_parts $times $pairs $f $t0 $t1]
+    check crest_way_$order {[dict get $parts way] == $way}
+    check crest_peak_$order {[near [dict get $parts peak] [expr {2.5 + 2.0 + 0.3 + 0.2 + 0.1}] 0.01]}
+    check crest_mean_$order {[near [dict get $parts mean] 2.5 0.002]}
+    check crest_fundamental_$order {[near [dict get $parts h1] 2.0 0.002]}
+    check crest_third_$order {[near [dict get $parts dm3] 0.3 0.002]}
+    check crest_second_$order {[near [dict get $parts cm2] 0.2 0.002]}
+    check crest_fourth_$order {[near [dict get $parts cm4] 0.1 0.002]}
+}
+check crest_no_drains {[raises {measure::crest_parts $times {} $f $t0 $t1}]}
+check crest_single_drain {[raises {measure::crest_parts $times [list [list [lindex $high 0]]] $f $t0 $t1}]}
+
 # balance: one way 6% high, in either order
 check balance_last {[near [measure::balance_pct {{1 0} {1 0} {1 0} {1.06 0}}] [expr {100*0.045/1.015}] 0.01]}
 check balance_first {[near [measure::balance_pct {{1.06 0} {1 0} {1 0} {1 0}}] [expr {100*0.045/1.015}] 0.01]}
@@ -140,6 +179,12 @@ check band_common_mode_peak {[near [dict get $figures cm_peak_v] 0.2 0.002]}
 check band_drain_trough {[near [dict get $figures drain_trough_v] 0.3 0.01]}
 check band_gate_peak {[near [dict get $figures gate_peak_v] 1.5 0.01]}
 check band_way1_amplitude {[near [dict get $figures way1_amplitude_v] 4.0 0.01]}
+# ways 1 and 3 both peak at 4.7 V, each with its own fundamental
+check band_crest_fundamental {[near [dict get $figures drain_h1_v] [expr {[dict get $figures drain_peak_way] == 3 ? 2.2 : 2.0}] 0.01]}
+check band_crest_mean {[near [dict get $figures drain_mean_v] 2.5 0.01]}
+check band_crest_third {[near [dict get $figures dm_3f_v] 0.0 0.002]}
+check band_common_mode_4f {[near [dict get $figures cm_4f_v] 0.0 0.002]}
+check band_rfout_h2 {[dict get $figures rfout_h2_dbc] < -60.0}
 check band_way3_amplitude {[near [dict get $figures way3_amplitude_v] 4.4 0.01]}
 set bad [file join $scratch band_bad]
 file mkdir $bad
