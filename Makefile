@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/hustel_seq.sv rtl/hustel_seq_cosim.sv
 
-.PHONY: all rtl layout sim test check flow trim sweep-model sweep-band plots sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune pictures cbc clean
+.PHONY: all rtl layout sim test check flow trim sweep-model sweep-band sweep-units plots sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune pictures cbc clean
 
 all: rtl layout
 
@@ -68,6 +68,22 @@ sweep-band: rtl layout
 build/points/band_%.txt: bench/band_point.tcl
 	mkdir -p build/points
 	$(TCLSH) bench/band_point.tcl $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) $(lastword $(subst _, ,$*))e6 $@
+
+# ss_hot power against the ff_cold drain peak over the unit width, combiner retuned at each width, doc/sweeps/units.txt
+UNITS_SERIES ?= today
+UNITS_SCALES := 1.0 1.1 1.2 1.3 1.4
+UNITS_CASES := ss_hot_1200 ss_hot_1600 ss_hot_2000 ff_cold_1350 ff_cold_1400
+UNITS_POINTS := $(foreach s,$(UNITS_SERIES),$(foreach u,$(UNITS_SCALES),$(UNITS_CASES:%=build/units/$(s)/$(u)/%.txt)))
+sweep-units: rtl
+	$(MAKE) -j4 $(UNITS_POINTS)
+	$(TCLSH) bench/sweep_units.tcl join doc/sweeps/units.txt $(UNITS_SERIES)
+
+.SECONDEXPANSION:
+build/units/%.txt: $$(dir $$@)tuned.spice bench/band_point.tcl bench/band_post.tcl
+	$(TCLSH) bench/sweep_units.tcl point $@
+
+build/units/%/tuned.spice: bench/sweep_units.tcl bench/units.tcl bench/combiner.tcl layout/hustel_core.tcl
+	$(TCLSH) bench/sweep_units.tcl prepare $@
 
 # datasheet plots in doc/ from the committed records, written with gnuplot
 plots:

@@ -2,13 +2,18 @@
 # One band run outside sign-off, for the recorded sweeps
 #
 # usage: tclsh bench/band_point.tcl CORNER FCARRIER OUT ?kpp=K? ?cbc_units=M?
+#            ?units=S? ?drive=NETLIST? ?combiner=NETLIST?
 # Runs bench/band.sp with the drawn core extracted, the halves of every primary
 # coupled at K and C_bc made of M units, and writes the post's figures to OUT.
+# S widens every switch and cascode finger and each cell's last inverter, with
+# the array drawn and extracted again in the run folder. NETLIST replaces the
+# drive or the combiner by a copy.
 
-source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] units.tcl]
 
+set usage "usage: tclsh bench/band_point.tcl CORNER FCARRIER OUT ?kpp=K? ?cbc_units=M? ?units=S? ?drive=NETLIST? ?combiner=NETLIST?"
 if {[llength $argv] < 3} {
-    puts stderr "usage: tclsh bench/band_point.tcl CORNER FCARRIER OUT ?kpp=K? ?cbc_units=M?"
+    puts stderr $usage
     exit 1
 }
 lassign $argv corner fcarrier out
@@ -16,13 +21,44 @@ lassign $argv corner fcarrier out
 if {[catch {
     set folder [file join $deck::root build points [file rootname [file tail $out]]]
     file mkdir $folder
-    set handle [open [file join $deck::root spice hustel_combiner.spice] r]
-    set combiner [read $handle]
-    close $handle
     set labels [list "corner = $corner" "fcarrier = $fcarrier"]
 
-    # combiner copy with its own coupling or C_bc
+    # copies in place of the product's netlists
+    set sources [dict create drive [file join $deck::root spice hustel_drive.spice] \
+        combiner [file join $deck::root spice hustel_combiner.spice]]
+    set settings {}
+    set scale {}
     foreach setting [lrange $argv 3 end] {
+        lassign [split $setting =] name value
+        if {$name in {drive combiner}} {
+            if {![file readable $value]} {
+                error "no $name netlist $value"
+            }
+            dict set sources $name [file normalize $value]
+            lappend labels "$name = $value"
+        } elseif {$name eq "units"} {
+            units::check_scale $value
+            set scale $value
+            lappend labels "units = $value"
+        } else {
+            lappend settings $setting
+        }
+    }
+    if {$scale ne {}} {
+        units::prepare [file join $folder cells] $scale [dict get $sources drive]
+        set deck::replaced [dict create \
+            hustel_array [file join $folder cells layout hustel_array.spice] \
+            hustel_detector [file join $folder cells layout hustel_detector.spice] \
+            hustel_drive [file join $folder cells hustel_drive.spice]]
+    } else {
+        set deck::replaced [dict create hustel_drive [dict get $sources drive]]
+    }
+    set handle [open [dict get $sources combiner] r]
+    set combiner [read $handle]
+    close $handle
+
+    # combiner copy with its own coupling or C_bc
+    foreach setting $settings {
         lassign [split $setting =] name value
         if {![string is double -strict $value]} {
             error "setting $setting has no number"

@@ -2,7 +2,10 @@
 # make combiner: linear AC deck of hustel_combiner over the band, written to doc/sweeps/combiner.txt
 #
 # usage: tclsh bench/combiner.tcl record ?cdrain=FARAD?
-#        tclsh bench/combiner.tcl tune cdrain=FARAD ?write?
+#        tclsh bench/combiner.tcl tune cdrain=FARAD ?write? ?netlist=PATH? ?into=PATH? ?hold=cin|midpoint?
+#        tclsh bench/combiner.tcl summary ?cdrain=FARAD? ?netlist=PATH?
+# netlist= runs a copy of the combiner in place of spice/hustel_combiner.spice,
+# and into= writes the tuned lines into a copy of it, leaving the deck alone.
 
 source [file join [file dirname [file normalize [info script]]] deck.tcl]
 source [file join [file dirname [file normalize [info script]]] .. model cbc.tcl]
@@ -45,6 +48,9 @@ namespace eval combiner {
     variable limits {
         balance 6.0 balance_corner 8.0 efficiency 72.0 load_ratio 1.6 common 100.0
     }
+
+    # midpoint damping MIMs in farad while tuning, or empty to keep them as drawn
+    variable midpoint {}
 }
 
 # complex helpers on {real imaginary}
@@ -352,6 +358,7 @@ proc combiner::listed_capacitors {log} {
 # Deck body with a given drain capacitance, without its own analysis
 proc combiner::deck_body {cdrain} {
     variable deckfile
+    variable netlist
     set handle [open $deckfile r]
     set lines [split [read $handle] "\n"]
     close $handle
@@ -360,6 +367,9 @@ proc combiner::deck_body {cdrain} {
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\.(ac|print|end)\M} $line]} {
             continue
+        }
+        if {[regexp {^\.include spice/hustel_combiner\.spice} $line]} {
+            set line ".include $netlist"
         }
         regsub {^\.include spice/} $line ".include $deck::root/spice/" line
         if {[regsub {^\.param cdrain=\S+} $line ".param cdrain=$cdrain" line]} {
@@ -505,6 +515,8 @@ proc combiner::mim_groups {} {
             dict lappend groups cbc [list [string tolower $name] $width $length $units]
         } elseif {[regexp -nocase {^(xcin[pn]?(\d))\s.*cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)} $line -> name way width length]} {
             dict lappend groups cin$way [list [string tolower $name] $width $length]
+        } elseif {[regexp -nocase {^(xd[pn]m\d)\s.*cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)} $line -> name width length]} {
+            dict lappend groups midpoint [list [string tolower $name] $width $length]
         }
     }
     close $handle
@@ -792,6 +804,7 @@ proc combiner::score {folder tag} {
         set balances {}
         set efficiencies {}
         set magnitudes {}
+        set reals {}
         foreach carrier $band {
             set rows [read_points [file join $folder [format "%s_%s_%s.txt" $tag $carrier $scale]]]
             set figures [differential $rows $carrier]
@@ -799,6 +812,7 @@ proc combiner::score {folder tag} {
             lappend efficiencies [dict get $figures efficiency]
             foreach load [dict get $figures loads] {
                 lappend magnitudes [lindex $load 0]
+                lappend reals [lindex $load 1]
             }
             if {$scale == 1.0} {
                 foreach harmonic $harmonics {
@@ -806,6 +820,14 @@ proc combiner::score {folder tag} {
                     if {![dict exists $worst common] || $peak > [dict get $worst common]} {
                         dict set worst common $peak
                     }
+                    if {![dict exists $worst common$harmonic] || $peak > [dict get $worst common$harmonic]} {
+                        dict set worst common$harmonic $peak
+                    }
+                }
+                # across each primary at 3f, all four ways driven
+                set across [tcl::mathfunc::max {*}[lmap phasor [way_phasors [row_at $rows [expr {3 * $carrier}]]] {magnitude $phasor}]]
+                if {![dict exists $worst across3] || $across > [dict get $worst across3]} {
+                    dict set worst across3 $across
                 }
             }
         }
@@ -813,6 +835,9 @@ proc combiner::score {folder tag} {
         if {$scale == 1.0} {
             dict set worst efficiency [tcl::mathfunc::min {*}$efficiencies]
             dict set worst ratio [ratio $magnitudes]
+            dict set worst real_ratio [ratio $reals]
+            dict set worst real_low [tcl::mathfunc::min {*}$reals]
+            dict set worst real_high [tcl::mathfunc::max {*}$reals]
         }
     }
     set terms [list \
@@ -845,7 +870,15 @@ proc combiner::graded {pairs grading} {
 
 # overrides for a candidate: each C_in pair MIM and C_bc in farad
 proc combiner::candidate_overrides {groups pairs cbc} {
+    variable midpoint
     set overrides [cbc_overrides $groups $cbc]
+    if {$midpoint ne {}} {
+        foreach unit [dict get $groups midpoint] {
+            foreach instance {xdiff xcommon} {
+                dict set overrides c.$instance.[lindex $unit 0].c1 $midpoint
+            }
+        }
+    }
     foreach way {0 1 2 3} {
         foreach unit [dict get $groups cin$way] {
             foreach instance {xdiff xcommon} {
@@ -887,19 +920,37 @@ proc combiner::evaluate {folder cdrain groups candidates} {
 # way keeps its differential capacitance. A coordinate search then trims three
 # knobs: a common offset on the C_in MIMs, C_bc, and one factor on every
 # res_generic_po damping resistor. Windings and other capacitors stay as drawn.
-proc combiner::tune {cdrain write} {
+proc combiner::tune {cdrain write {into {}} {hold cin}} {
     variable build
     variable mim_side_min
+    variable midpoint
     set groups [mim_groups]
     set reference [deck_cdrain]
     lassign [design_values $groups] pairs cbc
     set smallest [mim_capacitance $mim_side_min $mim_side_min]
     set folder [file join $build tune]
+    if {$into ne {}} {
+        set folder [file rootname $into]_tune
+    }
 
     # knobs: offset on the C_in MIMs (F), C_bc factor, damping factor. A pair
     # MIM moves by the whole change in cdrain, one MIM across the primary by half.
     set share [expr {[llength [dict get $groups cin0]] == 2 ? 1.0 : 0.5}]
     set knobs [list [expr {$share * ($reference - $cdrain)}] 1.0 1.0]
+
+    # With hold=midpoint the midpoint MIMs take up the change instead, each by
+    # the whole of it, so the C_in grading stays as drawn. C_in alone cannot
+    # hold a drain that grows by more than the smallest C_in.
+    if {$hold eq "midpoint"} {
+        if {![dict exists $groups midpoint]} {
+            error "no midpoint damping capacitors to hold the drain with"
+        }
+        lassign [lindex [dict get $groups midpoint] 0] name width length
+        set midpoint [expr {[mim_capacitance $width $length] + $reference - $cdrain}]
+        set knobs [list 0.0 1.0 1.0]
+    } elseif {$hold ne "cin"} {
+        error "hold is cin or midpoint, not $hold"
+    }
     set steps {20e-15 0.1 0.1}
     set current {}
     for {set round 0} {$round < 8} {incr round} {
@@ -950,7 +1001,10 @@ proc combiner::tune {cdrain write} {
         [dict get $current score]]
     set lines [concat [instance_lines $groups $tuned [expr {$cbc * $factor}]] [resistor_lines $damping]]
     puts [join $lines "\n"]
-    if {$write} {
+    if {$into ne {}} {
+        write_copy $lines $cdrain $into
+        print_summary $current
+    } elseif {$write} {
         write_tuning $lines $cdrain
     }
 }
@@ -982,6 +1036,7 @@ proc combiner::resistor_lines {factor} {
 proc combiner::instance_lines {groups pairs cbc} {
     variable netlist
     variable mim_side_max
+    variable midpoint
     set handle [open $netlist r]
     set text [read $handle]
     close $handle
@@ -1002,6 +1057,21 @@ proc combiner::instance_lines {groups pairs cbc} {
             lappend lines $line
         }
     }
+    if {$midpoint ne {}} {
+        set side [format %.2f [mim_side $midpoint]]
+        foreach unit [dict get $groups midpoint] {
+            set name [string toupper [lindex $unit 0]]
+            if {![regexp -line "^$name\\s+(\\S+)\\s+(\\S+)\\s" $text -> first second]} {
+                error "no $name line in $netlist"
+            }
+            set line "$name $first $second sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+            if {[string match XDPM* $name]} {
+                append line [format " \$ %.3f pF" [expr {$midpoint * 1e12}]]
+            }
+            lappend lines $line
+        }
+    }
+
     # more units where one would pass the generator's largest side
     lassign [lindex [dict get $groups cbc] 0] name width length units
     set units [expr {max($units, int(ceil($cbc / [mim_capacitance $mim_side_max $mim_side_max])))}]
@@ -1040,6 +1110,59 @@ proc combiner::write_tuning {lines cdrain} {
     puts "written: $netlist, $deckfile"
 }
 
+# tuned lines into a copy of the netlist, whose first line names the drain
+proc combiner::write_copy {lines cdrain path} {
+    variable netlist
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    foreach line $lines {
+        set name [lindex $line 0]
+        if {[regsub -line "^$name\\s.*\$" $text [string map {\\ \\\\ & \\&} $line] text] != 1} {
+            error "no single $name line in $netlist"
+        }
+    }
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle [format "* tuned for %.4g pF drains from %s" [expr {$cdrain * 1e12}] $netlist]
+    puts -nonewline $handle $text
+    close $handle
+    puts "written: $path"
+}
+
+# figures of one scored design as name = value lines
+proc combiner::print_summary {figures} {
+    foreach {name key pattern} {
+        balance_pct balance1.0 %.3f
+        balance_high_pct balance1.15 %.3f
+        balance_low_pct balance0.85 %.3f
+        efficiency_pct efficiency %.3f
+        load_ratio ratio %.4f
+        load_real_ratio real_ratio %.4f
+        load_real_low_ohm real_low %.2f
+        load_real_high_ohm real_high %.2f
+        common_ohm common %.2f
+        common_2f_ohm common2 %.2f
+        common_4f_ohm common4 %.2f
+        across_3f_ohm across3 %.2f
+    } {
+        puts [format "%s = $pattern" $name [dict get $figures $key]]
+    }
+}
+
+# band figures of the netlist as drawn
+proc combiner::summary {cdrain} {
+    variable build
+    variable netlist
+    set groups [mim_groups]
+    lassign [design_values $groups] pairs cbc
+    set folder [file join $build summary]
+    if {$netlist ne [file join $deck::root spice hustel_combiner.spice]} {
+        set folder [file rootname $netlist]_summary
+    }
+    print_summary [lindex [evaluate $folder $cdrain $groups [list [list $pairs $cbc 1.0]]] 0]
+}
+
 # SPICE number with an optional scale suffix
 proc combiner::spice_number {text} {
     set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9}
@@ -1065,27 +1188,48 @@ proc combiner::deck_cdrain {} {
 }
 
 proc combiner::main {arguments} {
+    variable netlist
     set mode [lindex $arguments 0]
     set cdrain [deck_cdrain]
     set write 0
+    set into {}
+    set hold cin
     foreach argument [lrange $arguments 1 end] {
         if {[regexp {^cdrain=(.+)$} $argument -> value]} {
             set cdrain [spice_number $value]
         } elseif {$argument eq "write"} {
             set write 1
+        } elseif {[regexp {^netlist=(.+)$} $argument -> value]} {
+            if {![file readable $value]} {
+                error "no combiner netlist $value"
+            }
+            set netlist [file normalize $value]
+        } elseif {[regexp {^into=(.+)$} $argument -> value]} {
+            set into [file normalize $value]
+        } elseif {[regexp {^hold=(.+)$} $argument -> value]} {
+            set hold $value
         } else {
             error "unknown argument $argument"
         }
     }
+    if {$into ne {} && ($mode ne "tune" || $write)} {
+        error "into= goes with tune alone, never with write"
+    }
     switch -- $mode {
         record {
+            if {$netlist ne [file join $deck::root spice hustel_combiner.spice]} {
+                error "the record is made of spice/hustel_combiner.spice alone"
+            }
             record_sweep $cdrain
         }
         tune {
-            tune $cdrain $write
+            tune $cdrain $write $into $hold
+        }
+        summary {
+            summary $cdrain
         }
         default {
-            error "usage: tclsh bench/combiner.tcl record|tune ?cdrain=FARAD? ?write?"
+            error "usage: tclsh bench/combiner.tcl record|tune|summary ?cdrain=FARAD? ?write? ?netlist=PATH? ?into=PATH?"
         }
     }
 }

@@ -18,6 +18,8 @@ namespace eval deck {
     variable levels {hustel hustel_pa hustel_way}
     # drawn blocks run as their merged extraction from make layout
     variable drawn {hustel_array hustel_detector}
+    # netlists that stand in for leaf cells, by cell, for sweeps on copies
+    variable replaced {}
 }
 
 proc deck::kit {} {
@@ -68,13 +70,19 @@ proc deck::leaf_includes {{given {}}} {
     variable root
     variable leaves
     variable drawn
+    variable replaced
     set lines {}
     foreach cell $leaves {
         if {$cell in $given} {
             continue
         }
         set path [file join $root spice $cell.spice]
-        if {$cell in $drawn} {
+        if {[dict exists $replaced $cell]} {
+            set path [file normalize [dict get $replaced $cell]]
+            if {![file readable $path]} {
+                error "no netlist $path for $cell"
+            }
+        } elseif {$cell in $drawn} {
             set path [file join $root build layout $cell.spice]
             if {![file readable $path]} {
                 error "no extracted $cell (run make layout)"

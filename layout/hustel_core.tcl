@@ -2,8 +2,21 @@
 #
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/hustel_core.tcl
 # Writes the GDS of both blocks and their merged extraction under build/layout.
+# HUSTEL_UNIT_SCALE widens every switch and cascode finger by its factor, and
+# HUSTEL_LAYOUT_DIR moves the output, both for the unit sweep.
 
-set build [file normalize [file join [file dirname [info script]] .. build layout]]
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build layout]
+if {[info exists env(HUSTEL_LAYOUT_DIR)]} {
+    set build [file normalize $env(HUSTEL_LAYOUT_DIR)]
+}
+set unitScale 1.0
+if {[info exists env(HUSTEL_UNIT_SCALE)]} {
+    set unitScale $env(HUSTEL_UNIT_SCALE)
+    if {![string is double -strict $unitScale] || $unitScale < 0.5 || $unitScale > 2.0} {
+        error "unit scale $unitScale is not between 0.5 and 2"
+    }
+}
 file delete -force $build
 file mkdir $build
 cd $build
@@ -68,9 +81,11 @@ proc via2_area {x1 y1 x2 y2} {
 # ---------------------------------------------------------------- array
 
 # switch 2.2/0.15 a finger, cascode 7/0.5 a finger, as in the schematic
-set switchWidth 2.2
-set cascodeWidth 7.0
-set cascodeY 6.655
+set switchWidth [expr {round(2.2 * $unitScale * 100.0) / 100.0}]
+set cascodeWidth [expr {round(7.0 * $unitScale * 100.0) / 100.0}]
+set switchHalf [expr {$switchWidth / 2.0}]
+set cascodeHalf [expr {$cascodeWidth / 2.0}]
+set cascodeY [expr {6.655 + ($switchHalf - 1.1) + ($cascodeHalf - 3.5)}]
 set switchPitch $pitch(nfet_01v8_l015)
 set cascodePitch $pitch(nfet_g5v0d10v5_l050)
 
@@ -84,7 +99,7 @@ set cellUnits {1 2 4 8 8 8 8 8 8 8}
 # switch source and the cascode source. side is 1 for DP (gate tie on the
 # left) and -1 for DN (gate tie on the right).
 proc array_cell {index x side} {
-    global switchWidth cascodeWidth cascodeY switchPitch cascodePitch cellUnits
+    global switchWidth cascodeWidth cascodeY cascodeHalf switchPitch cascodePitch cellUnits
     set units [lindex $cellUnits $index]
     set switch [device sky130_fd_pr__nfet_01v8 [list w $switchWidth l 0.15 nf $units guard 0 topc 0 botc 1 full_metal 1]]
     set cascode [device sky130_fd_pr__nfet_g5v0d10v5 [list w $cascodeWidth l 0.5 nf [expr {2 * $units}] guard 0 topc 1 botc 0 full_metal 1]]
@@ -121,15 +136,15 @@ proc array_cell {index x side} {
     for {set i 0} {$i <= $fingers} {incr i} {
         set strip [expr {$x + ($i - $fingers / 2.0) * $cascodePitch}]
         if {$i % 2 == 0} {
-            strip_via1 $strip [expr {$cascodeY - 3.5}] [expr {$cascodeY - 2.6}]
+            strip_via1 $strip [expr {$cascodeY - $cascodeHalf}] [expr {$cascodeY - $cascodeHalf + 0.9}]
         } else {
-            strip_via1 $strip [expr {$cascodeY + 1.0}] [expr {$cascodeY + 3.2}]
+            strip_via1 $strip [expr {$cascodeY + $cascodeHalf - 2.5}] [expr {$cascodeY + $cascodeHalf - 0.3}]
         }
     }
     set cascodeLeft [expr {$x - $fingers / 2.0 * $cascodePitch - 0.16}]
     set cascodeRight [expr {$x + $fingers / 2.0 * $cascodePitch + 0.16}]
-    rect metal2 $cascodeLeft [expr {$cascodeY - 3.5}] $cascodeRight [expr {$cascodeY - 2.6}]
-    rect metal2 [expr {$x - 0.3}] 0.3 [expr {$x + 0.3}] [expr {$cascodeY - 2.6}]
+    rect metal2 $cascodeLeft [expr {$cascodeY - $cascodeHalf}] $cascodeRight [expr {$cascodeY - $cascodeHalf + 0.9}]
+    rect metal2 [expr {$x - 0.3}] 0.3 [expr {$x + 0.3}] [expr {$cascodeY - $cascodeHalf + 0.9}]
     box [expr {$x - 0.3}] 1.5 [expr {$x + 0.3}] 2.0
     label [expr {$side > 0 ? "P" : "N"}]$index c metal2
     return [list $tie $tieOuter [expr {-$half - 0.39}] [expr {$half + 0.39}]]
@@ -137,7 +152,7 @@ proc array_cell {index x side} {
 
 # Whole array: DP cells left of the centre line, DN cells mirrored to the right
 proc draw_array {} {
-    global cellOrder cellUnits cascodeY cascodePitch switchWidth cascodeWidth
+    global cellOrder cellUnits cascodeY cascodeHalf switchHalf cascodePitch switchWidth cascodeWidth
 
     # device cells first, because making one moves the box out of the edit cell
     foreach units [lsort -unique -integer $cellUnits] {
@@ -170,8 +185,10 @@ proc draw_array {} {
         # under 30 mV along it. A wider strap would only add drain capacitance.
         set outer [expr {-$side * ($sideWidth + 1.0)}]
         set inner [expr {-$side * 1.0}]
-        via2_area $outer [expr {$cascodeY + 1.0}] $inner [expr {$cascodeY + 3.2}]
-        port_label $drain metal3 [expr {min($outer, $inner)}] [expr {$cascodeY + 1.0}] [expr {max($outer, $inner)}] [expr {$cascodeY + 3.2}]
+        set strapLow [expr {$cascodeY + $cascodeHalf - 2.5}]
+        set strapHigh [expr {$cascodeY + $cascodeHalf - 0.3}]
+        via2_area $outer $strapLow $inner $strapHigh
+        port_label $drain metal3 [expr {min($outer, $inner)}] $strapLow [expr {max($outer, $inner)}] $strapHigh
     }
     set left [expr {-$sideWidth - 1.0}]
     set right [expr {$sideWidth + 1.0}]
@@ -181,11 +198,13 @@ proc draw_array {} {
     rect metal3 $left -3.2 $right -0.3
 
     # VCAS bar on the cascode gate pads
-    rect metal1 $left [expr {$cascodeY + 3.505}] $right [expr {$cascodeY + 4.3}]
-    port_label VCAS metal1 -1.0 [expr {$cascodeY + 3.505}] 1.0 [expr {$cascodeY + 4.3}]
+    set barLow [expr {$cascodeY + $cascodeHalf + 0.005}]
+    set barHigh [expr {$cascodeY + $cascodeHalf + 0.8}]
+    rect metal1 $left $barLow $right $barHigh
+    port_label VCAS metal1 -1.0 $barLow 1.0 $barHigh
 
     # substrate ring, tied to the VSS bar at both ends
-    set ring [list [expr {$left - 2.0}] -4.2 [expr {$right + 2.0}] [expr {$cascodeY + 5.5}]]
+    set ring [list [expr {$left - 2.0}] [expr {-4.2 - ($switchHalf - 1.1)}] [expr {$right + 2.0}] [expr {$cascodeY + $cascodeHalf + 2.0}]]
     substrate_ring {*}$ring
     lassign $ring rx1 ry1 rx2 ry2
     foreach x [list [expr {$rx1 + 0.3}] [expr {$rx2 - 0.3}]] {
@@ -551,8 +570,8 @@ proc draw_detector {} {
 # schematic's order. Merging keeps the whole-chip runs near the schematic's
 # device count, about a tenth of the fingers that Magic finds.
 proc extract_merged {cell} {
-    global build
-    set handle [open [file join $build .. .. spice $cell.spice] r]
+    global build root
+    set handle [open [file join $root spice $cell.spice] r]
     set text [read $handle]
     close $handle
     regsub -all {\n\+} $text { } text

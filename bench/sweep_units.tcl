@@ -1,0 +1,239 @@
+#!/usr/bin/env tclsh
+# make sweep-units: output power at ss_hot against the drain peak at ff_cold over the unit width
+#
+# usage: tclsh bench/sweep_units.tcl prepare build/units/SERIES/S/tuned.spice
+#        tclsh bench/sweep_units.tcl point build/units/SERIES/S/CORNER_MHZ.txt
+#        tclsh bench/sweep_units.tcl join RECORD SERIES ...
+
+source [file join [file dirname [file normalize [info script]]] units.tcl]
+
+namespace eval sweep {
+    variable scales {1.0 1.1 1.2 1.3 1.4}
+    variable slow {1200 1600 2000}
+    variable fast {1350 1400}
+
+    # Each series names its drive (a git revision of spice/hustel_drive.spice,
+    # or "current" for the file in the work tree) and the combiner it starts
+    # from before the retune.
+    variable series {
+        today {
+            drive 78094a1 combiner spice/hustel_combiner.spice
+            about "drive of 78094a1 (every NAND2 1.5 um), combiner as drawn"
+        }
+    }
+
+    variable power_limit 17.0
+    variable peak_limit 5.5
+}
+
+proc sweep::series_setting {name key} {
+    variable series
+    if {![dict exists $series $name]} {
+        error "unknown series $name"
+    }
+    return [dict get $series $name $key]
+}
+
+# build/units/SERIES/S/... into its series and scale
+proc sweep::parse {path} {
+    set parts [file split $path]
+    set index [lsearch -exact $parts units]
+    if {$index < 0 || [llength $parts] < $index + 4} {
+        error "$path is not under build/units/SERIES/S"
+    }
+    lassign [lrange $parts [expr {$index + 1}] [expr {$index + 3}]] name scale leaf
+    series_setting $name drive
+    units::check_scale $scale
+    return [list $name $scale [file join {*}[lrange $parts 0 [expr {$index + 2}]]] $leaf]
+}
+
+# The series' drive netlist, taken from git where it names a revision. The
+# copy is written once by prepare, because the points of a scale run at once.
+proc sweep::drive_netlist {name folder {write 0}} {
+    set drive [series_setting $name drive]
+    if {$drive eq "current"} {
+        return [file join $deck::root spice hustel_drive.spice]
+    }
+    set path [file join $folder drive_$drive.spice]
+    if {$write} {
+        set text [exec git -C $deck::root show $drive:spice/hustel_drive.spice]
+        deck::write $path [list $text]
+    }
+    return $path
+}
+
+# Drawn array at the scale, its drain capacitance, and the combiner retuned for it
+proc sweep::prepare {target} {
+    lassign [parse $target] name scale folder
+    file mkdir $folder
+    set cells [file join $folder cells]
+    units::prepare $cells $scale [drive_netlist $name $folder 1]
+    set cdrain [units::drain_capacitance $cells]
+
+    # the midpoint MIMs hold each primary's capacitance, because C_in cannot
+    # fall by the 60 to 90 fF that the wider cells add
+    set combiner [file join $deck::root [series_setting $name combiner]]
+    set output [exec tclsh [file join $deck::root bench combiner.tcl] tune \
+        cdrain=$cdrain netlist=$combiner into=[file normalize $target] hold=midpoint 2>@1]
+    set lines [list [format "cdrain_pf = %.4f" [expr {$cdrain * 1e12}]]]
+    foreach line [split $output "\n"] {
+        if {[regexp {^\w+ = \S+$} $line]} {
+            lappend lines $line
+        }
+    }
+    deck::write [file join $folder linear.txt] $lines
+}
+
+# One whole-chip point of the series at its scale with its retuned combiner
+proc sweep::point {target} {
+    lassign [parse $target] name scale folder leaf
+    if {![regexp {^(\w+)_(\d+)\.txt$} $leaf -> corner megahertz]} {
+        error "point $leaf is not CORNER_MHZ.txt"
+    }
+    set drive [drive_netlist $name $folder]
+    set combiner [file join $folder tuned.spice]
+    if {![file readable $combiner]} {
+        error "no retuned combiner in $folder"
+    }
+    # band_point names its run folder after the file it writes
+    set figures [file join $deck::root build points units_${name}_${scale}_${corner}_$megahertz.txt]
+    exec tclsh [file join $deck::root bench band_point.tcl] $corner ${megahertz}e6 $figures \
+        units=$scale drive=$drive combiner=$combiner 2>@1
+    file copy -force $figures $target
+}
+
+proc sweep::figures {path} {
+    if {![file readable $path]} {
+        error "no figures $path"
+    }
+    set handle [open $path r]
+    set figures [dict create]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    close $handle
+    return $figures
+}
+
+proc sweep::figure {figures key path} {
+    if {![dict exists $figures $key]} {
+        error "$path has no $key"
+    }
+    set value [dict get $figures $key]
+    if {![string is double -strict $value]} {
+        error "$path gives $key as $value"
+    }
+    return $value
+}
+
+# Sections of one series: the linear combiner, ss_hot and ff_cold, and the box
+proc sweep::section {name} {
+    variable scales
+    variable slow
+    variable fast
+    variable power_limit
+    variable peak_limit
+    set base [file join $deck::root build units $name]
+    set lines [list "## series $name: [series_setting $name about]" ""]
+
+    lappend lines "# linear combiner retuned for each S: drain capacitance, imbalance, real part of the per-way load over 1.2 to 2.0 GHz" \
+        "# S  cdrain_pf  balance_pct  efficiency_pct  load_real_low_ohm  load_real_high_ohm  load_real_ratio  common_ohm"
+    foreach scale $scales {
+        set path [file join $base $scale linear.txt]
+        set figures [figures $path]
+        set row [list $scale]
+        foreach key {cdrain_pf balance_pct efficiency_pct load_real_low_ohm load_real_high_ohm load_real_ratio common_ohm} {
+            lappend row [figure $figures $key $path]
+        }
+        lappend lines [join $row "  "]
+    }
+    lappend lines ""
+
+    lappend lines "# ss_hot, code 63: output power, drain efficiency and drain trough at [join [lmap f $slow {format %.2f [expr {$f / 1000.0}]}] {, }] GHz, way balance at [format %.1f [expr {[lindex $slow end] / 1000.0}]] GHz" \
+        "# S  [join [lmap f $slow {format pout_dbm_%d $f}] {  }]  [join [lmap f $slow {format eff_pct_%d $f}] {  }]  [join [lmap f $slow {format trough_v_%d $f}] {  }]  balance_pct_[lindex $slow end]"
+    set powers [dict create]
+    foreach scale $scales {
+        set pout {}
+        set efficiency {}
+        set trough {}
+        foreach f $slow {
+            set path [file join $base $scale ss_hot_$f.txt]
+            set figures [figures $path]
+            lappend pout [figure $figures pout_dbm $path]
+            lappend efficiency [figure $figures drain_eff_pct $path]
+            lappend trough [figure $figures drain_trough_v $path]
+        }
+        set balance [figure $figures balance_pct $path]
+        dict set powers $scale [tcl::mathfunc::min {*}$pout]
+        lappend lines [join [concat $scale $pout $efficiency $trough $balance] "  "]
+    }
+    lappend lines ""
+
+    lappend lines "# ff_cold, code 63: drain peak and its parts on the drain that peaks (mean, fundamental, differential third, common-mode second and fourth)" \
+        "# S  fcarrier_mhz  drain_peak_v  drain_mean_v  drain_h1_v  dm_3f_v  cm_2f_v  cm_4f_v  rfout_h3_dbc"
+    set peaks [dict create]
+    foreach scale $scales {
+        set worst 0.0
+        foreach f $fast {
+            set path [file join $base $scale ff_cold_$f.txt]
+            set figures [figures $path]
+            set row [list $scale $f]
+            foreach key {drain_peak_v drain_mean_v drain_h1_v dm_3f_v crest_cm_2f_v crest_cm_4f_v rfout_h3_dbc} {
+                lappend row [figure $figures $key $path]
+            }
+            set worst [expr {max($worst, [lindex $row 2])}]
+            lappend lines [join $row "  "]
+        }
+        dict set peaks $scale $worst
+    }
+    lappend lines ""
+
+    lappend lines [format "# box: %.1f dBm or more at ss_hot at every carrier and %.1f V or less at ff_cold" $power_limit $peak_limit] \
+        "# S  pout_min_dbm  drain_peak_max_v  inside"
+    foreach scale $scales {
+        set power [dict get $powers $scale]
+        set peak [dict get $peaks $scale]
+        set inside [expr {$power >= $power_limit && $peak <= $peak_limit ? "yes" : "no"}]
+        lappend lines [format "%s  %.4f  %.4f  %s" $scale $power $peak $inside]
+    }
+    return $lines
+}
+
+proc sweep::join_record {record names} {
+    if {[llength $names] == 0} {
+        error "no series to record"
+    }
+    set commit [exec git -C $deck::root rev-parse --short HEAD]
+    set lines [list \
+        "# Unit sweep: every switch and cascode finger and each cell's last driver inverter widened by S, combiner retuned at each S" \
+        "# Generated by bench/sweep_units.tcl (make sweep-units) from bench/band_point.tcl runs on $commit: do not edit" \
+        "# Array and detector extracted from the layout drawn at each S by layout/hustel_core.tcl; drives, carrier and combiner schematic" ""]
+    foreach name $names {
+        set lines [concat $lines [section $name] [list ""]]
+    }
+    deck::write $record [lrange $lines 0 end-1]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        switch -- [lindex $argv 0] {
+            prepare {
+                sweep::prepare [lindex $argv 1]
+            }
+            point {
+                sweep::point [lindex $argv 1]
+            }
+            join {
+                sweep::join_record [lindex $argv 1] [lrange $argv 2 end]
+            }
+            default {
+                error "usage: tclsh bench/sweep_units.tcl prepare|point TARGET, or join RECORD SERIES ..."
+            }
+        }
+    } message]} {
+        puts stderr "sweep_units: $message"
+        exit 1
+    }
+}
