@@ -125,6 +125,74 @@ check graded_flat {[combiner::graded {4.0 2.0 1.0 1.0} 0.0] eq {2.0 2.0 2.0 2.0}
 check graded_double {[combiner::graded {4.0 2.0 1.0 1.0} 2.0] eq {6.0 2.0 0.0 0.0}}
 check graded_reverse {[combiner::graded {1.0 1.0 2.0 4.0} 1.0] eq {1.0 1.0 2.0 4.0}}
 
+# Band score from made-up runs: way 0 sees 100 ohm real at 1.2 GHz and way 3
+# 250 ohm at 2.0 GHz (150 elsewhere), way 2 has 40 ohm across it at 3f of
+# 1.4 GHz (20 elsewhere), and drain cp0 sees 30 ohm of common mode at 2f of
+# 1.6 GHz and 50 ohm at 4f of 2.0 GHz (10 elsewhere). Swapping the two load
+# extremes between ways gives the same spread.
+proc score_runs {folder tag low high} {
+    set names {dp0 dn0 dp1 dn1 dp2 dn2 dp3 dn3 rfout cp0 cn0 cp1 cn1 cp2 cn2 cp3 cn3}
+    set header " frequency"
+    foreach name $names {
+        append header " v($name) v($name)"
+    }
+    foreach carrier $combiner::band {
+        foreach scale $combiner::scales {
+            set rows [list $header]
+            foreach harmonic {1 2 3 4 5 6} {
+                set values {}
+                foreach way {0 1 2 3} {
+                    set across 20.0
+                    if {$harmonic == 1} {
+                        set across 150.0
+                        if {$carrier == 1.2e9 && $way == [lindex $low 0]} {
+                            set across [lindex $low 1]
+                        } elseif {$carrier == 2.0e9 && $way == [lindex $high 0]} {
+                            set across [lindex $high 1]
+                        }
+                    } elseif {$harmonic == 3 && $carrier == 1.4e9 && $way == 2} {
+                        set across 40.0
+                    }
+                    lappend values [expr {$across / 2}] 0.0 [expr {-$across / 2}] 0.0
+                }
+                lappend values 300.0 0.0
+                foreach drain {0 1 2 3 4 5 6 7} {
+                    set common 10.0
+                    if {$drain == 0 && $harmonic == 2 && $carrier == 1.6e9} {
+                        set common 30.0
+                    } elseif {$drain == 0 && $harmonic == 4 && $carrier == 2.0e9} {
+                        set common 50.0
+                    }
+                    lappend values 0.0 $common
+                }
+                lappend rows [row [expr {$harmonic * $carrier}] $values]
+            }
+            deck::write [file join $folder [format "%s_%s_%s.txt" $tag $carrier $scale]] $rows
+        }
+    }
+}
+set savedNetlist $combiner::netlist
+set combiner::netlist [file join $folder bare.spice]
+deck::write $combiner::netlist {
+    ".subckt hustel_combiner DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 VDRAIN RFOUT VSS"
+    "XCIN0 DP0 DN0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85"
+    ".ends hustel_combiner"
+}
+score_runs $folder forward {0 100.0} {3 250.0}
+score_runs $folder backward {3 100.0} {0 250.0}
+foreach tag {forward backward} {
+    set score [combiner::score $folder $tag]
+    check score_real_ratio_$tag {[near [dict get $score real_ratio] 2.5 1e-9]}
+    check score_real_low_$tag {[near [dict get $score real_low] 100.0 1e-9]}
+    check score_real_high_$tag {[near [dict get $score real_high] 250.0 1e-9]}
+    check score_across_3f_$tag {[near [dict get $score across3] 40.0 1e-9]}
+    check score_common_2f_$tag {[near [dict get $score common2] 30.0 1e-9]}
+    check score_common_4f_$tag {[near [dict get $score common4] 50.0 1e-9]}
+}
+file delete [file join $folder forward_1.6e9_1.0.txt]
+check score_missing_run {[raises {combiner::score $folder forward}]}
+set combiner::netlist $savedNetlist
+
 # netlist reading on a small combiner and deck of known values
 set netlistFile [file join $folder combiner.spice]
 set deckFile [file join $folder deck.sp]
