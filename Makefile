@@ -4,7 +4,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/hustel_seq.sv rtl/hustel_seq_cosim.sv
 
-.PHONY: all rtl layout sim test check flow trim sweep-model sweep-band sweep-units plots sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune pictures cbc clean
+.PHONY: all rtl layout sim test check flow trim sweep-model sweep-band sweep-units terminations plots sweep-cbc sweep-codes sweep-drain-peak sweep-centre-tap stopped-carrier crossed sweep-detector-law combiner combiner-tune pictures cbc clean
 
 all: rtl layout
 
@@ -82,8 +82,12 @@ sweep-units: rtl
 build/units/%.txt: $$(dir $$@)tuned.spice bench/band_point.tcl bench/band_post.tcl
 	$(TCLSH) bench/sweep_units.tcl point $@
 
-build/units/%/tuned.spice: bench/sweep_units.tcl bench/units.tcl bench/combiner.tcl layout/hustel_core.tcl
+build/units/%/tuned.spice: bench/sweep_units.tcl bench/units.tcl bench/combiner.tcl bench/termination.tcl layout/hustel_core.tcl
 	$(TCLSH) bench/sweep_units.tcl prepare $@
+
+# harmonic terminations in the linear combiner deck, each retuned, doc/sweeps/terminations.txt
+terminations:
+	$(TCLSH) bench/termination.tcl record doc/sweeps/terminations.txt third common
 
 # datasheet plots in doc/ from the committed records, written with gnuplot
 plots:

@@ -2,16 +2,17 @@
 # One band run outside sign-off, for the recorded sweeps
 #
 # usage: tclsh bench/band_point.tcl CORNER FCARRIER OUT ?kpp=K? ?cbc_units=M?
-#            ?units=S? ?drive=NETLIST? ?combiner=NETLIST?
+#            ?units=S? ?drive=NETLIST? ?combiner=NETLIST? ?revision=REV?
 # Runs bench/band.sp with the drawn core extracted, the halves of every primary
 # coupled at K and C_bc made of M units, and writes the post's figures to OUT.
 # S widens every switch and cascode finger and each cell's last inverter, with
 # the array drawn and extracted again in the run folder. NETLIST replaces the
-# drive or the combiner by a copy.
+# drive or the combiner by a copy, and REV takes the drive, the bias and the
+# way from that git revision.
 
 source [file join [file dirname [info script]] units.tcl]
 
-set usage "usage: tclsh bench/band_point.tcl CORNER FCARRIER OUT ?kpp=K? ?cbc_units=M? ?units=S? ?drive=NETLIST? ?combiner=NETLIST?"
+set usage "usage: tclsh bench/band_point.tcl CORNER FCARRIER OUT ?kpp=K? ?cbc_units=M? ?units=S? ?drive=NETLIST? ?combiner=NETLIST? ?revision=REV?"
 if {[llength $argv] < 3} {
     puts stderr $usage
     exit 1
@@ -28,6 +29,7 @@ if {[catch {
         combiner [file join $deck::root spice hustel_combiner.spice]]
     set settings {}
     set scale {}
+    set revision {}
     foreach setting [lrange $argv 3 end] {
         lassign [split $setting =] name value
         if {$name in {drive combiner}} {
@@ -40,19 +42,34 @@ if {[catch {
             units::check_scale $value
             set scale $value
             lappend labels "units = $value"
+        } elseif {$name eq "revision"} {
+            set revision $value
+            lappend labels "revision = $value"
         } else {
             lappend settings $setting
         }
     }
+    set replaced [dict create]
+    if {$revision ne {}} {
+        foreach cell {hustel_drive hustel_bias hustel_way} {
+            set path [file join $folder ${cell}_$revision.spice]
+            deck::write $path [list [exec git -C $deck::root show $revision:spice/$cell.spice]]
+            dict set replaced $cell $path
+        }
+        if {[lsearch -glob [lrange $argv 3 end] drive=*] >= 0} {
+            error "revision= brings its own drive, so drive= cannot go with it"
+        }
+        dict set sources drive [dict get $replaced hustel_drive]
+    }
     if {$scale ne {}} {
         units::prepare [file join $folder cells] $scale [dict get $sources drive]
-        set deck::replaced [dict create \
-            hustel_array [file join $folder cells layout hustel_array.spice] \
-            hustel_detector [file join $folder cells layout hustel_detector.spice] \
-            hustel_drive [file join $folder cells hustel_drive.spice]]
+        dict set replaced hustel_array [file join $folder cells layout hustel_array.spice]
+        dict set replaced hustel_detector [file join $folder cells layout hustel_detector.spice]
+        dict set replaced hustel_drive [file join $folder cells hustel_drive.spice]
     } else {
-        set deck::replaced [dict create hustel_drive [dict get $sources drive]]
+        dict set replaced hustel_drive [dict get $sources drive]
     }
+    set deck::replaced $replaced
     set handle [open [dict get $sources combiner] r]
     set combiner [read $handle]
     close $handle

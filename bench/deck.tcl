@@ -18,7 +18,7 @@ namespace eval deck {
     variable levels {hustel hustel_pa hustel_way}
     # drawn blocks run as their merged extraction from make layout
     variable drawn {hustel_array hustel_detector}
-    # netlists that stand in for leaf cells, by cell, for sweeps on copies
+    # netlists that stand in for cells, by cell, for sweeps on copies
     variable replaced {}
 }
 
@@ -111,9 +111,14 @@ proc deck::defined_cells {path} {
 proc deck::level_includes {} {
     variable root
     variable levels
+    variable replaced
     set lines [list ".include [kit]/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
     foreach cell $levels {
-        lappend lines ".include $root/spice/$cell.spice"
+        set path $root/spice/$cell.spice
+        if {[dict exists $replaced $cell]} {
+            set path [file normalize [dict get $replaced $cell]]
+        }
+        lappend lines ".include $path"
     }
     return $lines
 }

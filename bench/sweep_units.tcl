@@ -6,19 +6,20 @@
 #        tclsh bench/sweep_units.tcl join RECORD SERIES ...
 
 source [file join [file dirname [file normalize [info script]]] units.tcl]
+source [file join [file dirname [file normalize [info script]]] termination.tcl]
 
 namespace eval sweep {
     variable scales {1.0 1.1 1.2 1.3 1.4}
     variable slow {1200 1600 2000}
     variable fast {1350 1400}
 
-    # Each series names its drive (a git revision of spice/hustel_drive.spice,
-    # or "current" for the file in the work tree) and the combiner it starts
-    # from before the retune.
+    # Each series names the git revision of its drive, bias and way netlists
+    # ("current" for the work tree) and the harmonic termination of
+    # bench/termination.tcl that the combiner takes before the retune.
     variable series {
         today {
-            drive 78094a1 combiner spice/hustel_combiner.spice
-            about "drive of 78094a1 (every NAND2 1.5 um), combiner as drawn"
+            revision 78094a1 termination none
+            about "drive and bias of 78094a1 (every NAND2 1.5 um, VCAS at 0.72 VDRAIN), combiner as drawn"
         }
     }
 
@@ -42,23 +43,19 @@ proc sweep::parse {path} {
         error "$path is not under build/units/SERIES/S"
     }
     lassign [lrange $parts [expr {$index + 1}] [expr {$index + 3}]] name scale leaf
-    series_setting $name drive
+    series_setting $name revision
     units::check_scale $scale
     return [list $name $scale [file join {*}[lrange $parts 0 [expr {$index + 2}]]] $leaf]
 }
 
-# The series' drive netlist, taken from git where it names a revision. The
-# copy is written once by prepare, because the points of a scale run at once.
-proc sweep::drive_netlist {name folder {write 0}} {
-    set drive [series_setting $name drive]
-    if {$drive eq "current"} {
+# the series' drive netlist, taken from git where it names a revision
+proc sweep::drive_netlist {name folder} {
+    set revision [series_setting $name revision]
+    if {$revision eq "current"} {
         return [file join $deck::root spice hustel_drive.spice]
     }
-    set path [file join $folder drive_$drive.spice]
-    if {$write} {
-        set text [exec git -C $deck::root show $drive:spice/hustel_drive.spice]
-        deck::write $path [list $text]
-    }
+    set path [file join $folder drive_$revision.spice]
+    deck::write $path [list [exec git -C $deck::root show $revision:spice/hustel_drive.spice]]
     return $path
 }
 
@@ -67,12 +64,17 @@ proc sweep::prepare {target} {
     lassign [parse $target] name scale folder
     file mkdir $folder
     set cells [file join $folder cells]
-    units::prepare $cells $scale [drive_netlist $name $folder 1]
+    units::prepare $cells $scale [drive_netlist $name $folder]
     set cdrain [units::drain_capacitance $cells]
 
     # the midpoint MIMs hold each primary's capacitance, because C_in cannot
     # fall by the 60 to 90 fF that the wider cells add
-    set combiner [file join $deck::root [series_setting $name combiner]]
+    set combiner [file join $deck::root spice hustel_combiner.spice]
+    set termination [series_setting $name termination]
+    if {$termination ne "none"} {
+        set combiner [file join $folder terminated.spice]
+        termination::write $termination $combiner
+    }
     set output [exec tclsh [file join $deck::root bench combiner.tcl] tune \
         cdrain=$cdrain netlist=$combiner into=[file normalize $target] hold=midpoint 2>@1]
     set lines [list [format "cdrain_pf = %.4f" [expr {$cdrain * 1e12}]]]
@@ -90,15 +92,18 @@ proc sweep::point {target} {
     if {![regexp {^(\w+)_(\d+)\.txt$} $leaf -> corner megahertz]} {
         error "point $leaf is not CORNER_MHZ.txt"
     }
-    set drive [drive_netlist $name $folder]
     set combiner [file join $folder tuned.spice]
     if {![file readable $combiner]} {
         error "no retuned combiner in $folder"
     }
+    set settings [list units=$scale combiner=$combiner]
+    set revision [series_setting $name revision]
+    if {$revision ne "current"} {
+        lappend settings revision=$revision
+    }
     # band_point names its run folder after the file it writes
     set figures [file join $deck::root build points units_${name}_${scale}_${corner}_$megahertz.txt]
-    exec tclsh [file join $deck::root bench band_point.tcl] $corner ${megahertz}e6 $figures \
-        units=$scale drive=$drive combiner=$combiner 2>@1
+    exec tclsh [file join $deck::root bench band_point.tcl] $corner ${megahertz}e6 $figures {*}$settings 2>@1
     file copy -force $figures $target
 }
 
