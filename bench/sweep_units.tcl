@@ -21,6 +21,10 @@ namespace eval sweep {
             revision 78094a1 termination none
             about "drive and bias of 78094a1 (every NAND2 1.5 um, VCAS at 0.72 VDRAIN), combiner as drawn"
         }
+        sized {
+            revision current termination none
+            about "drive with each NAND2 sized to its inverter and replica bias (work tree), combiner as drawn"
+        }
     }
 
     variable power_limit 17.0
