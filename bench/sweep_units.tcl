@@ -25,6 +25,14 @@ namespace eval sweep {
             revision current termination none
             about "drive with each NAND2 sized to its inverter and replica bias (work tree), combiner as drawn"
         }
+        sized_third {
+            revision current termination third
+            about "drive with each NAND2 sized to its inverter and replica bias (work tree), 3f trap across each primary"
+        }
+        sized_common {
+            revision current termination common
+            about "drive with each NAND2 sized to its inverter and replica bias (work tree), 2f inductor on each midpoint"
+        }
     }
 
     variable power_limit 17.0

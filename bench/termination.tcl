@@ -8,10 +8,9 @@ source [file join [file dirname [file normalize [info script]]] deck.tcl]
 source [file join [file dirname [file normalize [info script]]] combiner.tcl]
 
 namespace eval termination {
-    # Each candidate adds lines to every way (@ stands for the way) and
-    # replaces whole lines of the combiner by name. trap is the differential
-    # capacitance that the added parts show at 1.6 GHz, which the midpoint MIMs
-    # give up so the primaries stay tuned at the carrier.
+    # Each candidate adds lines to every way (@ stands for the way). trap is
+    # the differential capacitance that the added parts show at 1.6 GHz, which
+    # the midpoint MIMs give up so the primaries stay tuned at the carrier.
     variable candidates {
         third {
             about "series trap across each primary at 4.2 GHz: 0.15 pF MIM and 9.6 nH lumped inductor, Q 12"
@@ -21,15 +20,14 @@ namespace eval termination {
                 "RT@ T@ U@ {6.283185307*ftrap*ltrap/qwind}"
                 "XCT@ U@ DN@ sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51"
             }
-            replace {}
             trap 0.174e-12
         }
         common {
-            about "midpoint to centre tap through 10 ohm instead of 30"
-            params {}
-            lines {}
-            replace {
-                "XRM@ M@ VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=12"
+            about "1.5 nH lumped inductor, Q 12, beside each 30 ohm midpoint resistor: in series with the midpoint MIMs it resonates at 2.8 GHz"
+            params {".param lmid=1.5n fmid=2.8e9"}
+            lines {
+                "LM@ M@ W@ {lmid}"
+                "RW@ W@ VDRAIN {6.283185307*fmid*lmid/qwind}"
             }
             trap 0.0
         }
@@ -51,13 +49,6 @@ proc termination::apply {text name} {
     foreach way {0 1 2 3} {
         foreach line [dict get $candidate lines] {
             lappend added [string map [list @ $way] $line]
-        }
-        foreach line [dict get $candidate replace] {
-            set line [string map [list @ $way] $line]
-            set device [lindex $line 0]
-            if {[regsub -line "^$device\\s.*\$" $text [string map {\\ \\\\ & \\&} $line] text] != 1} {
-                error "no single $device line in the combiner"
-            }
         }
     }
 
@@ -138,10 +129,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         switch -- [lindex $argv 0] {
             write {
-                write [lindex $argv 1] [lindex $argv 2]
+                termination::write [lindex $argv 1] [lindex $argv 2]
             }
             record {
-                record [lindex $argv 1] [lrange $argv 2 end]
+                termination::record [lindex $argv 1] [lrange $argv 2 end]
             }
             default {
                 error "usage: tclsh bench/termination.tcl write NAME PATH, or record RECORD NAME ..."

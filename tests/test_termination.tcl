@@ -22,15 +22,14 @@ set trap [dict get [termination::candidate third] trap]
 check midpoint_gives_trap {[near [expr {$before - $after}] [expr {2.0 * $trap}] 1e-15]}
 check trap_inside_subckt {[string first "XCT0" $third] < [string first ".ends hustel_combiner" $third]}
 
-# the common-mode candidate replaces the midpoint resistors and keeps the MIMs
+# the common-mode candidate hangs an inductor on every midpoint and keeps the MIMs
 set common [termination::apply $product common]
-check common_resistors {[llength [regexp -all -inline -line {^XRM\d M\d VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=12$} $common]] == 4}
+check common_inductors {[llength [regexp -all -inline -line {^LM\d M\d W\d \{lmid\}$} $common]] == 4}
 check common_midpoint_kept {[lindex [regexp -all -inline -line {^XDPM0 .*$} $common] 0] eq [lindex [regexp -all -inline -line {^XDPM0 .*$} $product] 0]}
 
 # bad input
 check unknown_candidate {[raises {termination::apply $product fifth}]}
 check no_end {[raises {termination::apply [string map {.ends .end} $product] third}]}
 check no_midpoint {[raises {termination::apply [regsub -line {^XDNM1 .*$} $product {}] third}]}
-check no_resistor {[raises {termination::apply [regsub -line {^XRM3 .*$} $product {}] common}]}
 
 report
