@@ -156,6 +156,8 @@ The longer runs are make targets whose results are committed in `doc/sweeps/`:
 | `make sweep-detector-law` | detector law at -40, 27 and 85 C and at ss_hot and ff_cold |
 | `make crossed` | each block's shortest bench at the crossed corners |
 | `make sweep-band` | output power, efficiency, balance, drain peak and trough at tt, ss_hot and ff_cold from 1.2 to 2.0 GHz |
+| `make sweep-units` | switch and cascode fingers widened 1.0 to 1.4 times, combiner retuned at each width: ss_hot power against the ff_cold drain peak and its harmonics |
+| `make terminations` | 3f and common-mode terminations in the linear combiner deck, each retuned |
 | `make sweep-model` | the real-number model over every code at 1.2, 1.6 and 2.0 GHz at the three corners |
 | `make flow` | the sequencer through the stock OpenROAD flow, in `build/flow` |
 | `make plots` | datasheet plots in `doc/` from the records (gnuplot) |
