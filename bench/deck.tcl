@@ -18,6 +18,8 @@ namespace eval deck {
     variable levels {hustel hustel_pa hustel_way}
     # drawn blocks run as their merged extraction from make layout
     variable drawn {hustel_array hustel_detector}
+    # netlists that stand in for cells, by cell, for sweeps on copies
+    variable replaced {}
 }
 
 proc deck::kit {} {
@@ -68,13 +70,19 @@ proc deck::leaf_includes {{given {}}} {
     variable root
     variable leaves
     variable drawn
+    variable replaced
     set lines {}
     foreach cell $leaves {
         if {$cell in $given} {
             continue
         }
         set path [file join $root spice $cell.spice]
-        if {$cell in $drawn} {
+        if {[dict exists $replaced $cell]} {
+            set path [file normalize [dict get $replaced $cell]]
+            if {![file readable $path]} {
+                error "no netlist $path for $cell"
+            }
+        } elseif {$cell in $drawn} {
             set path [file join $root build layout $cell.spice]
             if {![file readable $path]} {
                 error "no extracted $cell (run make layout)"
@@ -103,9 +111,14 @@ proc deck::defined_cells {path} {
 proc deck::level_includes {} {
     variable root
     variable levels
+    variable replaced
     set lines [list ".include [kit]/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
     foreach cell $levels {
-        lappend lines ".include $root/spice/$cell.spice"
+        set path $root/spice/$cell.spice
+        if {[dict exists $replaced $cell]} {
+            set path [file normalize [dict get $replaced $cell]]
+        }
+        lappend lines ".include $path"
     }
     return $lines
 }
