@@ -285,7 +285,7 @@ proc gate_loop {x y fingers pitch width side} {
 # Devices of the detector in one row, left to right, as in the schematic:
 # name, generator, finger width, length, fingers, nets of even strips, odd
 # strips and gate. The follower pair is drawn on its own, and the bias
-# resistors (VDB end, tap end) flank it to keep the taps short.
+# resistors flank it, each on the side where its tap leaves the pair.
 set detectorRow {
     xs1n  nfet_01v8 2.0  0.15 1  VSS  SELB   SEL
     xs1p  pfet_01v8 2.0  0.15 2  VDD  SELB   SEL
@@ -293,9 +293,9 @@ set detectorRow {
     xs2p  pfet_01v8 4.0  0.15 2  VDD  ACT    SELB
     xs3n  nfet_01v8 5.0  0.15 2  VSS  IDLE   ACT
     xs3p  pfet_01v8 5.0  0.15 4  VDD  IDLE   ACT
-    rbp   res       0    4.0  0  VDB  TAPP   {}
-    pair  {}        5.0  0.5  20 SRC  VDD    {}
     rbn   res       0    4.0  0  VDB  TAPN   {}
+    pair  {}        5.0  0.5  20 SRC  VDD    {}
+    rbp   res       0    4.0  0  VDB  TAPP   {}
     xtn   nfet_01v8 5.0  0.15 2  PEAK SRC    ACT
     xtp   pfet_01v8 5.0  0.15 4  PEAK SRC    IDLE
     xsink nfet_01v8 9.0  1.0  6  VSS  PEAK   NB
@@ -439,11 +439,13 @@ proc follower_pair {left width length fingers} {
     rect metal2 $gateLeft [expr {$half + 0.2}] [expr {$barRight + 1.5}] [expr {$half + 0.7}]
     box $gateLeft [expr {$half + 0.2}] $gateRight [expr {$half + 0.7}]
     label TAPP c metal2
-    rect metal2 $gateLeft [expr {-$half - 0.7}] [expr {$barRight + 2.7}] [expr {-$half - 0.2}]
+    rect metal2 [expr {$left + 2.8}] [expr {-$half - 0.7}] $gateRight [expr {-$half - 0.2}]
     box $gateLeft [expr {-$half - 0.7}] $gateRight [expr {-$half - 0.2}]
     label TAPN c metal2
+
+    # TAPP leaves on the right and TAPN on the left, to keep them apart
     riser TAPP [expr {$barRight + 0.9}] [expr {$half + 0.2}] [expr {$half + 0.7}]
-    riser TAPN [expr {$barRight + 2.1}] [expr {-$half - 0.7}] [expr {-$half - 0.2}]
+    riser TAPN [expr {$left + 2.8}] [expr {-$half - 0.7}] [expr {-$half - 0.2}]
     return [expr {$x + $all / 2.0 * $p + 3.6}]
 }
 
@@ -520,7 +522,7 @@ proc draw_detector {} {
     # series taps over the channel, the N side mirroring the P side about the pair
     set tapY [expr {$channelTop + 3.0 + $seriesTap / 2.0}]
     set offset [expr {$seriesTap / 2.0 + 2.5}]
-    foreach side {-1 1} top {TAPP TAPN} bottom {DP DN} {
+    foreach side {1 -1} top {TAPP TAPN} bottom {DP DN} {
         set centre [expr {$pairCentre + $side * $offset}]
         lassign [mim $series $seriesTap $centre $tapY [expr {$side < 0}]] topBox bottomBox
         lassign $topBox tx1 ty1 tx2 ty2

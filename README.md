@@ -28,8 +28,12 @@ unit being a 2.2/0.15 um nfet_01v8 finger under two 7/0.5 um g5v0d10v5 fingers.
 The combiner grades C_in along the chain (135, 69, 27 and 9 fF from the output
 end) with C_bc at 22.9 pF, and damps the common mode through a capacitor from
 each drain to a midpoint and 30 ohm to the centre tap. The detectors tap each
-drain through 77 fF into a native follower pair, which charges a 1 pF peak
-node, and a native follower drives HOLD.
+drain through 30 fF into a native follower pair. A detector runs only while
+the sequencer selects its way: its followers then charge a 1 pF peak node
+through a source switch, and a native follower drives HOLD. At every other
+time, and always with TEST low, the switch parks the follower sources apart
+from the cleared peak node, so the followers stay off and leave the taps
+unloaded.
 
 The array and the detector of one way are drawn by `layout/hustel_core.tcl`
 in Magic from the kit's device generators, pass the kit's DRC and LVS, and run
@@ -153,13 +157,13 @@ The longer runs are make targets whose results are committed in `doc/sweeps/`:
 | `make sweep-centre-tap` | coupling of the primary halves from 0.5 to 0.9 |
 | `make sweep-cbc` | C_bc in the whole chip at tt |
 | `make stopped-carrier` | carrier stopped high and low, restarted, code step from 63 to 0 |
-| `make sweep-detector-law` | detector law at -40, 27 and 85 C and at ss_hot and ff_cold |
+| `make sweep-detector-law` | law of the drawn detector at -40, 27 and 85 C, at ss_hot and ff_cold, and at 1.2 and 2.0 GHz |
 | `make crossed` | each block's shortest bench at the crossed corners |
 | `make sweep-band` | output power, efficiency, balance, drain peak and trough at tt, ss_hot and ff_cold from 1.2 to 2.0 GHz |
 | `make sweep-model` | the real-number model over every code at 1.2, 1.6 and 2.0 GHz at the three corners |
 | `make flow` | the sequencer through the stock OpenROAD flow, in `build/flow` |
 | `make plots` | datasheet plots in `doc/` from the records (gnuplot) |
-| `make trim` | test-pin law and gain (`model/testpin_trim.tcl`) |
+| `make trim` | test-pin law of the drawn detector and gain (`model/testpin_trim.tcl`) |
 | `make pictures` | layout pictures in `doc/` |
 
 `make cbc` prints C_bc from equations (1) to (3) of "1.2-2.8-GHz 32.4-dBm
