@@ -109,8 +109,8 @@ relative slack of 1e-9.
 
 Slow corner short of power at 2.0 GHz (function_corners)
 --------------------------------------------------------
-Three recorded attempts, all from ``band`` at ss_hot with the drawn core
-extracted except the first:
+Three recorded attempts before the unit sweep, all from ``band`` at ss_hot
+with the drawn core extracted except the first:
 
 1. First cut, schematic: 14.98 dBm at 2.0 GHz (17.45 at 1.6 GHz). The cell
    current, set by the switch, is half that of ff_cold.
@@ -123,14 +123,71 @@ extracted except the first:
    the drains stay 1.25 V above VSS, so the cells run out of current before the
    knee.
 
-The current spread between ff_cold and ss_hot (1.8 in ``bench/one_way.sp`` at
-code 63 into 200 ohm) is the cause in every attempt. More current at ss_hot raises the ff_cold drain
-peak, which is already at its limit, and a lower VCAS trades one for the other
-(next entry). The row stays open with its best figure.
+At 2.0 GHz the per-way load is 150 ohm at 50 degrees, 97 ohm real against
+222 ohm at 1.6 GHz, and no retune of this combiner holds the real part flatter
+than 2.2 to 1 over the band. ss_hot therefore needs about 26% more in-phase
+current there, and every source of more current also deepens the clipping at
+ff_cold, where the drain peak row sits. Three further attempts were made as
+design changes, each run at ss_hot, 2.0 GHz and at ff_cold, 1.35 and 1.4 GHz
+with ``bench/band_point.tcl`` (drawn core extracted):
+
+4. Faster edges (entry "Faster switch edges did not add current at ss_hot"):
+   15.01 dBm, with the drain peak at 5.51 V.
+5. Replica bias (entry "Cascode bias dragged down by the carrier") with a
+   250 ohm upper leg: 16.24 dBm and 5.51 V. Its upper leg is the one
+   parameter that sets the current of every cell at every corner, so it gives
+   the trade as a curve (ss_hot at 2.0 GHz, ff_cold peak at 1.35 GHz):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Upper leg
+        - 200 ohm
+        - 225 ohm
+        - 250 ohm
+        - 300 ohm
+        - 330 ohm
+      * - ss_hot, 2.0 GHz
+        - 16.81 dBm
+        - 16.52 dBm
+        - 16.24 dBm
+        - 15.65 dBm
+        - 15.30 dBm
+      * - ff_cold, 1.35 GHz
+        - 5.578 V
+        - 5.544 V
+        - 5.508 V
+        - 5.421 V
+        - 5.366 V
+
+   The output moves 8 dB for every volt of drain peak, so 17 dBm would come
+   with about 5.60 V.
+6. Unit sweep (``make sweep-units``, ``doc/sweeps/units.txt``), every switch
+   and cascode finger widened by S with the combiner retuned at each S for
+   its own drain capacitance. With the sized drive and the 300 ohm replica
+   bias, S of 1.0, 1.1, 1.2 and 1.3 give 15.74, 16.57, 17.30 and 17.95 dBm
+   against 5.43, 5.56, 5.67 and 5.75 V: 7 dB a volt, a little worse than the
+   bias, because the wider cascodes add drain capacitance. A series trap
+   across each primary at 4.2 GHz (``make terminations``) takes the
+   differential third harmonic at 1.35 GHz from 0.39 to 0.22 V and brings
+   S of 1.3 to 17.51 dBm and 5.38 V at 1.35 and 1.4 GHz, inside the box at
+   those two carriers. The same point run over the rest of the band
+   (``bench/sweep_units.tcl point build/units/sized_third/1.3/ff_cold_F.txt``)
+   peaks at 5.58 V at 1.2 GHz and 5.55 V at 1.6 GHz, because one trap lowers
+   the third harmonic only near its own frequency and the band's third
+   harmonics run from 3.6 to 6.0 GHz. It also needs four 9.6 nH inductors, and
+   the kit's largest (``sky130_fd_pr__ind_05_220``, 9.9 nH) resonates by
+   itself at 3.5 GHz, below the trap.
+
+No point of the curve holds 17 dBm at ss_hot and 5.5 V at ff_cold over the
+whole band. The product keeps the point that meets the drain peak row with
+margin (300 ohm upper leg, S of 1.0, no trap): 15.65 dBm at ss_hot, 2.0 GHz,
+and 17.45 dBm at 1.8 GHz, where 16.84 dBm was the figure before. The row stays
+open with that figure.
 
 Drain peak over 5.5 V at ff_cold (cascode_drain_peak)
 -----------------------------------------------------
-Three recorded attempts, ``band`` at ff_cold:
+Four attempts before this design, ``band`` at ff_cold:
 
 1. First cut, schematic: 6.05 V at 1.8 GHz, with 0.5 to 0.8 V of common-mode
    second harmonic.
@@ -143,10 +200,13 @@ Three recorded attempts, ``band`` at ff_cold:
    over the band in 50 MHz steps (``make sweep-drain-peak``), worst 5.60 V at
    1.35 GHz, with the common mode at 0.25 V and its second harmonic at 0.21 V.
 
-At ff_cold the drains reach 0.1 V once a cycle, so a sine alone would peak at
-5.15 V and the harmonics take it over 5.5 V. Coupling the halves at 0.9 instead
-of the specification's 0.75 brings it to 5.30 V (``make sweep-centre-tap``).
-The row stays open with its best figure on the final design.
+At 1.4 GHz the crest of 5.58 V was 2.54 V of mean, 2.56 V of fundamental and
+0.48 V of harmonics, mostly differential third (0.46 V) from cells clipped at
+the knee every cycle. The replica bias (previous entry) takes the same
+fraction of the ff_cold current off as it adds at ss_hot, and with its 300 ohm
+upper leg the row is met: 5.44 V at worst over the five carriers of the row
+(``signoff sim signoff/hustel.toml band --corner ff_cold``, drawn core
+extracted).
 
 Test pin over 1 dB at the corners
 --------------------------------------------------
@@ -335,3 +395,32 @@ discharging when the restart drives them up again, and they cross the
 threshold close together. A copy of ``tests/cases/carrier_activity.sp`` that
 restarts 7.8 ns after the stop, run by ``bench/run_deck.tcl`` at ff_rc_high,
 gives 0.386 ns. No change has been tried; the line stays in the pending list.
+Faster switch edges did not add current at ss_hot
+-------------------------------------------------
+The first lever tried on the ss_hot power at 2.0 GHz was the drive. Every cell
+had a 1.5 um NAND2, so the 8-unit cells switched 33 ps (rising) and 53 ps
+(falling) after the 1-unit cell at ss_hot, 2.0 GHz (``bench/one_way.sp``,
+``unary_late_ps``). Each NAND2 is now sized to its own inverter, and the same
+bench gives 1.6 ps early and 3.4 ps late, with a rise spread of 4.3 ps over
+the cells. The fundamental current in current mode (100 ohm load) rose by
+only 0.8%, and the whole chip gave 15.01 dBm at ss_hot, 2.0 GHz against
+15.02 dBm before (``bench/band_point.tcl``, drawn core extracted), with
+13.2% drain efficiency against 12.6%. The edges were not what held the
+current down. The sizing stays for the delay spread and the efficiency.
+
+Cascode bias dragged down by the carrier
+----------------------------------------
+A plain divider held VCAS at 0.72 VDRAIN through about 10 kohm. The carrier
+couples into VCAS through the cascodes' gate overlap and rectifies there, so
+in ``bench/one_way.sp`` at code 63 VCAS averaged 73 mV under its DC value at
+ss_hot and 96 mV at ff_cold. The divider also gave both corners the same
+fraction of VDRAIN, so the whole current spread of the devices reached the
+drains (ff_cold over ss_hot 2.16 at code 16). The lower leg is now a replica
+of four array units, switch on and cascode diode-connected, fed from VDRAIN
+through the upper leg, so VCAS sits where the replica carries the resistor's
+current and its source impedance is the replica's. The spread at code 16 fell
+to 1.88 and the sag went away. With a 250 ohm upper leg the whole chip gave
+16.24 dBm at ss_hot, 2.0 GHz (1.22 dB more) and 5.51 V at ff_cold, 1.35 GHz
+(0.09 V less), drain core extracted. What is left of the spread is the
+resistor's own corner (about 1.4 from ss_hot to ff_cold) and the headroom
+VDRAIN - VCAS, which VDRAIN's tolerance moves from 0.61 to 0.82 V.
