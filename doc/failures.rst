@@ -421,6 +421,6 @@ through the upper leg, so VCAS sits where the replica carries the resistor's
 current and its source impedance is the replica's. The spread at code 16 fell
 to 1.88 and the sag went away. With a 250 ohm upper leg the whole chip gave
 16.24 dBm at ss_hot, 2.0 GHz (1.22 dB more) and 5.51 V at ff_cold, 1.35 GHz
-(0.09 V less), drain core extracted. What is left of the spread is the
+(0.09 V less), drawn core extracted. What is left of the spread is the
 resistor's own corner (about 1.4 from ss_hot to ff_cold) and the headroom
 VDRAIN - VCAS, which VDRAIN's tolerance moves from 0.61 to 0.82 V.
