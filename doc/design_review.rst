@@ -6,8 +6,10 @@ it: operation at typical, limits and mode changes at the corners, and every
 budget line including CI time. Seven faults were found and the plan was fixed.
 The first cut was then read as a design review (rows 8 to 14), and the revised
 plan was reviewed once more by a reviewer who had no part in it (rows 15 to
-20). The table keeps each fault, what was done about it, and the test or run
-that covers it now. "Next" marks a run that is planned and not yet made.
+20). The corners and the drawn core were then read the same way (rows 21 to 33),
+and the third revision of the operating point was reviewed by one reviewer
+who had no part in it (rows 34 to 38). The table keeps each fault, what was
+done about it, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +30,9 @@ that covers it now. "Next" marks a run that is planned and not yet made.
        halves couple at 0.75 (0.7016 to the segment), C_in sits only across the
        primary, and the common-mode resonance stays at 4.6 GHz or above.
      - ``band`` prints drain_peak_v and cm_2f_v; the cascode_drain_peak row runs
-       it at ff_cold at 1.2, 1.4, 1.6, 1.8 and 2.0 GHz. The 50 MHz drain-peak
-       sweep, the common-mode impedance deck and the centre-tap coupling sweep
-       are next.
+       it at ff_cold at 1.2, 1.4, 1.6, 1.8 and 2.0 GHz. ``make
+       sweep-drain-peak`` (50 MHz steps), ``make combiner`` (common-mode
+       impedance at 2f, 4f and 6f) and ``make sweep-centre-tap`` are recorded.
    * - 2
      - A switched-resistance array into about 74 ohm per half-primary gives
        amplitude N/(N + 13), so code 63 over code 1 is 21 dB against the 30 dB
@@ -55,8 +57,8 @@ that covers it now. "Next" marks a run that is planned and not yet made.
        the one gain.
      - ``bench/detector_law.sp`` makes the law for ``make trim``; ``testpin``
        prints error_db and untrimmed_error_db at codes 16 and 63 at every corner
-       with two mismatch samples. The law at -40 and 85 C is next as a recorded
-       sweep.
+       with two mismatch samples. ``make sweep-detector-law`` records the law at
+       -40 and 85 C.
    * - 4
      - A carrier stopped high or low holds one side's cells on, drawing 90 mA
        to 0.85 A from VDRAIN, and every deck starts in that state.
@@ -65,9 +67,9 @@ that covers it now. "Next" marks a run that is planned and not yet made.
        and within 2 ns of the last one.
      - ``tests/cases/carrier_activity.sp`` (``make test``) stops the carrier
        high and low and restarts it at tt: the code lines fall 1.27 to 1.54 ns
-       after the last edge and rise 0.70 to 1.22 ns after the first. The
-       whole-chip stopped-carrier run with VDRAIN current and drain peaks, at tt
-       and ff_cold, is next.
+       after the last edge and rise 0.70 to 1.22 ns after the first.
+       ``make stopped-carrier`` records VDRAIN current and drain peaks in the
+       whole chip at tt and ff_cold.
    * - 5
      - In reset SEL picked way 0 with no DISCH, carrying a code-63 reading into a
        code-16 one, and DISCH grounding a conducting follower drew up to 0.3 A.
@@ -188,11 +190,141 @@ that covers it now. "Next" marks a run that is planned and not yet made.
      - Binary cells left at 1, 2 and 4 units until the knee code asks for a
        change.
      - ``make sweep-codes``.
+   * - 21
+     - At ss_hot, 2.0 GHz the drains swing 1.06 V and stay 1.25 V above VSS,
+       and the output is 15.0 dBm, because the load there is 97 ohm real
+       against 222 ohm at 1.6 GHz and no retune flattens it.
+     - blocker
+     - Each NAND2 sized to its inverter, then a replica of four units as the
+       bias divider's lower leg, which gave 1.2 dB at the same drain peak. The
+       unit sweep, with the combiner retuned at every point, and a 3f trap
+       found no point that also holds the drain peak over the band. Open
+       with 15.65 dBm at 2.0 GHz (17.45 dBm at 1.8 GHz, 16.84 before).
+     - ``make sweep-units`` (``doc/sweeps/units.txt``); the bias curve in the
+       failure notes; function_corners (locked, pending).
+   * - 22
+     - At ff_cold, 1.4 GHz the crest of 5.58 V carries 0.48 V of harmonics,
+       mostly differential third from cells clipped at the knee, and more
+       current for ss_hot deepens it.
+     - blocker
+     - The replica bias takes the same share of current off at ff_cold as it
+       adds at ss_hot. The row is met (5.44 V at 1.4 GHz).
+     - ``band`` prints drain_mean_v, drain_h1_v, dm_3f_v, cm_2f_v and cm_4f_v
+       of the drain that peaks; ``make sweep-units``; cascode_drain_peak
+       (locked).
+   * - 23
+     - With TEST low the hold reset clamps the conducting followers' sources,
+       so their gate capacitance and the 5 kohm bias load the taps: 0.18 dB at
+       ss_hot.
+     - major
+     - Each detector runs only while its own SEL line is high; otherwise its
+       followers are cut off and only the tap capacitance stays on the drain.
+     - ``loading`` prints delta_low_db and delta_high_db at every corner;
+       detector_loading (locked).
+   * - 24
+     - The first unary line switched with the binary lines, so a stop, restart
+       or unary step moved 15 units at once.
+     - major
+     - Unary line k follows the binary lines by about 0.3 k ns, and each RC
+       node is pinned to its rail once its line has switched.
+     - ``tests/cases/carrier_activity.sp`` checks all seven steps;
+       ``make stopped-carrier``; ``make crossed``.
+   * - 25
+     - ``testpin`` tied each reading to a way by time alone.
+     - major
+     - The bench fails unless every window shows the requested code and SEL
+       one-hot on its own source.
+     - ``testpin`` at every corner (locked); ``tests/test_testpin.tcl`` feeds
+       wrong, doubled, missing and absent SEL lines and a wrong code.
+   * - 26
+     - A 300 uA sink on 1 pF drooped the hold by 125 mV between crests at
+       1.2 GHz.
+     - major
+     - Test carrier stated at 1.6 GHz; the law recorded at 1.2 and 2.0 GHz.
+     - ``make sweep-detector-law``.
+   * - 27
+     - The drain feeds and DISCH carried no wire load.
+     - major
+     - Floorplan in the README; 13 fF on every drain, the select lines and
+       DISCH loaded in the mux; combiner retuned for 0.514 pF.
+     - ``make combiner``; way_balance (locked).
+   * - 28
+     - The array's VSS strap had one label at the centre and about 4 ohm end
+       to end, and electromigration was unchecked.
+     - major
+     - VSS in met3 and met4 fed at both ends and the centre, drain strap in
+       met2 to met5, three via1 cuts on every switch strip.
+     - ``make straps`` (``doc/sweeps/straps.txt``): drop, cell weights and
+       current density at ff_cold.
+   * - 29
+     - The extraction renamed ports without checking that they occur.
+     - major
+     - ``make layout`` fails when a schematic port is missing from the
+       extraction or VSUBS remains.
+     - ``tests/test_extraction.tcl`` on garbled netlists in ``tests/cases/``.
+   * - 30
+     - The follower pair's end fingers were both P, with separate dummies, and
+       the tap capacitors were unmirrored.
+     - minor
+     - Dummy end fingers in the same row; the N tap mirrors the P tap.
+     - LVS of ``signoff/hustel_detector.toml``; ``testpin`` with mismatch.
+   * - 31
+     - ``make sim`` ran the schematic array and detector, and the README had
+       three set-up commands.
+     - minor
+     - ``make sim`` runs ``bench/band_point.tcl``, which runs the extracted
+       core as sign-off does; two set-up commands.
+     - ``make sim`` against the README's tt column.
+   * - 32
+     - In-band balance at ss_hot reached 7.3% at 1.4 GHz.
+     - minor
+     - Recorded with mismatch and stated in the datasheet.
+     - ``make sweep-band``.
+   * - 33
+     - The third harmonic at RFOUT was -14 dBc at ff_cold, 1.2 GHz and was
+       printed nowhere.
+     - minor
+     - ``band`` prints rfout_h2_dbc and rfout_h3_dbc.
+     - ``band`` at every corner; datasheet.
+   * - 34
+     - The law ended at 2.7 V while the held crest reaches about 3.1 V at
+       ff_cold.
+     - major
+     - Law from the drawn detector up to a 3.2 V crest; a reading beyond its
+       ends fails; the follower's gate-to-drain voltage is printed there.
+     - ``make trim``; ``make sweep-detector-law``; ``testpin`` (locked).
+   * - 35
+     - A unit sweep on a fixed combiner would wrongly show the rows out of
+       reach.
+     - major
+     - The combiner is retuned for each point's drain capacitance.
+     - ``make sweep-units``.
+   * - 36
+     - The model's unary steps shrank with their index, from drift across the
+       way run.
+     - major
+     - Every way step dwells six cycles, and the change over its last cycle
+       is printed; the replica bias holds VCAS through a few hundred ohm.
+     - ``model`` prints way_settling_pct and smallest_step_db;
+       ``make sweep-model`` writes ``doc/sweeps/model_steps.txt`` against
+       ``make sweep-codes``.
+   * - 37
+     - The unary cells switched about 20 ps after the binary ones, and no row
+       would catch a slow drawn driver.
+     - major
+     - Each NAND2 sized to its inverter. The drawn driver and its row are not
+       built yet.
+     - ``bench/one_way.sp`` prints rise_spread_ps and unary_late_ps.
+   * - 38
+     - Predistortion on evenly spaced targets maps two targets to one code.
+     - minor
+     - Not built yet.
+     - None yet.
 
 Changes made while building
 ---------------------------
 
-Five changes depart from the plan. They were worked through on the benches
+Seven changes depart from the plan. They were worked through on the benches
 named here and have not had a separate review.
 
 .. list-table::
@@ -230,3 +362,15 @@ named here and have not had a separate review.
        budget, and each is on the netlist the transistor rows use.
      - ``agreement`` at every corner; ``make sweep-model`` against
        ``make sweep-codes``.
+   * - The lower leg of each way's res_high_po bias divider is a replica of
+       four array units (switch on, cascode diode-connected), fed through a
+       300 ohm upper leg.
+     - A fixed fraction of VDRAIN gave the ss_hot cells half the ff_cold
+       current, and the RF dragged VCAS 70 to 100 mV below its DC value
+       through the 10 kohm divider.
+     - ``bench/one_way.sp``; the bias curve in the failure notes; ``band`` at
+       every corner.
+   * - Each detector and the replica run on their own SEL line, not on DISCH.
+     - A detector that is not being read must leave its taps unloaded, and SEL
+       is high exactly while its source is read.
+     - ``loading`` in both TEST states; ``testpin``.
