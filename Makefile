@@ -73,11 +73,11 @@ build/points/band_%.txt: bench/band_point.tcl
 	$(TCLSH) bench/band_point.tcl $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) $(lastword $(subst _, ,$*))e6 $@
 
 # ss_hot power against the ff_cold drain peak over the unit width, combiner retuned at each width, doc/sweeps/units.txt
-UNITS_SERIES ?= today sized sized_third
-UNITS_RECORD ?= $(UNITS_SERIES)
+UNITS_SERIES ?= sized sized_third
+UNITS_RECORD ?= today $(UNITS_SERIES)
 UNITS_JOBS ?= 4
 UNITS_SCALES := 1.0 1.1 1.2 1.3 1.4
-UNITS_CASES := ss_hot_1200 ss_hot_1600 ss_hot_2000 ff_cold_1350 ff_cold_1400
+UNITS_CASES := ss_hot_1200 ss_hot_1600 ss_hot_2000 ff_cold_1200 ff_cold_1350 ff_cold_1400 ff_cold_1600 ff_cold_2000
 UNITS_POINTS := $(foreach s,$(UNITS_SERIES),$(foreach u,$(UNITS_SCALES),$(UNITS_CASES:%=build/units/$(s)/$(u)/%.txt)))
 sweep-units: rtl
 	$(MAKE) -j$(UNITS_JOBS) $(UNITS_POINTS)

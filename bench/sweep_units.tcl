@@ -11,7 +11,8 @@ source [file join [file dirname [file normalize [info script]]] termination.tcl]
 namespace eval sweep {
     variable scales {1.0 1.1 1.2 1.3 1.4}
     variable slow {1200 1600 2000}
-    variable fast {1350 1400}
+    # ff_cold carriers: the first two are needed, the others are taken where run
+    variable fast {1350 1400 1200 1600 1800 2000}
 
     # Each series names the git revision of its drive, bias and way netlists
     # ("current" for the work tree) and the harmonic termination of
@@ -196,10 +197,15 @@ proc sweep::section {name} {
     lappend lines "# ff_cold, code 63: drain peak and its parts on the drain that peaks (mean, fundamental, differential third, common-mode second and fourth)" \
         "# S  fcarrier_mhz  drain_peak_v  drain_mean_v  drain_h1_v  dm_3f_v  cm_2f_v  cm_4f_v  rfout_h3_dbc"
     set peaks [dict create]
+    set carriers [dict create]
     foreach scale $scales {
         set worst 0.0
-        foreach f $fast {
+        foreach f [lsort -integer $fast] {
             set path [file join $base $scale ff_cold_$f.txt]
+            if {$f ni [lrange $fast 0 1] && ![file exists $path]} {
+                continue
+            }
+            dict set carriers $scale $f 1
             set figures [figures $path]
             set row [list $scale $f]
             foreach key {drain_peak_v drain_mean_v drain_h1_v dm_3f_v crest_cm_2f_v crest_cm_4f_v rfout_h3_dbc} {
@@ -212,13 +218,13 @@ proc sweep::section {name} {
     }
     lappend lines ""
 
-    lappend lines [format "# box: %.1f dBm or more at ss_hot at every carrier and %.1f V or less at ff_cold" $power_limit $peak_limit] \
-        "# S  pout_min_dbm  drain_peak_max_v  inside"
+    lappend lines [format "# box: %.1f dBm or more at ss_hot at every carrier and %.1f V or less at every ff_cold carrier run" $power_limit $peak_limit] \
+        "# S  pout_min_dbm  drain_peak_max_v  inside  ff_cold_carriers_mhz"
     foreach scale $scales {
         set power [dict get $powers $scale]
         set peak [dict get $peaks $scale]
         set inside [expr {$power >= $power_limit && $peak <= $peak_limit ? "yes" : "no"}]
-        lappend lines [format "%s  %.4f  %.4f  %s" $scale $power $peak $inside]
+        lappend lines [format "%s  %.4f  %.4f  %s  %s" $scale $power $peak $inside [join [dict keys [dict get $carriers $scale]] ,]]
     }
     return $lines
 }
