@@ -179,10 +179,12 @@ line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 every failed item is on the pending list.
 
 ```
-make layout   # drawn array and detector: GDS and merged extraction under build/layout
-make sim      # whole amplifier at tt, 1.6 GHz, code 63: power, efficiency, supply power
+make sim      # draws and extracts the core, then the whole amplifier at tt, 1.6 GHz, code 63
 make check    # Tcl and RTL tests, then signoff run on every configuration in signoff/
 ```
+
+`make sim` runs the drawn array and detector as their extraction, as sign-off
+does, so its figures are those of the tt column below.
 
 The longer runs are make targets whose results are committed in `doc/sweeps/`:
 
