@@ -52,8 +52,8 @@ check: rtl layout
 flow:
 	$(TCLSH) bench/flow.tcl
 
-# test-pin law from the drawn detector and gain, written to model/testpin_trim.tcl
-trim: rtl layout
+# test-pin law and gain, written to model/testpin_trim.tcl
+trim: rtl
 	$(TCLSH) bench/trim.tcl
 
 # real-number model over every code at the three corners, doc/sweeps/model.txt, and its
@@ -173,8 +173,8 @@ build/crossed/%.txt: bench/crossed.tcl
 straps: layout
 	$(TCLSH) bench/straps.tcl run doc/sweeps/straps.txt
 
-# detector law of the drawn detector at -40, 27 and 85 C, at ss_hot and ff_cold, and at 1.2 and 2.0 GHz, doc/sweeps/detector_law.txt
-sweep-detector-law: layout
+# detector law at -40, 27 and 85 C and at ss_hot and ff_cold, doc/sweeps/detector_law.txt
+sweep-detector-law:
 	$(TCLSH) bench/sweep_detector_law.tcl
 
 # linear combiner deck over the band, written to doc/sweeps/combiner.txt

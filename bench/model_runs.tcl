@@ -216,13 +216,13 @@ proc modelruns::drain_run {setting fcarrier folder} {
     set lines [concat [list "* drain run at $fcarrier Hz"] [deck::cells_header $setting] [list \
         "VVDD vdd 0 $vdd" \
         "VVDRAIN vdrain 0 $vdrain" \
-        "VSEL sel 0 0" \
+        "VDISCH disch 0 $vdd" \
         "VDP dp vdrain dc 0 ac 1" \
         "VDN dn vdrain dc 0 ac 0"]]
     set lines [concat $lines [conducting_array $vdd]]
     lappend lines \
-        "XDET dp dn vdb nb sel hold vdd 0 hustel_detector" \
-        "XREPLICA sel vdb nb rhold vdd 0 hustel_replica" \
+        "XDET dp dn vdb nb disch hold vdd 0 hustel_detector" \
+        "XREPLICA disch vdb nb rhold vdd 0 hustel_replica" \
         ".ac lin 1 $fcarrier $fcarrier" \
         ".control" "run" \
         "print -i(vdp)" \

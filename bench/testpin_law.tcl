@@ -5,8 +5,7 @@ namespace eval testpin {
 }
 
 # Swing for a reading above the replica, by linear interpolation in the law
-# {{difference swing} ...}. A reading beyond either end of the law fails,
-# because the law is never extrapolated.
+# {{difference swing} ...}, extended along the end segments
 proc testpin::law_swing {law difference} {
     if {[llength $law] < 2} {
         error "detector law needs at least two points"
@@ -20,12 +19,6 @@ proc testpin::law_swing {law difference} {
             error "detector law does not rise at [lindex $point 0]"
         }
         set previous $point
-    }
-    if {![string is double -strict $difference]} {
-        error "reading '$difference' is not a number"
-    }
-    if {$difference < [lindex $law 0 0] || $difference > [lindex $law end 0]} {
-        error "reading $difference V is outside the law, [lindex $law 0 0] to [lindex $law end 0] V"
     }
     set index 1
     while {$index < [llength $law] - 1 && $difference > [lindex $law $index 0]} {

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# make trim: nominal law of the drawn detector at tt, 27 C and 1.6 GHz, then the one gain at code 40
+# make trim: nominal detector law at tt and 27 C, then the one gain at code 40
 #
 # Writes model/testpin_trim.tcl, which is committed.
 

@@ -336,31 +336,30 @@ proc gate_loop {x y fingers pitch width side} {
 # Devices of the detector in one row, left to right, as in the schematic:
 # name, generator, finger width, length, fingers, nets of even strips, odd
 # strips and gate. The follower pair is drawn on its own, and the bias
-# resistors flank it, each on the side where its tap leaves the pair.
+# resistors (VDB end, tap end) flank it to keep the taps short.
 set detectorRow {
-    xs1n  nfet_01v8 2.0  0.15 1  VSS  SELB   SEL
-    xs1p  pfet_01v8 2.0  0.15 2  VDD  SELB   SEL
-    xs2n  nfet_01v8 4.0  0.15 1  VSS  ACT    SELB
-    xs2p  pfet_01v8 4.0  0.15 2  VDD  ACT    SELB
-    xs3n  nfet_01v8 5.0  0.15 2  VSS  IDLE   ACT
-    xs3p  pfet_01v8 5.0  0.15 4  VDD  IDLE   ACT
-    rbn   res       0    4.0  0  VDB  TAPN   {}
-    pair  {}        5.0  0.5  20 SRC  VDD    {}
+    xdin  nfet_01v8 2.0  0.15 1  VSS  DISCHB DISCH
+    xdip  pfet_01v8 2.0  0.15 2  VDD  DISCHB DISCH
+    xdln  nfet_01v8 5.0  0.15 2  VSS  DISCHL DISCHB
+    xdlp  pfet_01v8 5.0  0.15 4  VDD  DISCHL DISCHB
+    xsw   pfet_01v8 5.0  0.15 8  VDD  FD     DISCHL
     rbp   res       0    4.0  0  VDB  TAPP   {}
-    xtn   nfet_01v8 5.0  0.15 2  PEAK SRC    ACT
-    xtp   pfet_01v8 5.0  0.15 4  PEAK SRC    IDLE
+    pair  {}        5.0  0.5  20 PEAK FD     {}
+    rbn   res       0    4.0  0  VDB  TAPN   {}
     xsink nfet_01v8 9.0  1.0  6  VSS  PEAK   NB
-    xrst  nfet_01v8 4.0  0.15 8  VSS  PEAK   IDLE
+    xrst  nfet_01v8 4.0  0.15 8  VSS  PEAK   DISCHL
     xbuf  nfet_03v3_nvt 5.0 0.5 40 HOLD BD   PEAK
-    xbsw  pfet_01v8 5.0  0.15 16 VDD  BD     IDLE
+    xbsw  pfet_01v8 5.0  0.15 16 VDD  BD     DISCHL
     xbsink nfet_01v8 9.0 0.5  12 VSS  HOLD   NB
-    xbrst nfet_01v8 4.0  0.15 8  VSS  HOLD   IDLE
+    xbrst nfet_01v8 4.0  0.15 8  VSS  HOLD   DISCHL
 }
 
 # routing tracks in met4 over the row, bottom up
-set detectorTracks {VSS VDD SEL SELB ACT IDLE SRC PEAK BD HOLD NB TAPN VDB TAPP}
-set seriesTap 3.7
+set detectorTracks {VSS VDD DISCH DISCHB DISCHL FD PEAK BD HOLD NB TAPN VDB TAPP}
+set seriesTap 6.06
+set shuntTap 2.3
 set holdCap 22.2
+set biasLength 4.0
 
 # met3 riser from a met2 box at x up to the track of net, with via2 below and via3 above
 proc riser {net x y1 y2} {
@@ -404,9 +403,8 @@ proc row_device {left type width length fingers even odd gate} {
     set x [expr {$left + 3.4 + $fingers / 2.0 * $p}]
     place $cell $x 0
     set half [expr {$width / 2.0}]
-    set gap [expr {$pfet && $even ne "VDD" ? 0.6 : 0.3}]
-    set lower [list [expr {0.2 - $half}] -$gap]
-    set upper [list $gap [expr {$half - 0.2}]]
+    set lower [list [expr {0.2 - $half}] -0.3]
+    set upper [list 0.3 [expr {$half - 0.2}]]
     lassign [strap_strips $x 0 $fingers $p $lower $upper] barLeft barRight
     rect metal2 [expr {$left + 0.4}] [lindex $lower 0] $barLeft [lindex $lower 1]
     rect metal2 [expr {$left + 1.6}] [lindex $upper 0] $barLeft [lindex $upper 1]
@@ -419,63 +417,36 @@ proc row_device {left type width length fingers even odd gate} {
     rect metal2 $t1 $top [expr {$t1 + 0.6}] [expr {$top + 0.8}]
     riser $gate $t1 $top [expr {$top + 0.8}]
     if {$pfet} {
-        # n-well ring to VDD where the lower bar crosses its left side, or
-        # through a middle bar of its own when the lower bar carries a signal
+        # n-well ring to VDD where the lower bar crosses its left side
         set ring [expr {$x - $fingers / 2.0 * $p - 0.655}]
-        set tie $lower
+        rect viali $ring [lindex $lower 0] [expr {$ring + 0.17}] [lindex $lower 1]
+        rect metal1 [expr {$ring - 0.45}] [expr {[lindex $lower 0] - 0.06}] [expr {$ring + 0.2}] [expr {[lindex $lower 1] + 0.06}]
+        rect m2contact [expr {$ring - 0.45}] [lindex $lower 0] [expr {$ring - 0.09}] [lindex $lower 1]
         if {$even ne "VDD"} {
-            set tie {-0.26 0.26}
-            rect metal2 [expr {$left + 2.5}] -0.26 [expr {$ring - 0.09}] 0.26
-            riser VDD [expr {$left + 2.5}] -0.26 0.26
+            error "pfet ring of $type needs VDD on its lower bar"
         }
-        rect viali $ring [lindex $tie 0] [expr {$ring + 0.17}] [lindex $tie 1]
-        rect metal1 [expr {$ring - 0.45}] [expr {[lindex $tie 0] - 0.06}] [expr {$ring + 0.2}] [expr {[lindex $tie 1] + 0.06}]
-        rect m2contact [expr {$ring - 0.45}] [lindex $tie 0] [expr {$ring - 0.09}] [lindex $tie 1]
     }
     return [expr {$x + $fingers / 2.0 * $p + 1.2 + ($pfet ? 0.8 : 0.0)}]
 }
 
-# Follower pair, ABBA along the row in one device with a dummy finger at
-# each end. The dummies' gates go to the substrate beside them and both their
-# strips to SRC, so they carry no current.
+# Follower pair, ABBA along the row with a dummy at each end
 proc follower_pair {left width length fingers} {
     set p [finger_pitch $length]
-    set all [expr {$fingers + 2}]
-    set pair [device sky130_fd_pr__nfet_03v3_nvt [list w $width l $length nf $all guard 0 full_metal 1]]
+    set pair [device sky130_fd_pr__nfet_03v3_nvt [list w $width l $length nf $fingers guard 0 full_metal 1]]
+    set dummy [device sky130_fd_pr__nfet_03v3_nvt [list w $width l $length nf 1 guard 0 full_metal 1]]
     set half [expr {$width / 2.0}]
-    set x [expr {$left + 4.4 + $all / 2.0 * $p}]
+    set x [expr {$left + 4.4 + $fingers / 2.0 * $p}]
     place $pair $x 0
     set lower [list [expr {0.2 - $half}] -0.3]
     set upper [list 0.3 [expr {$half - 0.2}]]
-
-    # sources on the odd strips and both outer strips, drains on the rest
-    for {set i 0} {$i <= $all} {incr i} {
-        set strip [expr {$x + ($i - $all / 2.0) * $p}]
-        set band [expr {$i % 2 == 1 || $i == 0 || $i == $all ? $lower : $upper}]
-        strip_via1 $strip {*}$band
-    }
-    set barLeft [expr {$x - $all / 2.0 * $p - 0.16}]
-    set barRight [expr {$x + $all / 2.0 * $p + 0.16}]
-    rect metal2 [expr {$left + 0.4}] [lindex $lower 0] $barRight [lindex $lower 1]
-    rect metal2 [expr {$left + 1.6}] [lindex $upper 0] [expr {$barRight - 2 * $p}] [lindex $upper 1]
-    riser SRC [expr {$left + 0.4}] {*}$lower
-    riser VDD [expr {$left + 1.6}] {*}$upper
-
-    # gates: ABBA on the taps, the end fingers on the substrate
-    for {set j 0} {$j < $all} {incr j} {
-        set centre [expr {$x + ($j + 0.5 - $all / 2.0) * $p}]
-        if {$j == 0 || $j == $all - 1} {
-            set y1 [expr {$half + 0.16}]
-            rect metal1 [expr {$centre - 0.23}] $y1 [expr {$centre + 0.23}] [expr {$half + 0.7}]
-            rect metal1 [expr {$centre - 0.3}] [expr {$half + 0.6}] [expr {$centre + 0.3}] [expr {$half + 1.45}]
-            set y1 [expr {$half + 0.75}]
-            rect psd [expr {$centre - 0.4}] [expr {$y1 + 0.1}] [expr {$centre + 0.4}] [expr {$y1 + 0.7}]
-            rect psc [expr {$centre - 0.085}] [expr {$y1 + 0.315}] [expr {$centre + 0.085}] [expr {$y1 + 0.485}]
-            rect locali [expr {$centre - 0.3}] [expr {$y1 + 0.2}] [expr {$centre + 0.3}] [expr {$y1 + 0.6}]
-            rect viali [expr {$centre - 0.085}] [expr {$y1 + 0.315}] [expr {$centre + 0.085}] [expr {$y1 + 0.485}]
-            continue
-        }
-        if {($j - 1) % 4 == 0 || ($j - 1) % 4 == 3} {
+    lassign [strap_strips $x 0 $fingers $p $lower $upper] barLeft barRight
+    rect metal2 [expr {$left + 0.4}] [lindex $lower 0] $barLeft [lindex $lower 1]
+    rect metal2 [expr {$left + 1.6}] [lindex $upper 0] $barLeft [lindex $upper 1]
+    riser PEAK [expr {$left + 0.4}] {*}$lower
+    riser FD [expr {$left + 1.6}] {*}$upper
+    for {set j 0} {$j < $fingers} {incr j} {
+        set centre [expr {$x + ($j + 0.5 - $fingers / 2.0) * $p}]
+        if {$j % 4 == 0 || $j % 4 == 3} {
             set y1 [expr {$half + 0.16}]
             set y2 [expr {$half + 0.7}]
         } else {
@@ -485,49 +456,54 @@ proc follower_pair {left width length fingers} {
         rect metal1 [expr {$centre - 0.23}] $y1 [expr {$centre + 0.23}] $y2
         rect m2contact [expr {$centre - 0.13}] [expr {$y1 + 0.14}] [expr {$centre + 0.13}] [expr {$y2 - 0.14}]
     }
-    set gateLeft [expr {$barLeft + $p}]
-    set gateRight [expr {$barRight - $p}]
-    rect metal2 $gateLeft [expr {$half + 0.2}] [expr {$barRight + 1.5}] [expr {$half + 0.7}]
-    box $gateLeft [expr {$half + 0.2}] $gateRight [expr {$half + 0.7}]
+    rect metal2 $barLeft [expr {$half + 0.2}] [expr {$barRight + 1.5}] [expr {$half + 0.7}]
+    box $barLeft [expr {$half + 0.2}] $barRight [expr {$half + 0.7}]
     label TAPP c metal2
-    rect metal2 [expr {$left + 2.8}] [expr {-$half - 0.7}] $gateRight [expr {-$half - 0.2}]
-    box $gateLeft [expr {-$half - 0.7}] $gateRight [expr {-$half - 0.2}]
+    rect metal2 $barLeft [expr {-$half - 0.7}] [expr {$barRight + 2.7}] [expr {-$half - 0.2}]
+    box $barLeft [expr {-$half - 0.7}] $barRight [expr {-$half - 0.2}]
     label TAPN c metal2
-
-    # TAPP leaves on the right and TAPN on the left, to keep them apart
     riser TAPP [expr {$barRight + 0.9}] [expr {$half + 0.2}] [expr {$half + 0.7}]
-    riser TAPN [expr {$left + 2.8}] [expr {-$half - 0.7}] [expr {-$half - 0.2}]
-    return [expr {$x + $all / 2.0 * $p + 3.6}]
+    riser TAPN [expr {$barRight + 2.1}] [expr {-$half - 0.7}] [expr {-$half - 0.2}]
+
+    # dummies with every terminal on the substrate beside them
+    foreach dx [list [expr {-$fingers / 2.0 * $p - 1.4}] [expr {$fingers / 2.0 * $p + 1.4}]] {
+        set d [expr {$x + $dx}]
+        place $dummy $d 0
+        rect metal1 [expr {$d - 0.62}] [expr {-$half - 0.39}] [expr {$d + 0.62}] [expr {$half + 1.25}]
+        set y1 [expr {$half + 0.75}]
+        rect psd [expr {$d - 0.4}] $y1 [expr {$d + 0.4}] [expr {$y1 + 0.6}]
+        rect psc [expr {$d - 0.085}] [expr {$y1 + 0.215}] [expr {$d + 0.085}] [expr {$y1 + 0.385}]
+        rect locali [expr {$d - 0.3}] [expr {$y1 + 0.1}] [expr {$d + 0.3}] [expr {$y1 + 0.5}]
+        rect viali [expr {$d - 0.085}] [expr {$y1 + 0.215}] [expr {$d + 0.085}] [expr {$y1 + 0.385}]
+    }
+    return [expr {$x + $fingers / 2.0 * $p + 3.6}]
 }
 
-# Bias resistor standing in the row as two segments joined at the bottom,
-# the tap end up on the first and the VDB end up on the second
+# Bias resistor standing in the row: tap end up, VDB end down
 proc bias_resistor {left length tap} {
     set cell [device sky130_fd_pr__res_high_po_0p35 [list l $length]]
+    set x [expr {$left + 3.0}]
+    place $cell $x 0
     set low [expr {$length / 2.0 - 0.055}]
     set high [expr {$length / 2.0 + 2.05}]
-    set first [expr {$left + 3.0}]
-    set second [expr {$first + 2.0}]
-    foreach x [list $first $second] {
-        place $cell $x 0
-        strip_via1 $x [expr {$low + 0.2}] [expr {$high - 0.2}]
-        rect metal2 [expr {$x - 0.16}] [expr {$low + 0.2}] [expr {$x + 0.16}] [expr {$high - 0.2}]
-        strip_via1 $x [expr {0.2 - $high}] [expr {-$low - 0.2}]
-    }
-    rect metal2 [expr {$first - 0.16}] [expr {0.2 - $high}] [expr {$second + 0.16}] [expr {-$low - 0.2}]
-    riser $tap [expr {$first - 0.3}] [expr {$high - 0.8}] [expr {$high - 0.2}]
-    riser VDB [expr {$second - 0.3}] [expr {$high - 0.8}] [expr {$high - 0.2}]
-    return [expr {$second + 2.4}]
+    strip_via1 $x [expr {$low + 0.2}] [expr {$high - 0.2}]
+    rect metal2 [expr {$x - 0.16}] [expr {$low + 0.2}] [expr {$x + 0.16}] [expr {$high - 0.2}]
+    riser $tap [expr {$x - 0.3}] [expr {$high - 0.8}] [expr {$high - 0.2}]
+    strip_via1 $x [expr {0.2 - $high}] [expr {-$low - 0.2}]
+    rect metal2 [expr {$left + 0.4}] [expr {0.2 - $high}] [expr {$x + 0.16}] [expr {-$low - 0.2}]
+    riser VDB [expr {$left + 0.4}] [expr {0.2 - $high}] [expr {-$low - 0.2}]
+    return [expr {$x + 2.4}]
 }
 
 proc draw_detector {} {
-    global detectorRow detectorTracks trackY trackSpan seriesTap holdCap
+    global detectorRow detectorTracks trackY trackSpan seriesTap shuntTap holdCap biasLength
     set trackSpan [dict create]
 
     # device cells first, because making one moves the box out of the edit cell
     foreach {name type width length fingers even odd gate} $detectorRow {
         if {$name eq "pair"} {
-            device sky130_fd_pr__nfet_03v3_nvt [list w $width l $length nf [expr {$fingers + 2}] guard 0 full_metal 1]
+            device sky130_fd_pr__nfet_03v3_nvt [list w $width l $length nf $fingers guard 0 full_metal 1]
+            device sky130_fd_pr__nfet_03v3_nvt [list w $width l $length nf 1 guard 0 full_metal 1]
         } elseif {$type eq "res"} {
             device sky130_fd_pr__res_high_po_0p35 [list l $length]
         } else {
@@ -535,20 +511,15 @@ proc draw_detector {} {
         }
     }
     set series [device sky130_fd_pr__cap_mim_m3_1 [list w $seriesTap l $seriesTap]]
+    set shunt [device sky130_fd_pr__cap_mim_m3_1 [list w $shuntTap l $shuntTap]]
     set hold [device sky130_fd_pr__cap_mim_m3_1 [list w $holdCap l $holdCap]]
     load hustel_detector
     select top cell
     box 0 0 0 0
 
-    # tracks over the tallest device, which may be a bias resistor
-    set reach 6.95
-    foreach {name type width length fingers even odd gate} $detectorRow {
-        if {$type eq "res"} {
-            set reach [expr {max($reach, $length / 2.0 + 2.05)}]
-        }
-    }
+    # tracks over the tallest device
     set trackY [dict create]
-    set y [expr {$reach + 2.05}]
+    set y 9.0
     foreach net $detectorTracks {
         dict set trackY $net $y
         set y [expr {$y + 1.7}]
@@ -570,24 +541,28 @@ proc draw_detector {} {
     }
     set rowRight $left
 
-    # series taps over the channel, the N side mirroring the P side about the pair
-    set tapY [expr {$channelTop + 3.0 + $seriesTap / 2.0}]
-    set offset [expr {$seriesTap / 2.0 + 2.5}]
-    foreach side {1 -1} top {TAPP TAPN} bottom {DP DN} {
-        set centre [expr {$pairCentre + $side * $offset}]
-        lassign [mim $series $seriesTap $centre $tapY [expr {$side < 0}]] topBox bottomBox
-        lassign $topBox tx1 ty1 tx2 ty2
-        set tab [expr {$side < 0 ? $tx2 - 1.6 : $tx1}]
-        rect metal4 $tab $ty1 [expr {$tab + 1.6}] [expr {$ty1 - 2.4}]
-        drop $top $tab [expr {$ty1 - 1.6}]
-        lassign $bottomBox bx1 by1 bx2 by2
-        port_label $bottom metal4 $bx1 $by1 $bx2 $by2
-        rect metal4 $bx1 [expr {$by2 - 0.5}] $bx2 [expr {$by2 + 3.0}]
-    }
-
-    # hold capacitor beside the taps
-    set x [expr {$pairCentre + $offset + $seriesTap / 2.0 + 5.0}]
+    # passives over the channel: series taps side by side, then the shunt taps, then the hold
     set capY [expr {$channelTop + 3.0 + $holdCap / 2.0}]
+    set group [expr {2 * ($seriesTap + $shuntTap) + 4 * 1.66 + 4 * 5.0}]
+    set x [expr {$pairCentre - $group / 2.0}]
+    foreach cell [list $shunt $series $series $shunt] s [list $shuntTap $seriesTap $seriesTap $shuntTap] \
+            top {TAPP TAPP TAPN TAPN} bottom {DISCHL DP DN DISCHL} {
+        lassign [mim $cell $s [expr {$x + $s / 2.0 + 0.5}] [expr {$channelTop + 3.0 + $s / 2.0}] 0] topBox bottomBox
+        lassign $topBox tx1 ty1 tx2 ty2
+        rect metal4 $tx1 $ty1 [expr {$tx1 + 1.6}] [expr {$ty1 - 2.4}]
+        drop $top $tx1 [expr {$ty1 - 1.6}]
+        lassign $bottomBox bx1 by1 bx2 by2
+        if {$bottom in {DP DN}} {
+            port_label $bottom metal4 $bx1 $by1 $bx2 $by2
+            rect metal4 $bx1 [expr {$by2 - 0.5}] $bx2 [expr {$by2 + 3.0}]
+        } else {
+            rect metal3 [expr {$bx2 - 0.5}] $by1 [expr {$bx2 + 2.6}] [expr {$by1 + 1.2}]
+            rect metal4 [expr {$bx2 + 1.0}] [expr {$by1 - 0.4}] [expr {$bx2 + 2.6}] [expr {$by1 + 1.2}]
+            rect via3 [expr {$bx2 + 1.15}] [expr {$by1 + 0.15}] [expr {$bx2 + 2.45}] [expr {$by1 + 1.05}]
+            drop $bottom [expr {$bx2 + 1.0}] [expr {$by1 + 0.4}]
+        }
+        set x [expr {$bx2 + 5.0}]
+    }
     lassign [mim $hold $holdCap [expr {$x + $holdCap / 2.0 + 0.5}] $capY 0] topBox bottomBox
     lassign $topBox tx1 ty1 tx2 ty2
     rect metal4 $tx1 $ty1 [expr {$tx1 + 1.6}] [expr {$ty1 - 2.4}]
@@ -605,7 +580,7 @@ proc draw_detector {} {
         lassign $span x1 x2
         set ty [dict get $trackY $net]
         rect metal4 [expr {$x1 - 0.2}] [expr {$ty - 0.65}] [expr {$x2 + 0.2}] [expr {$ty + 0.65}]
-        if {$net in {VDB NB SEL HOLD VDD}} {
+        if {$net in {VDB NB DISCH HOLD VDD}} {
             port_label $net metal4 $x1 [expr {$ty - 0.65}] [expr {$x1 + 0.6}] [expr {$ty + 0.65}]
         } else {
             box $x1 [expr {$ty - 0.65}] [expr {$x1 + 0.6}] [expr {$ty + 0.65}]
@@ -614,7 +589,7 @@ proc draw_detector {} {
     }
 
     # substrate ring, joined to the VSS track at its left end
-    set bottom [expr {-$reach - 1.05}]
+    set bottom -8.0
     substrate_ring -3.0 $bottom [expr {$right + 3.0}] $top
     set vss [dict get $trackY VSS]
     lassign [dict get $trackSpan VSS] vx1 vx2

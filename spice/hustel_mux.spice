@@ -73,13 +73,5 @@ cwh1 H1 VSS 40f
 cwh2 H2 VSS 40f
 cwh3 H3 VSS 40f
 cwh4 H4 VSS 40f
-* Each select line runs in met3 from the sequencer at the way 3 end to its own
-* detector and to the mux, about 110 fF a millimetre.
-cws0 S0 VSS 187f $ 1.7 mm to way 0
-cws1 S1 VSS 132f $ 1.2 mm to way 1
-cws2 S2 VSS 77f $ 0.7 mm to way 2
-cws3 S3 VSS 22f $ 0.2 mm to way 3
-cws4 S4 VSS 11f $ 0.1 mm to the replica
-cwdisch DISCH VSS 11f $ 0.1 mm from the sequencer
 
 .ends hustel_mux

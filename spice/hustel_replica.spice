@@ -1,20 +1,18 @@
 * hustel_replica: zero-reading follower pair and detector references
 
-.subckt hustel_replica SEL VDB NB RHOLD VDD VSS
+.subckt hustel_replica DISCH VDB NB RHOLD VDD VSS
 
-* select buffer
-* same as the detector
-xs1p SELB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
-* same as the detector
-xs1n SELB SEL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same as the detector
-xs2p ACT SELB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-* same as the detector
-xs2n ACT SELB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* same as the detector
-xs3p IDLE ACT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
-* same as the detector
-xs3n IDLE ACT VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
+* DISCH buffer
+* A local inverter pair drives the switches and resets, because the kit
+* buffer on DISCH delivers about 1 mA and would take 1.5 ns over their gates.
+* 4 um, drives the second stage in 30 ps
+xdip DISCHB DISCH VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+* 2 um, half the PMOS
+xdin DISCHB DISCH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 20 um, switches and resets within 150 ps
+xdlp DISCHL DISCHB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+* 10 um, half the PMOS
+xdln DISCHL DISCHB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
 
 * VDB reference
 * 1.8 kohm over 164 ohm, VDB at 0.15 V and 150 ohm, so the taps recover within 4 ns of DISCH
@@ -36,13 +34,11 @@ xcnb NB VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * replica followers
 * matched to the detector followers
-xfa VDD VDB RSRC VSS sky130_fd_pr__nfet_03v3_nvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=27.9 ps=33.48
+xfa RFD VDB RPEAK VSS sky130_fd_pr__nfet_03v3_nvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=27.9 ps=33.48
 * matched to the detector followers
-xfb VDD VDB RSRC VSS sky130_fd_pr__nfet_03v3_nvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=27.9 ps=33.48
+xfb RFD VDB RPEAK VSS sky130_fd_pr__nfet_03v3_nvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=27.9 ps=33.48
 * same as the detector
-xtn RSRC ACT RPEAK VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
-* same as the detector
-xtp RSRC IDLE RPEAK VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+xsw RFD DISCHL VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=22.3 ps=27.9
 
 * replica peak hold
 * The replica pair runs at four times the detector current. A peak detector
@@ -51,7 +47,7 @@ xtp RSRC IDLE RPEAK VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 
 * 1.2 mA, four times the detector peak sink
 xsink RPEAK NB VSS VSS sky130_fd_pr__nfet_01v8 w=216 l=1 nf=24 ad=31.32 as=33.93 pd=114.96 ps=124.54
 * same as the detector
-xrst RPEAK IDLE VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=18.32 ps=22.9
+xrst RPEAK DISCHL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=18.32 ps=22.9
 * same as the detector
 xch RPEAK VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
@@ -59,15 +55,17 @@ xch RPEAK VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * same as the detector
 xbuf RBD RPEAK RHOLD VSS sky130_fd_pr__nfet_03v3_nvt w=200 l=0.5 nf=40 ad=29 as=30.45 pd=111.6 ps=117.18
 * same as the detector
-xbsw RBD IDLE VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=44.64 ps=50.22
+xbsw RBD DISCHL VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=44.64 ps=50.22
 * same as the detector
 xbsink RHOLD NB VSS VSS sky130_fd_pr__nfet_01v8 w=108 l=0.5 nf=12 ad=15.66 as=18.27 pd=57.48 ps=67.06
 * same as the detector
-xbrst RHOLD IDLE VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=18.32 ps=22.9
+xbrst RHOLD DISCHL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=18.32 ps=22.9
 
 * wire loads
 cwvdb VDB VSS 80f
 cwnb NB VSS 80f
 cwrhold RHOLD VSS 20f
+* DISCH along the four detectors, the mux and the replica
+cwdisch DISCH VSS 210f
 
 .ends hustel_replica

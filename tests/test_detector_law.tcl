@@ -48,14 +48,6 @@ set low [detector_law::errors $law $gain [detector_law::points [made_up 0.9]]]
 check error_sign {[lindex $low 1 2] < 0}
 check error_no_swing {[raises {detector_law::errors $law $gain {{c16 0.0 0.2}}}]}
 
-# readings beyond the law's ends get no error, and the worst skips them
-set outside [detector_law::errors $law $gain {{a0350 0.35 0.05} {c16 0.5334 0.2167} {a2700 2.7 1.5}}]
-check outside_low {[lindex $outside 0 2] eq {}}
-check outside_high {[lindex $outside 2 2] eq {}}
-check inside_kept {[near [lindex $outside 1 2] 0.0 1e-3]}
-check worst_skips_outside {[lindex [detector_law::worst $outside 0.3] 0] eq "c16"}
-check worst_only_outside {[raises {detector_law::worst {{a2700 2.7 {}}} 0.3}]}
-
 # worst from a lower amplitude up, in both orders
 set errors {{a0350 0.35 -0.9} {c16 0.533 0.3} {c40 1.333 -0.4}}
 check worst_skips_low {[lindex [detector_law::worst $errors 0.45] 0] eq "c40"}

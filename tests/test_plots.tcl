@@ -55,10 +55,6 @@ check law_no_gain {[raises {plots::read_law [lsearch -all -inline -not -glob $la
 check law_points_differ {[raises {plots::read_law [lreplace $law_lines 12 12 {c30           1.1000     +6.021     +0.000     -6.021}]}]}
 check law_falls {[raises {plots::read_law [lreplace $law_lines 4 4 {c30        1.0000       0.10000}]}]}
 check law_garbled {[raises {plots::read_law [lreplace $law_lines 13 13 {a2000         2.0000     +6.021     +0.000}]}]}
-set outside [plots::read_law [lreplace $law_lines 11 11 {a0400         0.4000     +0.000     +0.000    outside}]]
-check law_outside_read {[lindex $outside 3 0 4] eq "outside"}
-check law_outside_only_errors {[raises {plots::read_law [lreplace $law_lines 4 4 {c30        1.0000       outside}]}]}
-check law_other_word {[raises {plots::read_law [lreplace $law_lines 11 11 {a0400         0.4000     +0.000     +0.000    beyond}]}]}
 
 # readings recovered from the errors: 6.021 dB is twice the swing
 check difference_none {[near [plots::difference $law 1.0 1.0 0.0] 0.45 1e-9]}

@@ -10,11 +10,8 @@ source [file join $root tests check.tcl]
 set law {{0.1 0.5} {0.5 1.5} {0.9 2.1}}
 check law_inside {[near [testpin::law_swing $law 0.3] 1.0 1e-9]}
 check law_point {[near [testpin::law_swing $law 0.5] 1.5 1e-9]}
-check law_low_end {[near [testpin::law_swing $law 0.1] 0.5 1e-9]}
-check law_high_end {[near [testpin::law_swing $law 0.9] 2.1 1e-9]}
-check law_above {[raises {testpin::law_swing $law 0.901}]}
-check law_below {[raises {testpin::law_swing $law 0.099}]}
-check law_garbled_reading {[raises {testpin::law_swing $law 0.3x}]}
+check law_above {[near [testpin::law_swing $law 1.1] 2.4 1e-9]}
+check law_below {[near [testpin::law_swing $law 0.0] 0.25 1e-9]}
 check law_not_rising {[raises {testpin::law_swing {{0.1 0.5} {0.1 0.7}} 0.2}]}
 check law_one_point {[raises {testpin::law_swing {{0.1 0.5}} 0.2}]}
 check law_bad_point {[raises {testpin::law_swing {{0.1 0.5} {0.2}} 0.2}]}

@@ -54,8 +54,8 @@ proc plots::find_header {lines columns} {
 }
 
 # Rows under a column line, up to a blank line or the end. Every column except
-# the text ones holds a number or the word that marks a missing one.
-proc plots::rows {lines start columns {text {}} {missing {}}} {
+# the text ones holds a number.
+proc plots::rows {lines start columns {text {}}} {
     set rows {}
     foreach line [lrange $lines [expr {$start + 1}] end] {
         if {[string trim $line] eq {}} {
@@ -66,7 +66,7 @@ proc plots::rows {lines start columns {text {}} {missing {}}} {
             error "line '$line' has [llength $row] fields, not [llength $columns]"
         }
         foreach value $row column $columns {
-            if {$column ni $text && ![string is double -strict $value] && ($missing eq {} || $value ne $missing)} {
+            if {$column ni $text && ![string is double -strict $value]} {
                 error "line '$line' has '$value' for $column, not a number"
             }
         }
@@ -159,7 +159,7 @@ proc plots::read_law {lines} {
     if {[llength $runs] == 0} {
         error "no error table '# point amplitude_v RUN ...'"
     }
-    set errors [rows $lines $start [concat point amplitude_v $runs] point outside]
+    set errors [rows $lines $start [concat point amplitude_v $runs] point]
     if {[lmap row $errors {lrange $row 0 1}] ne [lmap row $law {lrange $row 0 1}]} {
         error "error table points differ from the law points"
     }
@@ -315,9 +315,6 @@ proc plots::codes_data {records data} {
 
 # Run name as a title: tt_m40 is tt at -40 C
 proc plots::run_title {run} {
-    if {[regexp {^(\w+?)_(\d)g(\d)$} $run -> corner whole tenth]} {
-        return "$corner, $whole.$tenth GHz"
-    }
     if {[regexp {^(\w+?)_(m?)(\d+)$} $run -> corner minus degrees]} {
         return "$corner, [expr {$minus eq {m} ? {-} : {}}]$degrees C"
     }
@@ -334,20 +331,15 @@ proc plots::testpin_data {records data} {
         set values [lmap row $errors {lindex $row $column}]
         incr column
 
-        # the law's own run reads back with no error, and a reading beyond
-        # the law's ends has none to plot
-        if {[lsearch -exact [lmap value $values {expr {$value ne "outside" && $value != 0.0}}] 1] < 0} {
+        # the law's own run reads back with no error
+        if {[lsearch -exact [lmap value $values {expr {$value != 0.0}}] 1] < 0} {
             set reference "[run_title $run] (law)"
             continue
         }
         lappend titles "\"[run_title $run]\""
-        set block {}
-        foreach row $errors value $values {
-            if {$value ne "outside"} {
-                lappend block [list [lindex $row 1] [format %.5f [difference $law $gain [lindex $row 1] $value]]]
-            }
-        }
-        lappend blocks $block
+        lappend blocks [lmap row $errors value $values {
+            list [lindex $row 1] [format %.5f [difference $law $gain [lindex $row 1] $value]]
+        }]
     }
     write_blocks [file join $data testpin.dat] $blocks
     return [dict create runs [join $titles] law $reference]

@@ -29,12 +29,8 @@ unit being a 2.2/0.15 um nfet_01v8 finger under two 7/0.5 um g5v0d10v5 fingers.
 The combiner grades C_in along the chain (135, 69, 27 and 9 fF from the output
 end) with C_bc at 22.9 pF, and damps the common mode through a capacitor from
 each drain to a midpoint and 30 ohm to the centre tap. The detectors tap each
-drain through 30 fF into a native follower pair. A detector runs only while
-the sequencer selects its way: its followers then charge a 1 pF peak node
-through a source switch, and a native follower drives HOLD. At every other
-time, and always with TEST low, the switch parks the follower sources apart
-from the cleared peak node, so the followers stay off and leave the taps
-unloaded.
+drain through 77 fF into a native follower pair, which charges a 1 pF peak
+node, and a native follower drives HOLD.
 
 The array and the detector of one way are drawn by `layout/hustel_core.tcl`
 in Magic from the kit's device generators, pass the kit's DRC and LVS, and run
@@ -75,16 +71,15 @@ straight to the primary. The detector taps each strap at its inner end too.
 |---|---|---|---|
 | Drain feed, strap to primary terminal (each of DP and DN, every way) | met5, 6 um wide, 50 um | 7 fF | 0.24 ohm |
 | Detector tap, strap to detector input (each drain) | met4, 1 um wide, 60 um | 6 fF | 2.8 ohm |
-| SEL0 to SEL3, sequencer buffer to the mux and each way's detector | met3, 1 um wide, 0.2 to 1.7 mm | 22 to 187 fF | 10 to 80 ohm |
-| SEL4 and DISCH, sequencer buffer to the replica and the mux | met3, 1 um wide, 0.1 mm | 11 fF | 5 ohm |
+| DISCH, sequencer buffer to the mux, replica and four detectors | met3, 1 um wide, 1.9 mm with drops | 210 fF | 90 ohm |
 
 The capacitances come from the area and edge capacitance to substrate of the
 kit's technology LEF (sky130_fd_sc_hd, nominal), with about 20% added for
 neighbours. The drain loads (13 fF on every drain) are placed in the
-combiner's drain ports and the select and DISCH loads in the mux, because the array and
+combiner's drain ports and the DISCH load in the replica, because the array and
 detector run as their extraction. The resistances are left out of the
 schematic. The 0.24 ohm feed is in series with a load of 95 ohm or more, and
-the longest select line has an RC of about 15 ps.
+DISCH has an RC of about 20 ps on its kit buffer.
 
 ## Results
 
@@ -197,7 +192,7 @@ The longer runs are make targets whose results are committed in `doc/sweeps/`:
 | `make sweep-centre-tap` | coupling of the primary halves from 0.5 to 0.9 |
 | `make sweep-cbc` | C_bc in the whole chip at tt |
 | `make stopped-carrier` | carrier stopped high and low, restarted, code step from 63 to 0 |
-| `make sweep-detector-law` | law of the drawn detector at -40, 27 and 85 C, at ss_hot and ff_cold, and at 1.2 and 2.0 GHz |
+| `make sweep-detector-law` | detector law at -40, 27 and 85 C and at ss_hot and ff_cold |
 | `make crossed` | each block's shortest bench at the crossed corners |
 | `make straps` | the drawn array's straps at ff_cold from an extraction with resistance: drop, cell weights, current density |
 | `make sweep-band` | output power, efficiency, balance, drain peak and trough at tt, ss_hot and ff_cold from 1.2 to 2.0 GHz |
@@ -206,7 +201,7 @@ The longer runs are make targets whose results are committed in `doc/sweeps/`:
 | `make sweep-model` | the real-number model over every code at 1.2, 1.6 and 2.0 GHz at the three corners |
 | `make flow` | the sequencer through the stock OpenROAD flow, in `build/flow` |
 | `make plots` | datasheet plots in `doc/` from the records (gnuplot) |
-| `make trim` | test-pin law of the drawn detector and gain (`model/testpin_trim.tcl`) |
+| `make trim` | test-pin law and gain (`model/testpin_trim.tcl`) |
 | `make pictures` | layout pictures in `doc/` |
 
 `make cbc` prints C_bc from equations (1) to (3) of "1.2-2.8-GHz 32.4-dBm
