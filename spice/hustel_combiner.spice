@@ -85,29 +85,29 @@ XCIN2 DP2 DN2 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53 $ 27 fF
 XCIN3 DP3 DN3 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ 9 fF
 
 * common-mode damping
-* DP and DN each reach a midpoint through 1.07 pF, and the midpoint reaches the
-* centre tap through 30 ohm. The differential mode sees only 0.53 pF across the
+* DP and DN each reach a midpoint through 1.04 pF, and the midpoint reaches the
+* centre tap through 30 ohm. The differential mode sees only 0.52 pF across the
 * primary, so it is lossless tuning. The midpoint MIMs and C_bc below are tuned
-* for 0.514 pF on each drain (extracted array and detector with the feed and
+* for 0.541 pF on each drain (extracted array and detector with the feed and
 * tap wiring below), and hold each primary's capacitance when the drain changes.
-XDPM0 DP0 M0 sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95 $ 1.067 pF
-XDNM0 DN0 M0 sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
+XDPM0 DP0 M0 sky130_fd_pr__cap_mim_m3_1 w=22.61 l=22.61 $ 1.036 pF
+XDNM0 DN0 M0 sky130_fd_pr__cap_mim_m3_1 w=22.61 l=22.61
 XRM0 M0 VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=4 $ 30 ohm, mostly contact heads
-XDPM1 DP1 M1 sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
-XDNM1 DN1 M1 sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
+XDPM1 DP1 M1 sky130_fd_pr__cap_mim_m3_1 w=22.61 l=22.61
+XDNM1 DN1 M1 sky130_fd_pr__cap_mim_m3_1 w=22.61 l=22.61
 XRM1 M1 VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=4
-XDPM2 DP2 M2 sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
-XDNM2 DN2 M2 sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
+XDPM2 DP2 M2 sky130_fd_pr__cap_mim_m3_1 w=22.61 l=22.61
+XDNM2 DN2 M2 sky130_fd_pr__cap_mim_m3_1 w=22.61 l=22.61
 XRM2 M2 VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=4
-XDPM3 DP3 M3 sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
-XDNM3 DN3 M3 sky130_fd_pr__cap_mim_m3_1 w=22.95 l=22.95
+XDPM3 DP3 M3 sky130_fd_pr__cap_mim_m3_1 w=22.61 l=22.61
+XDNM3 DN3 M3 sky130_fd_pr__cap_mim_m3_1 w=22.61 l=22.61
 XRM3 M3 VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=4
 
 * C_out kept small, because more than 0.2 pF costs balance at 2.0 GHz
 XCOUT RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF
 
 * C_bc in series at the ground end
-XCBC S4 VSS sky130_fd_pr__cap_mim_m3_1 w=29.69 l=29.69 m=13 $ 23.16 pF, tuned with the C_in grading
+XCBC S4 VSS sky130_fd_pr__cap_mim_m3_1 w=29.71 l=29.71 m=13 $ 23.19 pF, tuned with the C_in grading
 
 * wire loads
 * 7 fF of drain feed up to the primary and 6 fF of detector tap on every drain
