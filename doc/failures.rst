@@ -245,8 +245,32 @@ Three recorded attempts, ``loading`` at ss_hot, where the output moves most:
 
 The loss is largest with TEST low. The reset then holds the follower sources
 at VSS while the native followers still conduct, so their whole gate
-capacitance hangs on the taps. The next attempt is to turn the followers off
-in mission mode rather than to shrink the taps. The row stays open.
+capacitance hangs on the taps. Three further attempts turned the followers
+off instead, each on a copy of the detector, its layout and its law, drawn
+detector extracted:
+
+4. Each detector and the replica run only while their own SEL line is high.
+   A source switch parks the follower sources away from the cleared peak
+   node, the follower drains sit on VDD, the series tap is 30 fF and the tap
+   bias 10 kohm. ``loading`` gave 0.076 dB at ss_hot in both TEST states
+   (0.019 dB at tt, 0.002 dB at ff_cold), so the row was met, but the tap at
+   code 16 fell to 135 to 176 mV, the law's slope there from 0.375 to 0.15,
+   and ``testpin`` at ss_hot, code 16 gave 1.19 to 1.73 dB over its two
+   mismatch samples, against the 1 dB row that the present detector meets.
+   The law also moved by -2.56 dB at -40 C and +1.54 dB at 85 C at code 16.
+5. The same with 20 um followers, a 50 to 100 uA sink and 20 kohm of bias:
+   0.0625 dB in both TEST states, but the hold rose slowly from below and a
+   reading moved 0.11 to 1.0 dB across its window.
+6. The same with 40 fF taps: 29 to 30 fF on each drain in a one-detector
+   deck, about 0.09 dB by the loading slope, with the tap at code 16 still
+   under half of the present one.
+
+The loading and the test-pin rows pull against each other through the tap:
+a tap small enough to hold the loss under 0.1 dB at ss_hot leaves too little
+signal at code 16 for the 1 dB row at the same corner, unless the capacitance
+behind the tap falls under about 40 fF, which a follower fast enough for the
+reading windows does not allow. The present detector keeps the test-pin row
+met, and detector_loading stays open with 0.18 dB.
 
 Standalone runs at the wrong resistor and capacitor corner
 ----------------------------------------------------------
