@@ -217,10 +217,11 @@ done about it, and the test or run that covers it now.
        so their gate capacitance and the 5 kohm bias load the taps: 0.18 dB at
        ss_hot.
      - major
-     - Each detector runs only while its own SEL line is high; otherwise its
-       followers are cut off and only the tap capacitance stays on the drain.
+     - A detector that runs only while its own SEL line is high met the row
+       (0.076 dB) but left too small a tap for the test-pin row at ss_hot, so
+       it was not kept. Open with 0.18 dB.
      - ``loading`` prints delta_low_db and delta_high_db at every corner;
-       detector_loading (locked).
+       detector_loading (locked, pending); the attempts in the failure notes.
    * - 24
      - The first unary line switched with the binary lines, so a stop, restart
        or unary step moved 15 units at once.
@@ -240,8 +241,9 @@ done about it, and the test or run that covers it now.
      - A 300 uA sink on 1 pF drooped the hold by 125 mV between crests at
        1.2 GHz.
      - major
-     - Test carrier stated at 1.6 GHz; the law recorded at 1.2 and 2.0 GHz.
-     - ``make sweep-detector-law``.
+     - Test carrier stated at 1.6 GHz, where the law is made. The law at 1.2
+       and 2.0 GHz was recorded only for the detector that was not kept.
+     - ``make sweep-detector-law`` at -40, 27 and 85 C and two corners.
    * - 27
      - The drain feeds and DISCH carried no wire load.
      - major
@@ -266,8 +268,9 @@ done about it, and the test or run that covers it now.
      - The follower pair's end fingers were both P, with separate dummies, and
        the tap capacitors were unmirrored.
      - minor
-     - Dummy end fingers in the same row; the N tap mirrors the P tap.
-     - LVS of ``signoff/hustel_detector.toml``; ``testpin`` with mismatch.
+     - Drawn only for the detector that was not kept; the present layout still
+       has separate dummies.
+     - None yet.
    * - 31
      - ``make sim`` ran the schematic array and detector, and the README had
        three set-up commands.
@@ -290,9 +293,9 @@ done about it, and the test or run that covers it now.
      - The law ended at 2.7 V while the held crest reaches about 3.1 V at
        ff_cold.
      - major
-     - Law from the drawn detector up to a 3.2 V crest; a reading beyond its
-       ends fails; the follower's gate-to-drain voltage is printed there.
-     - ``make trim``; ``make sweep-detector-law``; ``testpin`` (locked).
+     - Built only for the detector that was not kept. The present law stays
+       the schematic one from 0.35 to 2.7 V, extended along its end segments.
+     - ``testpin`` at ff_cold (locked) meets the row with the extended law.
    * - 35
      - A unit sweep on a fixed combiner would wrongly show the rows out of
        reach.
@@ -324,7 +327,7 @@ done about it, and the test or run that covers it now.
 Changes made while building
 ---------------------------
 
-Seven changes depart from the plan. They were worked through on the benches
+Six changes depart from the plan. They were worked through on the benches
 named here and have not had a separate review.
 
 .. list-table::
@@ -370,7 +373,3 @@ named here and have not had a separate review.
        through the 10 kohm divider.
      - ``bench/one_way.sp``; the bias curve in the failure notes; ``band`` at
        every corner.
-   * - Each detector and the replica run on their own SEL line, not on DISCH.
-     - A detector that is not being read must leave its taps unloaded, and SEL
-       is high exactly while its source is read.
-     - ``loading`` in both TEST states; ``testpin``.
