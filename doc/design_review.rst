@@ -247,8 +247,8 @@ done about it, and the test or run that covers it now.
    * - 27
      - The drain feeds and DISCH carried no wire load.
      - major
-     - Floorplan in the README; 13 fF on every drain, the select lines and
-       DISCH loaded in the mux; combiner retuned for 0.514 pF.
+     - Floorplan in the README; 13 fF on every drain and 210 fF on DISCH;
+       combiner retuned for the 0.541 pF drain.
      - ``make combiner``; way_balance (locked).
    * - 28
      - The array's VSS strap had one label at the centre and about 4 ohm end
