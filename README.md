@@ -25,10 +25,17 @@ decodes the top three bits once for all four ways. Its first unary line
 follows the binary lines by about 0.3 ns and each later line the one before by
 as much, so a code step, a stopped carrier or a restart switches one unary
 cell's current at a time. Each way's array has 63 units a side, a
-unit being a 2.2/0.15 um nfet_01v8 finger under two 7/0.5 um g5v0d10v5 fingers.
-The combiner grades C_in along the chain (135, 69, 27 and 9 fF from the output
-end) with C_bc at 22.9 pF, and damps the common mode through a capacitor from
-each drain to a midpoint and 30 ohm to the centre tap. The detectors tap each
+unit being a 2.2/0.15 um nfet_01v8 finger under two 7/0.5 um g5v0d10v5 fingers,
+and each cell's NAND2 is sized to its own inverter, so every cell switches
+within a few ps of the others. The cascode gates of a way take VCAS from a
+res_high_po divider whose lower leg is a replica of two array units, so the
+array copies the current of the 600 ohm upper leg rather than a fixed
+fraction of VDRAIN. That narrows the current spread between ss_hot and
+ff_cold, which is what sets both the slow corner's power and the fast
+corner's drain peak. The combiner grades C_in along the chain (135, 69, 27 and
+9 fF from the output end) with C_bc at 23.2 pF, and damps the common mode
+through 1.04 pF from each drain to a midpoint and 30 ohm to the centre tap,
+tuned for the extracted 0.541 pF on each drain. The detectors tap each
 drain through 77 fF into a native follower pair, which charges a 1 pF peak
 node, and a native follower drives HOLD.
 
