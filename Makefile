@@ -72,7 +72,8 @@ BAND_POINTS := $(foreach c,tt ss_hot ff_cold,$(foreach f,1200 1400 1600 1800 200
 sweep-band: rtl layout
 	$(MAKE) -j4 $(BAND_POINTS)
 	$(TCLSH) bench/sweep_table.tcl doc/sweeps/band.txt "Band at the sign-off corners, code 63, drawn core extracted" \
-		"corner fcarrier pout_dbm drain_eff_pct balance_pct drain_peak_v drain_trough_v" $(BAND_POINTS)
+		"corner fcarrier pout_dbm drain_eff_pct balance_pct drain_peak_v drain_trough_v rfout_h2_dbc rfout_h3_dbc" $(BAND_POINTS)
+	$(TCLSH) bench/sweep_band_mismatch.tcl doc/sweeps/band_mismatch.txt
 
 build/points/band_%.txt: bench/band_point.tcl
 	mkdir -p build/points
