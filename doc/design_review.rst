@@ -199,7 +199,7 @@ done about it, and the test or run that covers it now.
        bias divider's lower leg, which gave 1.2 dB at the same drain peak. The
        unit sweep, with the combiner retuned at every point, and a 3f trap
        found no point that also holds the drain peak over the band. Open
-       with 15.65 dBm at 2.0 GHz (17.45 dBm at 1.8 GHz, 16.84 before).
+       with 15.56 dBm at 2.0 GHz (17.37 dBm at 1.8 GHz, 16.84 before).
      - ``make sweep-units`` (``doc/sweeps/units.txt``); the bias curve in the
        failure notes; function_corners (locked, pending).
    * - 22
@@ -208,7 +208,7 @@ done about it, and the test or run that covers it now.
        current for ss_hot deepens it.
      - blocker
      - The replica bias takes the same share of current off at ff_cold as it
-       adds at ss_hot. The row is met (5.44 V at 1.4 GHz).
+       adds at ss_hot. The row is met (5.42 V at worst from 1.2 to 2.0 GHz).
      - ``band`` prints drain_mean_v, drain_h1_v, dm_3f_v, cm_2f_v and cm_4f_v
        of the drain that peaks; ``make sweep-units``; cascode_drain_peak
        (locked).
@@ -366,8 +366,8 @@ named here and have not had a separate review.
      - ``agreement`` at every corner; ``make sweep-model`` against
        ``make sweep-codes``.
    * - The lower leg of each way's res_high_po bias divider is a replica of
-       four array units (switch on, cascode diode-connected), fed through a
-       300 ohm upper leg.
+       two array units (switch on, cascode diode-connected), fed through a
+       600 ohm upper leg.
      - A fixed fraction of VDRAIN gave the ss_hot cells half the ff_cold
        current, and the RF dragged VCAS 70 to 100 mV below its DC value
        through the 10 kohm divider.

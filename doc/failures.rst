@@ -181,9 +181,12 @@ with ``bench/band_point.tcl`` (drawn core extracted):
 
 No point of the curve holds 17 dBm at ss_hot and 5.5 V at ff_cold over the
 whole band. The product keeps the point that meets the drain peak row with
-margin (300 ohm upper leg, S of 1.0, no trap): 15.65 dBm at ss_hot, 2.0 GHz,
-and 17.45 dBm at 1.8 GHz, where 16.84 dBm was the figure before. The row stays
-open with that figure.
+margin: the 300 ohm point of the bias curve, built as a replica of two units
+on a 600 ohm upper leg (entry "Replica bias drew 10 mA with the carrier
+stopped"), S of 1.0 and no trap. ``make sweep-band`` gives 15.56 dBm at ss_hot,
+2.0 GHz and 17.37 dBm at 1.8 GHz, where 16.84 dBm was the figure before, and
+``make sweep-drain-peak`` 5.42 V at worst. The row stays open with that
+figure.
 
 Drain peak over 5.5 V at ff_cold (cascode_drain_peak)
 -----------------------------------------------------
@@ -203,10 +206,9 @@ Four attempts before this design, ``band`` at ff_cold:
 At 1.4 GHz the crest of 5.58 V was 2.54 V of mean, 2.56 V of fundamental and
 0.48 V of harmonics, mostly differential third (0.46 V) from cells clipped at
 the knee every cycle. The replica bias (previous entry) takes the same
-fraction of the ff_cold current off as it adds at ss_hot, and with its 300 ohm
-upper leg the row is met: 5.44 V at worst over the five carriers of the row
-(``signoff sim signoff/hustel.toml band --corner ff_cold``, drawn core
-extracted).
+fraction of the ff_cold current off as it adds at ss_hot, and with two units
+on a 600 ohm upper leg the row is met: 5.42 V at worst from 1.2 to 2.0 GHz in
+50 MHz steps (``make sweep-drain-peak``, drawn core extracted).
 
 Test pin over 1 dB at the corners
 --------------------------------------------------
@@ -448,3 +450,13 @@ to 1.88 and the sag went away. With a 250 ohm upper leg the whole chip gave
 (0.09 V less), drawn core extracted. What is left of the spread is the
 resistor's own corner (about 1.4 from ss_hot to ff_cold) and the headroom
 VDRAIN - VCAS, which VDRAIN's tolerance moves from 0.61 to 0.82 V.
+
+Replica bias drew 10 mA with the carrier stopped
+------------------------------------------------
+The first replica had four units on a 300 ohm upper leg. Its current flows
+whether the carrier runs or not, so ``make stopped-carrier`` gave 10.5 mA from
+VDRAIN at tt and 14.4 mA at ff_cold with the carrier stopped, against the
+10 mA budget. The replica is now two units on 600 ohm, which halves that
+current and moves the whole chip by 0.1 dB at ss_hot, 2.0 GHz (15.54 against
+15.65 dBm) and by 0.01 V at ff_cold (5.43 V at 1.4 GHz), ``bench/band_point.tcl``
+with the drawn core extracted.
