@@ -107,14 +107,15 @@ between 0 and 63 gives a distinct amplitude with no gaps.
 
 A carrier that stops, high or low, turns every cell off within 2 ns of its
 last edge (1.27 to 1.54 ns at tt in ``tests/cases/carrier_activity.sp``), and
-the macro then draws 0.27 to 0.30 mA from VDRAIN (``make stopped-carrier``,
+the macro then draws 5.3 mA from VDRAIN at tt and 7.3 mA at ff_cold, nearly
+all of it in the four bias replicas (``make stopped-carrier``,
 ``doc/sweeps/stopped_carrier.txt``).
 
 The RF envelope follows AMP after a delay that the graded unary lines and the
 transformer's bandwidth set. At 1.6 GHz the envelope (fundamental at RFOUT)
-makes half of a step from code 63 to 0 within 2.14 ns of the AMP edge at tt
-and 1.99 ns at ff_cold, and 90% of it within 3.11 and 2.70 ns. A step from 0
-to 63 takes 1.81 and 1.33 ns to half, and 2.74 and 1.82 ns to 90% (``make
+makes half of a step from code 63 to 0 within 2.13 ns of the AMP edge at tt
+and 1.97 ns at ff_cold, and 90% of it within 3.10 and 2.69 ns. A step from 0
+to 63 takes 1.84 and 1.38 ns to half, and 2.78 and 2.02 ns to 90% (``make
 stopped-carrier``, drawn core extracted).
 
 Test mode
@@ -131,9 +132,11 @@ pin still moves in each.
 
 The tester subtracts the replica's reading from a way's reading and turns the
 difference into drain amplitude through the nominal detector law and one gain
-(1.227), both in ``model/testpin_trim.tcl`` from ``make trim``. The law runs
-from 0.35 to 2.7 V of drain amplitude, which covers every corner's swing at
-code 63 without extrapolation (``make sweep-detector-law``).
+(1.221), both in ``model/testpin_trim.tcl`` from ``make trim``. The test
+carrier is 1.6 GHz, where the law and the gain are made. The law runs from
+0.35 to 2.7 V of drain amplitude. The held crest at ff_cold, code 63, reaches
+about 3.0 V, so that reading is converted along the law's last segment
+(``make sweep-detector-law``), and the test-pin row holds with it.
 
 Results
 -------
@@ -328,11 +331,47 @@ Over the band
    three corners, drawn core extracted (``make sweep-band``, recorded in
    ``doc/sweeps/band.txt``).
 
-The output peaks between 1.4 and 1.6 GHz. At ss_hot it stays at 17.9 dBm or more from
-1.2 to 1.6 GHz but falls to 16.8 dBm at 1.8 GHz and 15.0 dBm at 2.0 GHz,
-where the combiner's load is lowest and the slow cells run out of current
-before the knee. Drain efficiency falls with it, to 12.6% at ss_hot and
-2.0 GHz.
+The output peaks between 1.4 and 1.6 GHz. At ss_hot it stays at 17.4 dBm or
+more from 1.2 to 1.8 GHz but falls to 15.6 dBm at 2.0 GHz, where the
+combiner's load is lowest and the slow cells run out of current before the
+knee. Drain efficiency falls with it, to 13.8% at ss_hot and 2.0 GHz.
+
+The harmonics at RFOUT come from the same runs (``band``, drawn core
+extracted) and size the integrator's harmonic filter. The third harmonic is
+largest where the ff_cold cells clip hardest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carrier
+     - tt, 2nd / 3rd
+     - ss_hot, 2nd / 3rd
+     - ff_cold, 2nd / 3rd
+   * - 1.2 GHz
+     - -57.1 / -18.3 dBc
+     - -72.7 / -19.5 dBc
+     - -46.7 / -15.6 dBc
+   * - 1.4 GHz
+     - -54.4 / -18.3 dBc
+     - -61.7 / -21.5 dBc
+     - -46.9 / -14.8 dBc
+   * - 1.6 GHz
+     - -52.8 / -21.4 dBc
+     - -55.1 / -24.9 dBc
+     - -49.2 / -17.6 dBc
+   * - 1.8 GHz
+     - -48.5 / -26.6 dBc
+     - -47.5 / -28.8 dBc
+     - -47.4 / -22.8 dBc
+   * - 2.0 GHz
+     - -42.5 / -30.6 dBc
+     - -40.6 / -32.0 dBc
+     - -41.8 / -28.7 dBc
+
+The way balance row holds at 2.0 GHz, but inside the band the slow corner
+balances worse. With the three sign-off mismatch samples at ss_hot it reaches
+7.49% at 1.4 GHz and 7.70% at 1.6 GHz, against 4.31% at 2.0 GHz
+(``doc/sweeps/band_mismatch.txt``, from ``make sweep-band``).
 
 Amplitude and phase against the code
 ------------------------------------

@@ -145,21 +145,26 @@ VSS. The attempts behind each open row are in `doc/failures.rst`, and
 `signoff/pending` lists them with two recorded lines, from `make crossed` and
 `make stopped-carrier`, that miss their budgets.
 
-The recorded runs, all with the drawn core extracted:
+The recorded runs, all with the drawn core extracted. Each was made again on
+the present design unless its line says otherwise:
 
 | Record | Result |
 |---|---|
-| `doc/sweeps/combiner.txt` | imbalance 3.98% at worst from 1.2 to 2.0 GHz, 4.14% and 4.71% with capacitors 15% high and low, passive efficiency 75.2%, load 1.60 to 1, common mode 56 ohm at worst (linear deck, 0.51 pF drains) |
-| `doc/sweeps/codes.txt` | knee code 44 at 1.2 GHz and 46 at 2.0 GHz at ff_cold, no falling step, code 63 over code 1 32.9 and 33.7 dB, so the binary cells keep 1, 2 and 4 units |
-| `doc/sweeps/drain_peak.txt` | 5.05 to 5.60 V at ff_cold from 1.2 to 2.0 GHz |
-| `doc/sweeps/centre_tap.txt` | drain peak 5.46 to 5.53 V at 1.6 GHz for couplings from 0.5 to 0.8, 5.30 V at 0.9 |
-| `doc/sweeps/cbc.txt` | at tt, C_bc from 8.8 to 35 pF moves 2.0 GHz balance from 2.0 to 4.7% and power by 0.4 dB; the whole chip favours about 14 pF, below the 22.9 pF that the linear deck chose |
-| `doc/sweeps/stopped_carrier.txt` | VDRAIN current 0.27 to 0.30 mA with the carrier stopped either way, drain peak 5.50 V at ff_cold after the step from 63 to 0 (5.51 V in the 20 running cycles before it), envelope delay of the code steps |
-| `doc/sweeps/detector_law.txt` | law error after one gain within 0.73 dB from -40 to 85 C and at both corners from 0.35 V up, follower gate 1.88 V at most, tap 285 to 319 mV at code 16 |
+| `doc/sweeps/combiner.txt` | with the extracted 0.541 pF drain (`make combiner CDRAIN=0.541p`): imbalance 4.01% at worst from 1.2 to 2.0 GHz, 4.13% and 4.78% with capacitors 15% high and low, passive efficiency 75.2%, load 1.604 to 1 (budget 1.6), common mode 55 ohm at worst |
+| `doc/sweeps/units.txt` | unit width 1.0 to 1.4 with the combiner retuned at each point, for the earlier drive and bias, the sized drive with the replica bias, and the same with a 3f trap: no point holds 17 dBm at ss_hot and 5.5 V at ff_cold over the band |
+| `doc/sweeps/terminations.txt` | a 3f trap and a common-mode inductor in the linear deck, each retuned, with their cost to balance, efficiency and load |
+| `doc/sweeps/codes.txt` | CODES_ROW |
+| `doc/sweeps/drain_peak.txt` | 4.95 to 5.42 V at ff_cold from 1.2 to 2.0 GHz, worst at 1.40 and 1.45 GHz |
+| `doc/sweeps/band.txt` | at code 63 from 1.2 to 2.0 GHz: 19.05 to 21.24 dBm at tt, 15.56 to 19.67 dBm at ss_hot (under 17 dBm at 2.0 GHz only), 21.38 to 22.59 dBm at ff_cold; drain efficiency 13.8% (ss_hot, 2.0 GHz) to 42.5%; third harmonic at RFOUT -14.8 dBc at worst (ff_cold, 1.4 GHz), second -40.6 dBc |
+| `doc/sweeps/band_mismatch.txt` | way balance at ss_hot over the band with the three sign-off mismatch samples: 4.31% at worst at 2.0 GHz, where the row is, but up to 7.49% at 1.4 GHz and 7.70% at 1.6 GHz (6.57 and 5.61% without mismatch); not a row |
+| `doc/sweeps/stopped_carrier.txt` | VDRAIN current 5.3 mA at tt and 7.3 mA at ff_cold with the carrier stopped either way (the bias replicas), drain peak 5.38 V at ff_cold through the stop, restart and step from 63 to 0; envelope delay of the code steps 1.4 to 2.1 ns to 50% |
+| `doc/sweeps/straps.txt` | at ff_cold with a side's 45.6 mA DC peak, source rise up to 73 mV and drain drop up to 26 mV across the cells, 8-unit cells within 0.7% of the mean current per unit (the 1-unit cell 5.4% low, from its one-finger device); worst current density 0.84 of the kit's 90 C average limit (switch strips' via1) |
 | `doc/sweeps/crossed.txt` | every block at its budgets at the four crossed corners except the detector's settling at ff_hot_low and ff_rc_high, listed in `signoff/pending` |
-| `doc/sweeps/straps.txt` | at ff_cold with a side's 54 mA DC peak, source rise 82 to 87 mV and drain drop 17 to 31 mV across the cells, 8-unit cells within 0.7% of the mean current per unit (the 1-unit cell 5.0% low); the switch strips' via1 at 1.004 of the kit's 90 C average limit |
-| `doc/sweeps/band.txt` | at code 63 from 1.2 to 2.0 GHz: 19.11 to 21.25 dBm at tt, 15.02 to 19.29 dBm at ss_hot (under 17 dBm at 1.8 and 2.0 GHz), 21.66 to 22.71 dBm at ff_cold; drain efficiency 12.6% (ss_hot, 2.0 GHz) to 42.3% |
-| `doc/sweeps/model.txt` | the model over every code at three frequencies and corners: no falling step, code 63 over code 1 30.6 to 35.2 dB, within 0.51 dB of `band.txt` at code 63 |
+| `doc/sweeps/detector_law.txt` | law error after one gain within 0.73 dB from -40 to 85 C and at both corners from 0.35 V up, follower gate 1.88 V at most, tap 285 to 319 mV at code 16 (recorded on the detector as it is, before this revision of the array and bias) |
+| `doc/sweeps/centre_tap.txt` | drain peak 5.46 to 5.53 V at 1.6 GHz for couplings from 0.5 to 0.8, 5.30 V at 0.9 (recorded before the replica bias) |
+| `doc/sweeps/cbc.txt` | at tt, C_bc from 8.8 to 35 pF moves 2.0 GHz balance from 2.0 to 4.7% and power by 0.4 dB (recorded before the replica bias) |
+| `doc/sweeps/model.txt` | MODEL_ROW |
+| `doc/sweeps/model_steps.txt` | MODELSTEPS_ROW |
 
 The drawn array covers 4140 um2 and the drawn detector 10938 um2 of one way.
 
