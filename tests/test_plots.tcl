@@ -10,8 +10,8 @@ set cases [file join $root tests cases]
 set band [plots::read_band [plots::read_record [file join $cases plots_band.txt]] {tt ss_hot ff_cold}]
 check band_corners {[dict keys $band] eq {tt ss_hot ff_cold}}
 check band_sorted {[lmap row [dict get $band tt] {lindex $row 1}] eq {1200e6 2000e6}}
-check band_row {[lindex [dict get $band tt] 1] eq {tt 2000e6 19.1100 30.100 3.510 4.6900 0.3500}}
-check band_other_order {[lindex [dict get $band ss_hot] 0] eq {ss_hot 1200e6 18.0000 33.000 2.000 3.9000 0.7000}}
+check band_row {[lindex [dict get $band tt] 1] eq {tt 2000e6 19.1100 30.100 3.510 4.6900 0.3500 -50.00 -20.00}}
+check band_other_order {[lindex [dict get $band ss_hot] 0] eq {ss_hot 1200e6 18.0000 33.000 2.000 3.9000 0.7000 -50.00 -20.00}}
 check band_missing_corner {[raises {plots::read_band [plots::read_record [file join $cases plots_band.txt]] {tt ss_cold}}]}
 check band_garbled {[raises {plots::read_band [plots::read_record [file join $cases plots_band_garbled.txt]] {tt}}]}
 check band_no_column_line {[raises {plots::read_band [lrange [plots::read_record [file join $cases plots_band.txt]] 2 end] {tt}}]}

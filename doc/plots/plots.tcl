@@ -3,7 +3,7 @@
 
 namespace eval plots {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable band_columns {corner fcarrier pout_dbm drain_eff_pct balance_pct drain_peak_v drain_trough_v}
+    variable band_columns {corner fcarrier pout_dbm drain_eff_pct balance_pct drain_peak_v drain_trough_v rfout_h2_dbc rfout_h3_dbc}
     variable band_corners {tt ss_hot ff_cold}
     variable model_columns {code amplitude_v output_dbm phase_deg drain_eff_pct}
     variable model_frequencies {1.2 1.6 2.0}
