@@ -102,7 +102,7 @@ codes the cells are current sources and the amplitude rises in even steps. At
 high codes the drains reach the cascode knee once a cycle and the amplitude
 flattens, most at ff_cold, where the cells carry the most current. The
 every-code transistor sweep (``make sweep-codes``, drawn core extracted) puts
-the knee code at ff_cold at 44 (1.2 GHz) and 46 (2.0 GHz), so the binary cells keep their full weights and every code
+the knee code at ff_cold at 50 (1.2 GHz) and 56 (2.0 GHz), so the binary cells keep their full weights and every code
 between 0 and 63 gives a distinct amplitude with no gaps.
 
 A carrier that stops, high or low, turns every cell off within 2 ns of its
@@ -142,14 +142,14 @@ Results
 -------
 
 Every transistor figure below is from ``signoff run signoff/hustel.toml`` in
-the fresh-clone ``.ci/run`` on commit 41a5384, with the drawn array and detector extracted in all four ways
-and every other block as its schematic with estimated wire loads. The model
-rows come from the real-number model in the same run, with its parameters
-taken from block runs at that corner on the same netlists. The sequencer rows
-come from its Icarus bench and the stock OpenROAD flow in the same run. The
-drawn blocks alone give the last two lines, in ``signoff run`` of
-``signoff/hustel_array.toml`` and ``signoff/hustel_detector.toml`` in the same
-``.ci/run``.
+the fresh-clone ``.ci/run`` on commit 10a2615, with the drawn array and
+detector extracted in all four ways and every other block as its schematic
+with estimated wire loads. The model rows come from the real-number model in
+the same run, with its parameters taken from block runs at that corner on the
+same netlists. The sequencer rows come from its Icarus bench and the stock
+OpenROAD flow in the same run. The drawn blocks alone give the last two lines,
+in ``signoff run`` of ``signoff/hustel_array.toml`` and
+``signoff/hustel_detector.toml`` in the same ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -163,63 +163,63 @@ drawn blocks alone give the last two lines, in ``signoff run`` of
      - From
    * - Output power, code 63, 1.6 GHz
      - 17 dBm min
-     - 21.25 dBm
-     - 18.61 dBm
-     - 22.71 dBm
+     - 21.24 dBm
+     - 19.07 dBm
+     - 22.59 dBm
      - extracted core
    * - Output power, code 63, 1.2, 1.6 and 2.0 GHz
      - 17 dBm min
-     - 19.11 dBm
-     - **15.02 dBm**
-     - 21.66 dBm
+     - 19.05 dBm
+     - **15.56 dBm**
+     - 21.38 dBm
      - extracted core
    * - Drain efficiency, code 63, 1.6 GHz
      - 25% min
-     - 39.92%
-     - 30.09%
-     - 42.30%
+     - 39.62%
+     - 31.64%
+     - 42.49%
      - extracted core
    * - Way balance, 2.0 GHz, worst of 3 mismatch samples
      - 6% max
-     - 4.21%
-     - 4.48%
-     - 3.34%
+     - 4.13%
+     - 4.31%
+     - 3.90%
      - extracted core
    * - Peak cascode drain, 1.2 to 2.0 GHz
      - 5.5 V max at ff_cold
      -
      -
-     - **5.58 V**
+     - 5.42 V
      - extracted core
    * - Test-pin error, codes 16 and 63, worst of 2 mismatch samples
      - 1 dB max
-     - 0.29 dB
-     - 0.92 dB
-     - 0.81 dB
+     - 0.26 dB
+     - 0.93 dB
+     - 0.54 dB
      - extracted core
    * - Supply power, 1.6 GHz
      - 500 mW max at tt
-     - 363.4 mW
-     - 267.3 mW
-     - 474.6 mW
+     - 368.0 mW
+     - 283.2 mW
+     - 462.7 mW
      - extracted core
-   * - Output power moved by the detectors
+   * - Output power moved by the detectors, worse TEST state
      - 0.1 dB max
-     - 0.049 dB
-     - **0.181 dB**
-     - 0.018 dB
+     - 0.051 dB
+     - **0.164 dB**
+     - 0.003 dB
      - extracted core
    * - Dynamic range, code 63 over code 1, 1.2 GHz
      - 30 dB min
-     - 34.34 dB
-     - 34.86 dB
-     - 33.33 dB
+     - 35.04 dB
+     - 35.43 dB
+     - 34.28 dB
      - model
    * - Dynamic range, code 63 over code 1, 2.0 GHz
      - 30 dB min
-     - 34.82 dB
-     - 35.19 dB
-     - 33.26 dB
+     - 35.44 dB
+     - 35.80 dB
+     - 34.24 dB
      - model
    * - Falling code steps at 1.2, 1.6 and 2.0 GHz
      - none
@@ -229,39 +229,40 @@ drawn blocks alone give the last two lines, in ``signoff run`` of
      - model
    * - Model against transistors, codes 16 and 63, 1.6 GHz
      - 0.5 dB max
-     - 0.044 dB
-     - 0.161 dB
-     - 0.157 dB
+     - 0.054 dB
+     - 0.051 dB
+     - 0.160 dB
      - model and extracted core
    * - Drain efficiency at 6 dB back-off, 1.6 GHz (stretch)
      - 15% min
-     - 20.35%
-     - 15.15%
-     - 23.39%
+     - 20.77%
+     - 16.23%
+     - 23.56%
      - model
    * - Output phase spread, codes 8 to 63, 1.6 GHz (stretch)
      - 12 deg max
-     - 6.56 deg
-     - 8.06 deg
-     - 5.89 deg
+     - 4.21 deg
+     - 2.51 deg
+     - 4.08 deg
      - model
    * - Drawn array alone, output power, 1.6 GHz
      - 17 dBm min
      - 21.25 dBm
-     - 18.63 dBm
-     - 22.71 dBm
+     - 19.09 dBm
+     - 22.58 dBm
      - extracted array
    * - Drawn detector alone, output power moved
      - 0.1 dB max
-     - 0.049 dB
-     - **0.181 dB**
-     - 0.018 dB
+     - 0.051 dB
+     - **0.164 dB**
+     - 0.003 dB
      - extracted detector
 
 Figures in bold miss their limit. The supply power is bound at tt only and
 the cascode drain peak at ff_cold only, as the specification sets them. The
 dynamic-range rows use code 1, where the cells are current sources, against
-code 63, where ff_cold is deepest into the knee.
+code 63, where ff_cold is deepest into the knee. With TEST high the detectors
+move the output by 0.048, 0.139 and 0.003 dB at tt, ss_hot and ff_cold.
 
 The model agrees with the whole chip at 1.6 GHz as follows (dBm, same run):
 
@@ -274,20 +275,20 @@ The model agrees with the whole chip at 1.6 GHz as follows (dBm, same run):
      - Model, code 63
      - Chip, code 63
    * - tt
-     - 11.93
-     - 11.89
-     - 21.23
-     - 21.25
+     - 11.27
+     - 11.23
+     - 21.19
+     - 21.24
    * - ss_hot
-     - 8.00
-     - 7.94
-     - 18.77
-     - 18.61
+     - 7.97
+     - 7.92
+     - 19.11
+     - 19.07
    * - ff_cold
-     - 15.59
-     - 15.57
-     - 22.55
-     - 22.71
+     - 14.38
+     - 14.37
+     - 22.43
+     - 22.59
 
 The test sequencer, in the same run:
 
@@ -417,23 +418,35 @@ Drawn core
 Known limits
 ------------
 
-Three rows are not met, each after three or more recorded attempts.
+Two rows are not met, each after three or more recorded attempts.
 
-* At ss_hot the output is 15.0 dBm at 2.0 GHz. More cell current would bring
-  it up, but the ff_cold cells carry about 1.8 times the ss_hot current, and
-  their drains already peak at 5.58 V.
-* At ff_cold the cascode drains peak at 5.58 V at 1.4 GHz, over the 5.5 V
-  limit. The drains reach 0.1 V once a cycle there, so the fundamental alone
-  peaks near 5.15 V and the common mode and harmonics add the rest.
-* The detectors move the output by 0.18 dB at ss_hot. With TEST low the reset
-  holds the followers' sources at VSS while they conduct, so their whole gate
-  capacitance loads the taps.
+* At ss_hot the output is 15.56 dBm at 2.0 GHz, where the per-way load is
+  lowest (97 ohm real). More cell current would bring it up, but every way of
+  adding it (bias current, wider units, a 3f trap) raises the ff_cold drain
+  peak as fast, and the recorded curves find no point that holds 17 dBm there
+  and 5.5 V at ff_cold over the band. The product keeps the drain-peak row,
+  which guards the cascode's rating, with 80 mV to spare.
+* The detectors move the output by 0.164 dB at ss_hot with TEST low. The reset
+  then holds the followers' sources at VSS while they conduct, so their whole
+  gate capacitance loads the taps. Detectors that leave the taps unloaded
+  when not selected met this row, but their smaller tap left the test-pin
+  reading at ss_hot 1.2 to 1.7 dB off, so they were not kept.
+
+The detector law ends at 2.7 V of drain amplitude, and the code-63 reading at
+ff_cold, where the held crest reaches about 3.0 V, is converted along the
+law's last segment. The test-pin row holds there (0.54 dB), but the law is
+not a measured one above 2.7 V.
+
+Inside the band the slow corner balances worse than at 2.0 GHz, where the
+row is taken: 7.5% at 1.4 GHz and 7.7% at 1.6 GHz with mismatch.
 
 The model takes the cascode knee from a DC sweep of the array and the per-way
 load from a linear run of the combiner, so it leaves out the drain
-capacitance's dependence on swing. At code 63 it gives 0.1 to 0.5 dB more
-than the transistors at 1.2 and 2.0 GHz, most at ff_cold and 1.2 GHz
-(22.17 dBm in ``doc/sweeps/model.txt`` against 21.66 dBm in
+capacitance's dependence on swing. At code 63 it lies between 0.16 dB below
+and 0.46 dB above the transistors over the band, most above at ff_cold and
+1.2 GHz (21.84 dBm in ``doc/sweeps/model.txt`` against 21.38 dBm in
 ``doc/sweeps/band.txt``).
-The back-off efficiency at ss_hot, 15.15%, is a model figure close to its
-stretch goal.
+The model's output phase at ff_cold, 2.0 GHz sits 11 to 15 degrees behind
+code 63's over codes 1 to 8, where the every-code transistor sweep stays
+within 3 degrees (``doc/sweeps/model.txt`` against ``doc/sweeps/codes.txt``),
+so the model's phase is not fit for predistortion tables there.

@@ -219,7 +219,7 @@ done about it, and the test or run that covers it now.
      - major
      - A detector that runs only while its own SEL line is high met the row
        (0.076 dB) but left too small a tap for the test-pin row at ss_hot, so
-       it was not kept. Open with 0.18 dB.
+       it was not kept. Open with 0.164 dB.
      - ``loading`` prints delta_low_db and delta_high_db at every corner;
        detector_loading (locked, pending); the attempts in the failure notes.
    * - 24

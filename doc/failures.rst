@@ -272,7 +272,8 @@ a tap small enough to hold the loss under 0.1 dB at ss_hot leaves too little
 signal at code 16 for the 1 dB row at the same corner, unless the capacitance
 behind the tap falls under about 40 fF, which a follower fast enough for the
 reading windows does not allow. The present detector keeps the test-pin row
-met, and detector_loading stays open with 0.18 dB.
+met, and detector_loading stays open with 0.164 dB (TEST low) and 0.139 dB
+(TEST high) at ss_hot in the fresh-clone CI run on 10a2615.
 
 Standalone runs at the wrong resistor and capacitor corner
 ----------------------------------------------------------

@@ -98,24 +98,24 @@ real-number model with parameters from block runs on the same netlists.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Output power at 1.6 GHz, code 63 | 17 dBm or more | 21.25 dBm | 18.61 dBm | 22.71 dBm |
-| Output power over 1.2 to 2.0 GHz | 17 dBm or more | 19.11 to 21.25 dBm | 15.02 to 18.61 dBm | 21.66 to 22.71 dBm |
-| Drain efficiency at 1.6 GHz | 25% or more | 39.92% | 30.09% | 42.30% |
-| Way balance at 2.0 GHz, 3 mismatch samples | 6% or less | 3.51 to 4.21% | 3.70 to 4.48% | 2.12 to 3.34% |
-| Peak cascode drain, 1.2 to 2.0 GHz | 5.5 V or less at ff_cold | | | 5.04 to 5.58 V |
-| Test-pin error, codes 16 and 63, 2 mismatch samples | 1 dB or less | 0.29 dB | 0.92 dB | 0.81 dB |
-| Supply power at 1.6 GHz | 500 mW or less at tt | 363.4 mW | 267.3 mW | 474.6 mW |
-| Output power moved by the detectors | 0.1 dB or less | 0.049 dB | 0.181 dB | 0.018 dB |
-| Dynamic range at 1.2 GHz (model) | 30 dB or more | 34.34 dB | 34.86 dB | 33.33 dB |
-| Dynamic range at 2.0 GHz (model) | 30 dB or more | 34.82 dB | 35.19 dB | 33.26 dB |
+| Output power at 1.6 GHz, code 63 | 17 dBm or more | 21.24 dBm | 19.07 dBm | 22.59 dBm |
+| Output power at 1.2, 1.6 and 2.0 GHz | 17 dBm or more | 19.05 to 21.24 dBm | 15.56 to 19.07 dBm | 21.38 to 22.59 dBm |
+| Drain efficiency at 1.6 GHz | 25% or more | 39.62% | 31.64% | 42.49% |
+| Way balance at 2.0 GHz, 3 mismatch samples | 6% or less | 3.61 to 4.13% | 3.49 to 4.31% | 2.14 to 3.90% |
+| Peak cascode drain, 1.2 to 2.0 GHz | 5.5 V or less at ff_cold | | | 4.95 to 5.42 V |
+| Test-pin error, codes 16 and 63, 2 mismatch samples | 1 dB or less | 0.26 dB | 0.93 dB | 0.54 dB |
+| Supply power at 1.6 GHz | 500 mW or less at tt | 368.0 mW | 283.2 mW | 462.7 mW |
+| Output power moved by the detectors, TEST low and high | 0.1 dB or less | 0.051 and 0.048 dB | 0.164 and 0.139 dB | 0.001 and 0.003 dB |
+| Dynamic range at 1.2 GHz (model) | 30 dB or more | 35.04 dB | 35.43 dB | 34.28 dB |
+| Dynamic range at 2.0 GHz (model) | 30 dB or more | 35.44 dB | 35.80 dB | 34.24 dB |
 | Falling code steps at 1.2, 1.6 and 2.0 GHz (model) | none | 0 | 0 | 0 |
-| Model against the chip, codes 16 and 63, 1.6 GHz | 0.5 dB or less | 0.044 dB | 0.161 dB | 0.157 dB |
-| Drain efficiency at 6 dB back-off (model, stretch) | 15% or more | 20.35% | 15.15% | 23.39% |
-| Phase spread over codes 8 to 63 (model, stretch) | 12 deg or less | 6.56 deg | 8.06 deg | 5.89 deg |
-| Drain trough at 1.6 GHz | budget 0.6 V or less at ss_hot | 0.35 V | 0.73 V | 0.15 V |
-| Common mode at 2f, 1.6 GHz | budget 0.25 V | 0.05 V | 0.03 V | 0.21 V |
-| Follower gate peak, every `band` run | budget 1.98 V | 1.08 V | 0.87 V | 1.31 V |
-| Thin-oxide switch drain peak, every `band` run | budget 1.98 V | 1.05 V | 0.93 V | 1.22 V |
+| Model against the chip, codes 16 and 63, 1.6 GHz | 0.5 dB or less | 0.054 dB | 0.051 dB | 0.160 dB |
+| Drain efficiency at 6 dB back-off (model, stretch) | 15% or more | 20.77% | 16.23% | 23.56% |
+| Phase spread over codes 8 to 63 (model, stretch) | 12 deg or less | 4.21 deg | 2.51 deg | 4.08 deg |
+| Drain trough at 1.6 GHz | budget 0.6 V or less at ss_hot | 0.36 V | 0.66 V | 0.18 V |
+| Common mode at 2f, 1.6 GHz | budget 0.25 V | 0.03 V | 0.04 V | 0.14 V |
+| Follower gate peak, every `band` run | budget 1.98 V | 1.09 V | 0.91 V | 1.25 V |
+| Thin-oxide switch drain peak, every `band` run | budget 1.98 V | 1.06 V | 0.95 V | 1.13 V |
 
 The sequencer's bench around the model finds no failure and no unknown output
 after reset. Through the stock flow it routes with no violation, and with the
@@ -123,27 +123,29 @@ after reset. Through the stock flow it routes with no violation, and with the
 slack at ss_100C_1v60 and 1.057 ns and 0.272 ns at ff_n40C_1v95.
 
 Every figure above comes from `signoff run signoff/hustel.toml` in the
-fresh-clone `.ci/run` on commit 41a5384 (`band` at 1.2, 1.6 and 2.0 GHz at every corner, also 1.4 and 1.8 GHz
-at ff_cold, three mismatch samples at 2.0 GHz; `testpin` at codes 16 and 63
-with two mismatch samples; `loading`, `model` and `agreement` at each corner;
-`seqbench` and `flow` once). The last four lines of the table are budgets of
-the plan, printed by the same `band` runs; the switch drain samples two cells
-of ways 0 and 3. The drawn blocks alone, in
-`signoff/hustel_array.toml` and `signoff/hustel_detector.toml`, give the same
-output power and loading.
+fresh-clone `.ci/run` on commit 10a2615 (`band` at 1.2, 1.6 and 2.0 GHz at
+every corner, also 1.4 and 1.8 GHz at ff_cold, three mismatch samples at
+2.0 GHz; `testpin` at codes 16 and 63 with two mismatch samples; `loading`,
+`model` and `agreement` at each corner; `seqbench` and `flow` once). The last
+four lines of the table are design budgets, printed by the same `band` runs;
+the switch drain samples two cells of ways 0 and 3. The drawn blocks alone, in `signoff/hustel_array.toml` and
+`signoff/hustel_detector.toml`, give the same output power and loading.
 
-The amplifier meets its power, efficiency, balance, test-pin, supply,
-dynamic-range, monotonic and model rows at every corner, and the sequencer
-meets its bench, reset, route and slack rows. Three rows stay open. At ss_hot
-the output falls to 15.0 dBm at 2.0 GHz, where the load is lowest and the
-cells run out of current before the knee. At ff_cold the drains reach 0.1 V
-once a cycle, so they peak at 5.58 V, over the 5.5 V row. Both come from the
-ff_cold cells carrying about 1.8 times the ss_hot current: more current for
-ss_hot raises the ff_cold peak. The detectors move the output by 0.18 dB at
-ss_hot, mostly with TEST low, when the reset holds the followers' sources at
-VSS. The attempts behind each open row are in `doc/failures.rst`, and
-`signoff/pending` lists them with two recorded lines, from `make crossed` and
-`make stopped-carrier`, that miss their budgets.
+The amplifier meets its power, efficiency, balance, drain-peak, test-pin,
+supply, dynamic-range, monotonic and model rows at every corner, and the
+sequencer meets its bench, reset, route and slack rows. Two rows stay open.
+At ss_hot the output falls to 15.56 dBm at 2.0 GHz, where the load is lowest
+and the cells run out of current before the knee; every lever that adds that
+current also raises the ff_cold drain peak, and the recorded curves
+(`doc/sweeps/units.txt` and the bias curve in `doc/failures.rst`) find no
+point that meets both rows over the band. The product keeps the drain peak
+row, which is a device rating, met with 80 mV to spare. The detectors move the
+output by 0.164 dB at ss_hot, mostly with TEST low, when the reset holds the
+followers' sources at VSS; a detector that leaves the taps unloaded met that
+row but lost the test-pin row at the same corner, so it was not kept. The
+attempts behind each open row are in `doc/failures.rst`, and
+`signoff/pending` lists them with three budget lines of recorded runs that
+miss.
 
 The recorded runs, all with the drawn core extracted. Each was made again on
 the present design unless its line says otherwise:
@@ -153,7 +155,7 @@ the present design unless its line says otherwise:
 | `doc/sweeps/combiner.txt` | with the extracted 0.541 pF drain (`make combiner CDRAIN=0.541p`): imbalance 4.01% at worst from 1.2 to 2.0 GHz, 4.13% and 4.78% with capacitors 15% high and low, passive efficiency 75.2%, load 1.604 to 1 (budget 1.6), common mode 55 ohm at worst |
 | `doc/sweeps/units.txt` | unit width 1.0 to 1.4 with the combiner retuned at each point, for the earlier drive and bias, the sized drive with the replica bias, and the same with a 3f trap: no point holds 17 dBm at ss_hot and 5.5 V at ff_cold over the band |
 | `doc/sweeps/terminations.txt` | a 3f trap and a common-mode inductor in the linear deck, each retuned, with their cost to balance, efficiency and load |
-| `doc/sweeps/codes.txt` | CODES_ROW |
+| `doc/sweeps/codes.txt` | knee code 50 at 1.2 GHz and 56 at 2.0 GHz at ff_cold, no falling step, code 63 over code 1 33.8 and 34.4 dB, so the binary cells keep 1, 2 and 4 units |
 | `doc/sweeps/drain_peak.txt` | 4.95 to 5.42 V at ff_cold from 1.2 to 2.0 GHz, worst at 1.40 and 1.45 GHz |
 | `doc/sweeps/band.txt` | at code 63 from 1.2 to 2.0 GHz: 19.05 to 21.24 dBm at tt, 15.56 to 19.67 dBm at ss_hot (under 17 dBm at 2.0 GHz only), 21.38 to 22.59 dBm at ff_cold; drain efficiency 13.8% (ss_hot, 2.0 GHz) to 42.5%; third harmonic at RFOUT -14.8 dBc at worst (ff_cold, 1.4 GHz), second -40.6 dBc |
 | `doc/sweeps/band_mismatch.txt` | way balance at ss_hot over the band with the three sign-off mismatch samples: 4.31% at worst at 2.0 GHz, where the row is, but up to 7.49% at 1.4 GHz and 7.70% at 1.6 GHz (6.57 and 5.61% without mismatch); not a row |
@@ -163,8 +165,8 @@ the present design unless its line says otherwise:
 | `doc/sweeps/detector_law.txt` | law error after one gain within 0.73 dB from -40 to 85 C and at both corners from 0.35 V up, follower gate 1.88 V at most, tap 285 to 319 mV at code 16 (recorded on the detector as it is, before this revision of the array and bias) |
 | `doc/sweeps/centre_tap.txt` | drain peak 5.46 to 5.53 V at 1.6 GHz for couplings from 0.5 to 0.8, 5.30 V at 0.9 (recorded before the replica bias) |
 | `doc/sweeps/cbc.txt` | at tt, C_bc from 8.8 to 35 pF moves 2.0 GHz balance from 2.0 to 4.7% and power by 0.4 dB (recorded before the replica bias) |
-| `doc/sweeps/model.txt` | MODEL_ROW |
-| `doc/sweeps/model_steps.txt` | MODELSTEPS_ROW |
+| `doc/sweeps/model.txt` | the model over every code at three frequencies and corners: no falling step, code 63 over code 1 31.8 to 35.8 dB, within 0.46 dB of `band.txt` at code 63 (most at ff_cold, 1.2 GHz) |
+| `doc/sweeps/model_steps.txt` | the model's rise into every unary boundary code within 0.036 dB of the every-code record at ff_cold, 1.2 and 2.0 GHz (0.13 dB before each way step was given six cycles) |
 
 The drawn array covers 4140 um2 and the drawn detector 10938 um2 of one way.
 
