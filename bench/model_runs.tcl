@@ -139,10 +139,9 @@ proc modelruns::way_settling_pct {table fcarrier} {
     variable dwell
     set cycle [expr {1.0 / $fcarrier}]
     set times [measure::column $table time]
-    set difference {}
-    foreach a [measure::column $table i(vdp)] b [measure::column $table i(vdn)] {
-        lappend difference [expr {($a - $b) / 2.0}]
-    }
+    set difference [lmap value [measure::difference [measure::column $table i(vdp)] [measure::column $table i(vdn)]] {
+        expr {$value / 2.0}
+    }]
     set worst 0.0
     set number 0
     foreach code $steps {
