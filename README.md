@@ -144,8 +144,8 @@ output by 0.164 dB at ss_hot, mostly with TEST low, when the reset holds the
 followers' sources at VSS; a detector that leaves the taps unloaded met that
 row but lost the test-pin row at the same corner, so it was not kept. The
 attempts behind each open row are in `doc/failures.rst`, and
-`signoff/pending` lists them with three budget lines of recorded runs that
-miss.
+`signoff/pending` lists them with the budget lines of recorded runs and of
+CI time that miss.
 
 The recorded runs, all with the drawn core extracted. Each was made again on
 the present design unless its line says otherwise:
@@ -239,21 +239,25 @@ Section II-A.
 ## CPU time
 
 Each bench's CPU on one thread, from standalone runs with the drawn core
-extracted on this 8-core machine:
+extracted on this 8-core machine, on the design of commit 10a2615:
 
 | Bench | Run | CPU-seconds |
 |---|---|---|
-| `band` | tt, 1.6 GHz, 40 cycles | 62 |
-| `testpin` | tt, code 63, 10 STROBEs of 2 ns and five readings | 328 |
-| `model` | one corner: knee run, way, drain and combiner runs at three frequencies, three Icarus sweeps | 39 to 50 |
-| `agreement` | tt: block runs at 1.6 GHz and two whole-chip runs | 167 |
-| `flow` | the sequencer through the stock flow and STA at both library corners | 100 |
-| `seqbench` | the bench around the model in Icarus | under 1 |
+| `band` | tt, 1.6 GHz, 40 cycles | 122 |
+| `testpin` | tt, code 63, 10 STROBEs of 2 ns and five readings | 478 |
+| `loading` | tt, three chips | 478 |
+| `model` | one corner: knee run, way, drain and combiner runs at three frequencies, three Icarus sweeps | 74 (ff_cold) to 111 (tt) |
+| `agreement` | tt: block runs at 1.6 GHz and two whole-chip runs | 274 |
+| `flow` | the sequencer through the stock flow and STA at both library corners | 100 (not measured again) |
+| `seqbench` | the bench around the model in Icarus | under 1 (not measured again) |
 
-The `testpin` figure was taken while a whole CI run used the other cores; the
-same run with the earlier 1 ns STROBEs took 284 CPU-seconds on a quieter
-machine. It is over the plan's 300 CPU-second line because the code-63 run
-now spends 32 cycles on its STROBEs instead of 16.
+These are about twice the figures this README gave before for the same
+benches (62 CPU-s for `band`), but the machine itself has slowed: the `band`
+run of the previous landing's tree (commit 78094a1) took 121 CPU-s in the same
+hour, against 62 CPU-s when it was recorded. The `band`, `testpin`, `loading`
+and `agreement` figures were taken while up to seven other simulations ran.
+Over the 90 and 300 CPU-second lines for one `band` and one `testpin` run they
+are listed in `signoff/pending`.
 
 A whole `make check` makes, for `signoff/hustel.toml`, 23 `band` runs (3
 frequencies at tt and ss_hot, 5 at ff_cold, 3 mismatch samples at 2.0 GHz at
@@ -261,11 +265,11 @@ each corner, and 3 for a planted fault), 12 `testpin` runs, 3 `loading` runs
 of three chips each, 3 `model` runs and 3 more for a planted fault, 3
 `agreement` runs, 2 `seqbench` runs and one `flow` run; 3 `band` runs for
 `signoff/hustel_array.toml`; and 3 `loading` runs for
-`signoff/hustel_detector.toml`. In the fresh-clone `.ci/run` on commit 41a5384
-that work used 9652 CPU-seconds (161 CPU-minutes, against the plan's 180), and
-the whole `.ci/run` took 1934 s on this 8-core machine, 1930 s of it in
-`make check`. On 2 cores the same work needs about 81 minutes. Two later
-fresh-clone runs of the same work, on 0fab580 and c5a596c, used 9196 and
-10182 CPU-seconds (153 and 170 CPU-minutes) in 1793 and 1952 s; the spread is
-the machine's other load, and the larger figure needs about 85 minutes on
-2 cores.
+`signoff/hustel_detector.toml`. In the fresh-clone `.ci/run` on commit 10a2615
+that work used 12888 CPU-seconds (215 CPU-minutes, over the 180 budgeted) and
+took 3037 s, but that run shared the machine with the record sweeps of
+`doc/sweeps/` for most of its length, and on the slowed machine. It is not
+the quiet measurement that the budget asks for; on 2 cores the same work
+would need about 107 minutes at that rate, within the 120-minute limit of a CI
+run but with little to spare. The earlier quiet fresh-clone runs of nearly the
+same work (commits 0fab580 and c5a596c) used 9196 and 10182 CPU-seconds.
