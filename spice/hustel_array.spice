@@ -5,7 +5,7 @@
 * match from the 1-unit cell to the unary cells. The switch sets the current
 * at low codes. The cascode is sized for the current the load needs at
 * ss_hot and no wider, because its drain capacitance lands on the primary.
-* VCAS is 0.72 VDRAIN.
+* VCAS comes from the way's replica bias (hustel_bias).
 
 .subckt hustel_array SP0 SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SP9
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 VCAS DP DN VSS
