@@ -182,9 +182,10 @@ sweep-detector-law:
 combiner:
 	$(TCLSH) bench/combiner.tcl record $(if $(CDRAIN),cdrain=$(CDRAIN))
 
-# C_in, C_bc and damping re-tuned for a drain capacitance: make combiner-tune CDRAIN=0.51p WRITE=1
+# C_bc and C_in, or the midpoint MIMs with HOLD=midpoint, re-tuned for a drain capacitance:
+# make combiner-tune CDRAIN=0.541p HOLD=midpoint WRITE=1
 combiner-tune:
-	$(TCLSH) bench/combiner.tcl tune cdrain=$(CDRAIN) $(if $(WRITE),write)
+	$(TCLSH) bench/combiner.tcl tune cdrain=$(CDRAIN) $(if $(HOLD),hold=$(HOLD)) $(if $(WRITE),write)
 
 # layout pictures for the documents, committed with this generator
 pictures: layout

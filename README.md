@@ -200,7 +200,7 @@ The longer runs are make targets whose results are committed in `doc/sweeps/`:
 | Target | Record |
 |---|---|
 | `make combiner` | linear AC deck of the combiner: balance, load, efficiency, common mode, C_bc |
-| `make combiner-tune CDRAIN=0.51p WRITE=1` | C_in, C_bc and damping re-tuned for a drain capacitance |
+| `make combiner-tune CDRAIN=0.541p HOLD=midpoint WRITE=1` | C_bc and the midpoint MIMs (or C_in, without HOLD) re-tuned for a drain capacitance; the product's values came from this tuning |
 | `make sweep-codes` | every code at ff_cold, 1.2 and 2.0 GHz, with the knee code |
 | `make sweep-drain-peak` | drain peak at ff_cold from 1.2 to 2.0 GHz in 50 MHz steps |
 | `make sweep-centre-tap` | coupling of the primary halves from 0.5 to 0.9 |
@@ -209,7 +209,7 @@ The longer runs are make targets whose results are committed in `doc/sweeps/`:
 | `make sweep-detector-law` | detector law at -40, 27 and 85 C and at ss_hot and ff_cold |
 | `make crossed` | each block's shortest bench at the crossed corners |
 | `make straps` | the drawn array's straps at ff_cold from an extraction with resistance: drop, cell weights, current density |
-| `make sweep-band` | output power, efficiency, balance, drain peak and trough at tt, ss_hot and ff_cold from 1.2 to 2.0 GHz |
+| `make sweep-band` | output power, efficiency, balance, drain peak and trough and the harmonics at RFOUT at tt, ss_hot and ff_cold from 1.2 to 2.0 GHz; way balance at ss_hot with the three sign-off mismatch samples (`doc/sweeps/band_mismatch.txt`) |
 | `make sweep-units` | switch and cascode fingers widened 1.0 to 1.4 times, combiner retuned at each width: ss_hot power against the ff_cold drain peak and its harmonics |
 | `make terminations` | 3f and common-mode terminations in the linear combiner deck, each retuned |
 | `make sweep-model` | the real-number model over every code at 1.2, 1.6 and 2.0 GHz at the three corners |
