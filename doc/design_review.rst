@@ -195,8 +195,9 @@ done about it, and the test or run that covers it now.
        and the output is 15.0 dBm, because the load there is 97 ohm real
        against 222 ohm at 1.6 GHz and no retune flattens it.
      - blocker
-     - Each NAND2 sized to its inverter, then a replica of four units as the
-       bias divider's lower leg, which gave 1.2 dB at the same drain peak. The
+     - Each NAND2 sized to its inverter, then a replica of array units as the
+       bias divider's lower leg (two in the product), which gave 1.2 dB at the
+       same drain peak. The
        unit sweep, with the combiner retuned at every point, and a 3f trap
        found no point that also holds the drain peak over the band. Open
        with 15.56 dBm at 2.0 GHz (17.37 dBm at 1.8 GHz, 16.84 before).
