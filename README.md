@@ -265,11 +265,12 @@ each corner, and 3 for a planted fault), 12 `testpin` runs, 3 `loading` runs
 of three chips each, 3 `model` runs and 3 more for a planted fault, 3
 `agreement` runs, 2 `seqbench` runs and one `flow` run; 3 `band` runs for
 `signoff/hustel_array.toml`; and 3 `loading` runs for
-`signoff/hustel_detector.toml`. In the fresh-clone `.ci/run` on commit 10a2615
-that work used 12888 CPU-seconds (215 CPU-minutes, over the 180 budgeted) and
-took 3037 s, but that run shared the machine with the record sweeps of
-`doc/sweeps/` for most of its length, and on the slowed machine. It is not
-the quiet measurement that the budget asks for; on 2 cores the same work
-would need about 107 minutes at that rate, within the 120-minute limit of a CI
-run but with little to spare. The earlier quiet fresh-clone runs of nearly the
-same work (commits 0fab580 and c5a596c) used 9196 and 10182 CPU-seconds.
+`signoff/hustel_detector.toml`. The quiet fresh-clone `.ci/run` on commit
+8d2c030, with nothing else running, used 13385 CPU-seconds in `make check`
+(223 CPU-minutes, over the 180 budgeted) and took 2595 s on this 8-core
+machine; on 2 cores that work needs about 112 minutes, inside the 120-minute
+limit of a CI run but with little to spare. An earlier fresh-clone run on
+commit 10a2615, which shared the machine with the record sweeps, used
+12888 CPU-seconds in 3037 s. Quiet runs of nearly the same work on commits
+0fab580 and c5a596c used 9196 and 10182 CPU-seconds, on the same machine
+before it slowed as the `band` figures above show.
