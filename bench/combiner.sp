@@ -1,6 +1,6 @@
 * hustel_combiner linear deck: ideal current into each primary, 50 ohm at RFOUT
 .param fcarrier=1.6e9
-.param cdrain=0.51p
+.param cdrain=0.541p
 
 .include spice/hustel_combiner.spice
 

@@ -1081,10 +1081,9 @@ proc combiner::instance_lines {groups pairs cbc} {
     return $lines
 }
 
-# put tuned lines into the netlist and the new cdrain into the deck
-proc combiner::write_tuning {lines cdrain} {
+# text of the netlist with each tuned line in place of its namesake
+proc combiner::tuned_text {lines} {
     variable netlist
-    variable deckfile
     set handle [open $netlist r]
     set text [read $handle]
     close $handle
@@ -1094,6 +1093,14 @@ proc combiner::write_tuning {lines cdrain} {
             error "no single $name line in $netlist"
         }
     }
+    return $text
+}
+
+# put tuned lines into the netlist and the new cdrain into the deck
+proc combiner::write_tuning {lines cdrain} {
+    variable netlist
+    variable deckfile
+    set text [tuned_text $lines]
     set handle [open $netlist w]
     puts -nonewline $handle $text
     close $handle
@@ -1113,15 +1120,7 @@ proc combiner::write_tuning {lines cdrain} {
 # tuned lines into a copy of the netlist, whose first line names the drain
 proc combiner::write_copy {lines cdrain path} {
     variable netlist
-    set handle [open $netlist r]
-    set text [read $handle]
-    close $handle
-    foreach line $lines {
-        set name [lindex $line 0]
-        if {[regsub -line "^$name\\s.*\$" $text [string map {\\ \\\\ & \\&} $line] text] != 1} {
-            error "no single $name line in $netlist"
-        }
-    }
+    set text [tuned_text $lines]
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts $handle [format "* tuned for %.4g pF drains from %s" [expr {$cdrain * 1e12}] $netlist]

@@ -152,7 +152,7 @@ the present design unless its line says otherwise:
 
 | Record | Result |
 |---|---|
-| `doc/sweeps/combiner.txt` | with the extracted 0.541 pF drain (`make combiner CDRAIN=0.541p`): imbalance 4.01% at worst from 1.2 to 2.0 GHz, 4.13% and 4.78% with capacitors 15% high and low, passive efficiency 75.2%, load 1.604 to 1 (budget 1.6), common mode 55 ohm at worst |
+| `doc/sweeps/combiner.txt` | with the extracted 0.541 pF drain, now the deck's default (`make combiner`): imbalance 4.01% at worst from 1.2 to 2.0 GHz, 4.13% and 4.78% with capacitors 15% high and low, passive efficiency 75.2%, load 1.604 to 1 (budget 1.6), common mode 55 ohm at worst |
 | `doc/sweeps/units.txt` | unit width 1.0 to 1.4 with the combiner retuned at each point, for the earlier drive and bias, the sized drive with the replica bias, and the same with a 3f trap: no point holds 17 dBm at ss_hot and 5.5 V at ff_cold over the band |
 | `doc/sweeps/terminations.txt` | a 3f trap and a common-mode inductor in the linear deck, each retuned, with their cost to balance, efficiency and load |
 | `doc/sweeps/codes.txt` | knee code 50 at 1.2 GHz and 56 at 2.0 GHz at ff_cold, no falling step, code 63 over code 1 33.8 and 34.4 dB, so the binary cells keep 1, 2 and 4 units |
