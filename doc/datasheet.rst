@@ -111,10 +111,12 @@ every-code transistor sweep (``make sweep-codes``, drawn core extracted) puts
 the knee code at ff_cold at 61 (1.2 GHz) and 56 (2.0 GHz), so the binary cells keep their full weights and every code
 between 0 and 63 gives a distinct amplitude with no gaps.
 
-A carrier that stops, high or low, turns every cell off within 2 ns of its
-last edge (1.27 to 1.54 ns at tt in ``tests/cases/carrier_activity.sp``), and
-the macro then draws 5.5 mA from VDRAIN at tt and 6.4 mA at ff_cold, nearly
-all of it in the four bias replicas and their mirrors (``make stopped-carrier``,
+A carrier that stops, high or low, turns the binary cells off first (their
+line falls 1.27 to 1.54 ns after the last edge at tt in
+``tests/cases/carrier_activity.sp``), and the unary lines follow one at a time
+about 0.3 ns apart, so the last unary cell stays on about 2 ns longer and not
+every cell is off within 2 ns. Once every cell is off the macro draws
+5.5 mA from VDRAIN at tt and 6.4 mA at ff_cold, nearly all of it in the four bias replicas and their mirrors (``make stopped-carrier``,
 ``doc/sweeps/stopped_carrier.txt``).
 
 The RF envelope follows AMP after a delay that the graded unary lines and the
@@ -138,7 +140,10 @@ pin still moves in each.
 
 The tester subtracts the replica's reading from a way's reading and turns the
 difference into drain amplitude through the nominal detector law and one gain
-(1.212), both in ``model/testpin_trim.tcl`` from ``make trim``. The test
+(1.212), both in ``model/testpin_trim.tcl`` from ``make trim``. The swing
+is the amplitude of each drain's fundamental over the reading window (half
+that of DP minus DN), not its crest, and the test-pin row compares the reading
+with it. The test
 carrier is 1.6 GHz, where the law and the gain are made. The law runs from
 0.35 to 2.7 V of drain amplitude. The held crest at ff_cold, code 63, reaches
 about 3.0 V, so that reading is converted along the law's last segment
@@ -197,7 +202,8 @@ in ``signoff run`` of ``signoff/hustel_array.toml`` and
      - 
      - 5.30 V
      - extracted core
-   * - Test-pin error, codes 16 and 63, worst of 2 mismatch samples
+   * - Test-pin error against each drain's fundamental amplitude, codes 16
+       and 63, worst of 2 mismatch samples
      - 1 dB max
      - 0.29 dB
      - 0.56 dB
@@ -277,7 +283,10 @@ in ``signoff run`` of ``signoff/hustel_array.toml`` and
      - extracted detector
 
 The supply power is bound at tt only and the cascode drain peak at ff_cold
-only, as the specification sets them. The dynamic-range rows use code 1, where
+only, as the specification sets them. The phase-spread row is the model's,
+which leaves out the drain capacitance's dependence on swing, so it does not
+give the chip's spread: the every-code transistor sweep at ff_cold spans
+10.5 deg over codes 8 to 63 at 1.2 GHz, where the model gives 5.8 deg. The dynamic-range rows use code 1, where
 the cells are current sources, against code 63, where ff_cold is deepest into
 the knee. With TEST high the detectors move the output by 0.008, 0.044 and
 0.014 dB at tt, ss_hot and ff_cold. The reference's rows are the project's
@@ -411,8 +420,8 @@ switch about 30 ps later than the binary cells (the model's way run at tt and
 1.6 GHz). Above the knee the phase turns further, because the per-way load
 is inductive at the low end of the band and the knee clips one flank of each
 current pulse more than the other. With the knee at code 61 at ff_cold and
-1.2 GHz that turn is now small, and the model's phase moves by 5.8 degrees
-from code 8 to code 63 there.
+1.2 GHz the transistors' phase still turns by 10.5 degrees from code 8 to
+code 63 there, against 5.8 degrees in the model.
 
 Test-pin reading
 ----------------

@@ -69,10 +69,11 @@ now.
        to 0.85 A from VDRAIN, and every deck starts in that state.
      - major
      - ``hustel_carrier`` gates every code line low until carrier edges arrive
-       and within 2 ns of the last one.
+       and after the last one, the binary line first and the unary lines one at
+       a time about 0.3 ns apart.
      - ``tests/cases/carrier_activity.sp`` (``make test``) stops the carrier
-       high and low and restarts it at tt: the code lines fall 1.27 to 1.54 ns
-       after the last edge and rise 0.70 to 1.22 ns after the first.
+       high and low and restarts it at tt: the binary line falls 1.27 to
+       1.54 ns after the last edge and rises 0.70 to 1.22 ns after the first.
        ``make stopped-carrier`` records VDRAIN current and drain peaks in the
        whole chip at tt and ff_cold.
    * - 5
