@@ -53,7 +53,7 @@ flow:
 	$(TCLSH) bench/flow.tcl
 
 # test-pin law and gain, written to model/testpin_trim.tcl
-trim: rtl
+trim: rtl layout
 	$(TCLSH) bench/trim.tcl
 
 # real-number model over every code at the three corners, doc/sweeps/model.txt, and its

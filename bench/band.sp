@@ -57,7 +57,7 @@ RATEST atest 0 1meg
 + v(xdut.xpa.dp2) v(xdut.xpa.dn2) v(xdut.xpa.dp3) v(xdut.xpa.dn3)
 + v(xdut.xpa.xway0.xarray.p0) v(xdut.xpa.xway0.xarray.p3) v(xdut.xpa.xway0.xarray.n0) v(xdut.xpa.xway0.xarray.n3)
 + v(xdut.xpa.xway3.xarray.p0) v(xdut.xpa.xway3.xarray.p3) v(xdut.xpa.xway3.xarray.n0) v(xdut.xpa.xway3.xarray.n3)
-+ v(xdut.xpa.xway0.xdet.tapp) v(xdut.xpa.xway0.xdet.tapn) v(xdut.xpa.xway3.xdet.tapp) v(xdut.xpa.xway3.xdet.tapn)
++ v(xdut.xpa.tp0) v(xdut.xpa.tn0) v(xdut.xpa.tp3) v(xdut.xpa.tn3)
 
 .options klu
 .tran {tstep} {tstop} {tstart}
@@ -70,7 +70,7 @@ set xtrtol=3
 run
 set wr_singlescale
 set wr_vecnames
-wrdata band.dat v(rfout) i(vvdd) i(vvdrain) v(xdut.xpa.dp0) v(xdut.xpa.dn0) v(xdut.xpa.dp1) v(xdut.xpa.dn1) v(xdut.xpa.dp2) v(xdut.xpa.dn2) v(xdut.xpa.dp3) v(xdut.xpa.dn3) v(xdut.xpa.xway0.xarray.p0) v(xdut.xpa.xway0.xarray.p3) v(xdut.xpa.xway0.xarray.n0) v(xdut.xpa.xway0.xarray.n3) v(xdut.xpa.xway3.xarray.p0) v(xdut.xpa.xway3.xarray.p3) v(xdut.xpa.xway3.xarray.n0) v(xdut.xpa.xway3.xarray.n3) v(xdut.xpa.xway0.xdet.tapp) v(xdut.xpa.xway0.xdet.tapn) v(xdut.xpa.xway3.xdet.tapp) v(xdut.xpa.xway3.xdet.tapn)
+wrdata band.dat v(rfout) i(vvdd) i(vvdrain) v(xdut.xpa.dp0) v(xdut.xpa.dn0) v(xdut.xpa.dp1) v(xdut.xpa.dn1) v(xdut.xpa.dp2) v(xdut.xpa.dn2) v(xdut.xpa.dp3) v(xdut.xpa.dn3) v(xdut.xpa.xway0.xarray.p0) v(xdut.xpa.xway0.xarray.p3) v(xdut.xpa.xway0.xarray.n0) v(xdut.xpa.xway0.xarray.n3) v(xdut.xpa.xway3.xarray.p0) v(xdut.xpa.xway3.xarray.p3) v(xdut.xpa.xway3.xarray.n0) v(xdut.xpa.xway3.xarray.n3) v(xdut.xpa.tp0) v(xdut.xpa.tn0) v(xdut.xpa.tp3) v(xdut.xpa.tn3)
 echo "fcarrier $&fcarrier" > band.par
 echo "vdd $&vdd" >> band.par
 echo "vdrain $&vdrain" >> band.par

@@ -58,10 +58,10 @@ if {[catch {
     set rfout_h2 [measure::harmonic_dbc $times $rfout $frequency $t0 $t1 2]
     set rfout_h3 [measure::harmonic_dbc $times $rfout $frequency $t0 $t1 3]
 
-    # follower gates of the detectors
+    # follower gates of the detectors, on the tap junctions of ways 0 and 3
     set gate_peak 0.0
     foreach name [dict keys $table] {
-        if {[string match *xdet.tap* $name]} {
+        if {[regexp {^v\(xdut\.xpa\.t[pn]\d\)$} $name]} {
             set gate_peak [expr {max($gate_peak, [measure::peak $times [dict get $table $name] $t0 $t1])}]
         }
     }

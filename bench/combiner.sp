@@ -1,10 +1,10 @@
 * hustel_combiner linear deck: ideal current into each primary, 50 ohm at RFOUT
 .param fcarrier=1.6e9
-.param cdrain=0.541p
+.param cdrain=0.500p
 * drain capacitance at the binding corners, from the same drain run of the
 * extracted array and detector at 1.6 GHz with each corner's models and
 * supplies (make combiner-drains); the corner tuning and record use them
-.param cdrain_ss_hot=0.551p cdrain_ff_cold=0.533p
+.param cdrain_ss_hot=0.507p cdrain_ff_cold=0.496p
 
 .include spice/hustel_combiner.spice
 

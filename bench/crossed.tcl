@@ -114,7 +114,7 @@ if {[catch {
         }
         join {
             deck::join_record [lindex $argv 1] [list \
-                "# Crossed corners: each block's shortest bench once, schematic; the combiner's capacitor corners are in combiner.txt" \
+                "# Crossed corners: each block's shortest bench once, schematic but for the detector, which is extracted; the combiner's capacitor corners are in combiner.txt" \
                 "# ss_cold: ss, both supplies 5% low, -40 C; ff_hot_low: ff, both supplies 5% low, 85 C" \
                 "# ss_rc_low: ss, resistors and capacitors low, 27 C; ff_rc_high: ff, resistors and capacitors high, 27 C" \
                 "# chip: whole chip, code 63, drawn core extracted, at the carrier in MHz after the @" \

@@ -12,6 +12,8 @@ namespace eval deck {
         ff_rc_high  {process ff temp 27  vdd 1.8  vdrain 2.5   res high cap high}
         ss_cold_rc_high {process ss temp -40 vdd 1.71 vdrain 2.375 res high cap high}
         ff_hot_rc_low   {process ff temp 85  vdd 1.89 vdrain 2.625 res low  cap low}
+        ff_hot_low_rc_low   {process ff temp 85  vdd 1.71 vdrain 2.375 res low  cap low}
+        ss_cold_high_rc_high {process ss temp -40 vdd 1.89 vdrain 2.625 res high cap high}
     }
     variable leaves {
         hustel_carrier hustel_drive hustel_array hustel_bias hustel_ref

@@ -1,8 +1,11 @@
 * detector_law: one way's detector, the replica and the mux against drain amplitude
 
-.include spice/hustel_detector.spice
+* The detectors are the drawn one as extracted (make layout), on the tap
+* junctions of the combiner itself, whose drains are driven as sines.
+.include $ROOT/build/layout/hustel_detector.spice
 .include spice/hustel_replica.spice
 .include spice/hustel_mux.spice
+.include spice/hustel_combiner.spice
 
 .param fc=1.6e9
 .param amp=0.5
@@ -19,15 +22,16 @@
 * supplies
 vvdd vdd 0 {vdd}
 vvss vss 0 0
+vvdrain vdrain 0 {vdrain}
 
-* drains
-vdp dpsrc 0 sin({vdrain} {amp} {fc} 0 0 0)
-vdn dnsrc 0 sin({vdrain} {-amp} {fc} 0 0 0)
-rdp dpsrc dp 5
-rdn dnsrc dn 5
+* drains of all four ways
+vdp dp 0 sin({vdrain} {amp} {fc} 0 0 0)
+vdn dn 0 sin({vdrain} {-amp} {fc} 0 0 0)
+xcomb dp dn dp dn dp dn dp dn tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3 vdrain rfout vss hustel_combiner fcarrier={fc}
+rload rfout 0 50
 
 * tap current of way 0
-vtapp dp dp0 0
+vtapp tp0 tap0 0
 
 * control lines through the chip's kit buffers
 vdisch dischsrc 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0)
@@ -38,10 +42,10 @@ xbs0 s0src vss vss vdd vdd s0 sky130_fd_sc_hd__buf_2
 xbs4 s4src vss vss vdd vdd s4 sky130_fd_sc_hd__buf_2
 
 * blocks, with all four ways on the shared references
-xdet dp0 dn vdb nb disch hold0 vdd vss hustel_detector
-xdet1 dp dn vdb nb disch hold1 vdd vss hustel_detector
-xdet2 dp dn vdb nb disch hold2 vdd vss hustel_detector
-xdet3 dp dn vdb nb disch hold3 vdd vss hustel_detector
+xdet tap0 tn0 vdb nb disch hold0 vdd vss hustel_detector
+xdet1 tp1 tn1 vdb nb disch hold1 vdd vss hustel_detector
+xdet2 tp2 tn2 vdb nb disch hold2 vdd vss hustel_detector
+xdet3 tp3 tn3 vdb nb disch hold3 vdd vss hustel_detector
 xrep disch vdb nb rhold vdd vss hustel_replica
 xmux hold0 hold1 hold2 hold3 rhold s0 vss vss vss s4 disch atest vdd vss hustel_mux
 
@@ -51,12 +55,13 @@ ratest atest 0 1meg
 
 .control
 set num_threads=1
-save v(atest) v(hold0) v(rhold) v(xdet.peak) v(xrep.rpeak) v(vdb) v(dp) v(disch) v(xdet.tapp) v(xdet.tapn) i(vtapp) i(vvdd)
+save v(atest) v(hold0) v(rhold) v(xdet.peak) v(xrep.rpeak) v(vdb) v(dp) v(disch) v(tp0) v(tn0) i(vtapp) i(vvdd)
 
-* law points: below code 16 at ss_hot, the trim codes at 2.1 V * code / 63, and up to 2.7 V
-set amplitudes = ( 0.35 0.45 0.533333 0.8 1.066667 1.333333 1.6 1.866667 2.1 2.4 2.7 )
-set labels = ( a0350 a0450 c16 c24 c32 c40 c48 c56 c63 a2400 a2700 )
-set points = 11
+* law points: below code 16 at ss_hot, the trim codes at 2.1 V * code / 63, and up
+* to 3.2 V, above the held code-63 crest at ff_cold
+set amplitudes = ( 0.35 0.45 0.533333 0.8 1.066667 1.333333 1.6 1.866667 2.1 2.4 2.7 3.0 3.2 )
+set labels = ( a0350 a0450 c16 c24 c32 c40 c48 c56 c63 a2400 a2700 a3000 a3200 )
+set points = 13
 
 * worst figures over the points, kept as strings because every run starts a new plot
 set gate_worst = 0
@@ -104,12 +109,12 @@ repeat $points
   meas tran rep_last avg v(atest) from=$&rep_late to=$&rep_to
 
   * tap, gate and reference during the reading
-  meas tran tap_max max v(xdet.tapp) from=$&way_from to=$&way_to
-  meas tran tap_min min v(xdet.tapp) from=$&way_from to=$&way_to
-  meas tran gate_p max v(xdet.tapp) from=$&disch_from to=$&rep_to
-  meas tran gate_n max v(xdet.tapn) from=$&disch_from to=$&rep_to
-  meas tran trough_p min v(xdet.tapp) from=$&disch_from to=$&rep_to
-  meas tran trough_n min v(xdet.tapn) from=$&disch_from to=$&rep_to
+  meas tran tap_max max v(tp0) from=$&way_from to=$&way_to
+  meas tran tap_min min v(tp0) from=$&way_from to=$&way_to
+  meas tran gate_p max v(tp0) from=$&disch_from to=$&rep_to
+  meas tran gate_n max v(tn0) from=$&disch_from to=$&rep_to
+  meas tran trough_p min v(tp0) from=$&disch_from to=$&rep_to
+  meas tran trough_n min v(tn0) from=$&disch_from to=$&rep_to
   meas tran vdb_mean avg v(vdb) from=$&way_from to=$&way_to
 
   * holds, peaks and pin over the last 0.3 ns of the 2 ns DISCH after the way 0 reading
@@ -124,9 +129,9 @@ repeat $points
   meas tran atest_hi max v(atest) from=$&tail to=$&tail_end
   meas tran atest_lo min v(atest) from=$&tail to=$&tail_end
 
-  * tap load at the carrier, with DISCH high and during the reading
-  let vq = (v(dp) - center)*sin(2*pi*fcarrier*time)
-  let vi = (v(dp) - center)*cos(2*pi*fcarrier*time)
+  * tap load at the carrier, with DISCH high and during the reading, over whole cycles
+  let vq = v(tp0)*sin(2*pi*fcarrier*time)
+  let vi = v(tp0)*cos(2*pi*fcarrier*time)
   let iq = i(vtapp)*sin(2*pi*fcarrier*time)
   let ii = i(vtapp)*cos(2*pi*fcarrier*time)
   meas tran disch_vq integ vq from=$&disch_from to=$&disch_to
@@ -155,12 +160,14 @@ repeat $points
   let peak_mv = max(max(abs(peak_hi), abs(peak_lo)), max(abs(rpeak_hi), abs(rpeak_lo)))*1000
   let hold_mv = max(hold_mv, peak_mv)
   let atest_mv = max(abs(atest_hi), abs(atest_lo))*1000
-  * C from the quadrature current, G from the in-phase current, both per volt of drain
-  let disch_den = disch_vq^2 + disch_vi^2
-  let disch_load_ff = (disch_ii*disch_vq - disch_iq*disch_vi)/disch_den/(2*pi*fcarrier)*1e15
-  let read_den = read_vq^2 + read_vi^2
-  let read_load_ff = (read_ii*read_vq - read_iq*read_vi)/read_den/(2*pi*fcarrier)*1e15
-  let read_load_kohm = read_den/(read_iq*read_vq + read_ii*read_vi)/1000
+  * C from the quadrature current, G from the in-phase current, as the drain
+  * sees them: the tap's admittance times the square of the tap over the drain
+  let amp_v = sine[1]
+  let disch_span = disch_to - disch_from
+  let read_span = way_to - way_from
+  let disch_load_ff = 4*(disch_ii*disch_vq - disch_iq*disch_vi)/(2*pi*fcarrier*disch_span^2*amp_v^2)*1e15
+  let read_load_ff = 4*(read_ii*read_vq - read_iq*read_vi)/(2*pi*fcarrier*read_span^2*amp_v^2)*1e15
+  let read_load_kohm = read_span^2*amp_v^2/(4*(read_iq*read_vq + read_ii*read_vi))/1000
   let idisch_ua = -idisch*1e6
   let irun_ua = -irun*1e6
 

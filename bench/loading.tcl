@@ -1,20 +1,33 @@
 #!/usr/bin/env tclsh
-# loading: output power at 1.6 GHz, code 63, with and without the detector taps
+# loading: output power at code 63 with and without the detector taps
 #
 # Three runs of the whole chip: no detectors (TEST low), detectors with TEST low,
 # and detectors with TEST high after fast STROBEs to code 63. The chip without
 # detectors is made from the level netlists at run time, with each way's detector
-# line dropped and its hold node tied down through 1 Gohm.
-# Under sign-off the corner and run folder come from the environment.
-# Standalone: tclsh bench/loading.tcl RUNDIR CORNER
+# line dropped and its hold node tied down through 1 Gohm. The split midpoint
+# MIMs stay, so each drain still reaches its midpoint through the same series
+# value, and each tap junction gets 1 Gohm to VSS for its DC level.
+# Under sign-off the corner, run folder and any fcarrier come from the
+# environment; the carrier is 1.6 GHz unless a row sets it.
+# Standalone: tclsh bench/loading.tcl RUNDIR CORNER [FCARRIER]
 
 set here [file dirname [info script]]
 source [file join $here deck.tcl]
 source [file join $here measure.tcl]
 
-set setting [deck::setup "tclsh bench/loading.tcl RUNDIR CORNER" {rundir corner}]
-set vdd [dict get $setting vdd]
 set fcarrier 1.6e9
+if {[info exists ::env(SIGNOFF_FCARRIER)]} {
+    set fcarrier $::env(SIGNOFF_FCARRIER)
+} elseif {![info exists ::env(SIGNOFF_DIR)] && [llength $::argv] == 3} {
+    set fcarrier [lindex $::argv 2]
+    set ::argv [lrange $::argv 0 1]
+}
+if {![string is double -strict $fcarrier] || $fcarrier < 1.0e9 || $fcarrier > 2.1e9} {
+    puts stderr "loading: carrier '$fcarrier' is not a frequency in the band"
+    exit 1
+}
+set setting [deck::setup "tclsh bench/loading.tcl RUNDIR CORNER \[FCARRIER\]" {rundir corner}]
+set vdd [dict get $setting vdd]
 set cycle [expr {1.0 / $fcarrier}]
 set edge 60e-12
 
@@ -27,7 +40,7 @@ proc levels_without_detectors {} {
         close $handle
         foreach line [split $text "\n"] {
             if {[regexp {^XDET\s} $line]} {
-                lappend lines "RNOTAP HOLD VSS 1e9"
+                lappend lines "RNOTAP HOLD VSS 1e9" "RNOTAPP TP VSS 1e9" "RNOTAPN TN VSS 1e9"
                 continue
             }
             foreach name {hustel_way hustel_pa} {

@@ -205,27 +205,59 @@ proc modelruns::knee_from {table} {
     return $curve
 }
 
+# The MIMs of way 0's split midpoint, drain side and midpoint side, as the
+# part of their instance lines after the two nodes
+proc modelruns::tap_mims {{path {}}} {
+    if {$path eq {}} {
+        set path [file join $deck::root spice hustel_combiner.spice]
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set parts {}
+    foreach {name from to} {XDPA0 DP0 TP0 XDPB0 TP0 M0} {
+        if {![regexp -line -nocase "^$name\\s+$from\\s+$to\\s+(sky130_fd_pr__cap_mim_m3_1\\s.*)\$" $text -> rest]} {
+            error "no $name from $from to $to in $path"
+        }
+        regsub {\s*\$.*$} $rest {} rest
+        lappend parts $rest
+    }
+    return $parts
+}
+
 # Drain run: small-signal admittance of each drain of the extracted array and
-# detector at the carrier, with the P side conducting and the N side off. Their
+# detector at the carrier, with the P side conducting and the N side off. The
+# detector sits on the junction of a split midpoint MIM as in the combiner,
+# with the midpoint on VDRAIN, and a bare split on a second source is taken
+# off, so the admittance holds the detector's share and not the MIMs'. Their
 # mean stands for a drain that conducts half of every cycle.
 proc modelruns::drain_run {setting fcarrier folder} {
     set vdd [dict get $setting vdd]
     set vdrain [dict get $setting vdrain]
+    lassign [tap_mims] upper lower
     set lines [concat [list "* drain run at $fcarrier Hz"] [deck::cells_header $setting] [list \
         "VVDD vdd 0 $vdd" \
         "VVDRAIN vdrain 0 $vdrain" \
         "VDISCH disch 0 $vdd" \
         "VDP dp vdrain dc 0 ac 1" \
-        "VDN dn vdrain dc 0 ac 0"]]
+        "VDN dn vdrain dc 0 ac 0" \
+        "VRP rp vdrain dc 0 ac 1" \
+        "VRN rn vdrain dc 0 ac 0"]]
     set lines [concat $lines [conducting_array $vdd]]
+    foreach side {p n} {
+        lappend lines \
+            "XTAPA$side d$side t$side $upper" "XTAPB$side t$side vdrain $lower" \
+            "XBAREA$side r$side b$side $upper" "XBAREB$side b$side vdrain $lower" \
+            "RBARE$side b$side 0 1e9"
+    }
     lappend lines \
-        "XDET dp dn vdb nb disch hold vdd 0 hustel_detector" \
+        "XDET tp tn vdb nb disch hold vdd 0 hustel_detector" \
         "XREPLICA disch vdb nb rhold vdd 0 hustel_replica" \
         ".ac lin 1 $fcarrier $fcarrier" \
         ".control" "run" \
-        "print -i(vdp)" \
-        "alter @vdp\[acmag\]=0" "alter @vdn\[acmag\]=1" "run" \
-        "print -i(vdn)" ".endc" ".end"
+        "let ydp = -i(vdp) + i(vrp)" "print ydp" \
+        "alter @vdp\[acmag\]=0" "alter @vrp\[acmag\]=0" "alter @vdn\[acmag\]=1" "alter @vrn\[acmag\]=1" "run" \
+        "let ydn = -i(vdn) + i(vrn)" "print ydn" ".endc" ".end"
     return [drain_from [simulate $folder drain $lines] $fcarrier]
 }
 
@@ -235,7 +267,7 @@ proc modelruns::drain_run {setting fcarrier folder} {
 proc modelruns::drain_from {log fcarrier} {
     set admittances {}
     foreach side {p n} {
-        if {![regexp -line "^-i\\(vd$side\\) = (\\S+),(\\S+)\$" $log line re im]} {
+        if {![regexp -line "^yd$side = (\\S+),(\\S+)\$" $log line re im]} {
             error "drain run printed no admittance of D[string toupper $side]"
         }
         if {![finite $re] || ![finite $im]} {
@@ -259,8 +291,13 @@ proc modelruns::combiner_run {setting fcarrier drain folder} {
     lassign $drain capacitance conductance
     set lines [concat [list "* combiner run at $fcarrier Hz"] [deck::cells_header $setting] [list \
         "VVDRAIN vdrain 0 [dict get $setting vdrain]" \
-        "XCOMBINER dp0 dn0 dp1 dn1 dp2 dn2 dp3 dn3 vdrain rfout 0 hustel_combiner fcarrier=$fcarrier" \
+        "XCOMBINER dp0 dn0 dp1 dn1 dp2 dn2 dp3 dn3 tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3 vdrain rfout 0 hustel_combiner" \
+        "+ fcarrier=$fcarrier" \
         "RLOAD rfout 0 50"]]
+    # the detectors are in the drain run's figures, so the tap junctions only get a DC level
+    foreach tap {tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3} {
+        lappend lines "R$tap $tap 0 1e9"
+    }
     foreach way {0 1 2 3} {
         foreach side {dp dn} {
             lappend lines "C$side$way $side$way 0 $capacitance"

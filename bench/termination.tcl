@@ -42,9 +42,11 @@ proc termination::candidate {name} {
     return [dict get $candidates $name]
 }
 
-# The combiner text with the candidate's parts in every way
+# The combiner text with the candidate's parts in every way, on the combiner
+# with its split midpoint MIMs folded, which is the network the tool tunes
 proc termination::apply {text name} {
     set candidate [candidate $name]
+    set text [combiner::fold_text $text]
     set added [dict get $candidate params]
     foreach way {0 1 2 3} {
         foreach line [dict get $candidate lines] {

@@ -140,14 +140,20 @@ pin still moves in each.
 
 The tester subtracts the replica's reading from a way's reading and turns the
 difference into drain amplitude through the nominal detector law and one gain
-(1.212), both in ``model/testpin_trim.tcl`` from ``make trim``. The swing
+(1.022), both in ``model/testpin_trim.tcl`` from ``make trim``. The swing
 is the amplitude of each drain's fundamental over the reading window (half
 that of DP minus DN), not its crest, and the test-pin row compares the reading
-with it. The test
-carrier is 1.6 GHz, where the law and the gain are made. The law runs from
-0.35 to 2.7 V of drain amplitude. The held crest at ff_cold, code 63, reaches
-about 3.0 V, so that reading is converted along the law's last segment
-(``make sweep-detector-law``), and the test-pin row holds with it.
+with it. The test carrier is 1.6 GHz, where the law and the gain are made.
+The law is taken on the drawn detector as extracted, on the tap junctions of
+the combiner itself, from 0.35 to 3.2 V of drain amplitude, so every reading
+of the test sequence at every corner falls inside it.
+
+Each detector taps the junction of a drain's split midpoint MIM, which carries
+0.4 of the drain's swing about the midpoint at every corner. The junction also
+carries the midpoint's common mode at 2f and 4f nearly whole, so a peak
+detector on it would read the narrow crests of code 63 high; the 450 uA sink
+lets the followers conduct over a wide angle, and the reading follows the
+fundamental instead.
 
 Results
 -------
@@ -429,9 +435,10 @@ Test-pin reading
 .. figure:: plot_testpin.png
 
    Reading above the replica against drain amplitude for one way's detector,
-   schematic, at tt and 27 C (the nominal law) and at -40 and 85 C, ss_hot
-   and ff_cold (``make sweep-detector-law``, ``doc/sweeps/detector_law.txt``).
-   The other curves are drawn from their recorded errors against the law.
+   drawn and extracted, on the combiner's tap junctions, at tt and 27 C (the
+   nominal law) and at -40 and 85 C, ss_hot and ff_cold (``make
+   sweep-detector-law``, ``doc/sweeps/detector_law.txt``). The other curves
+   are drawn from their recorded errors against the law.
 
 Drawn core
 ----------
@@ -445,7 +452,8 @@ Drawn core
 .. figure:: hustel_detector.png
 
    Detector of one way: the follower pair interdigitated with dummies, the
-   tap capacitors side by side over it (``make pictures``).
+   hold capacitor over it and the two 16 fF kick-compensation MIMs beside the
+   hold (``make pictures``). The tap MIMs belong to the combiner.
 
 Known limits
 ------------
@@ -464,11 +472,6 @@ ideal current into each primary, the ways differ by up to 9.0% at tt near
 1.65 GHz, and the load spreads 1.61 to 1 over the band, against budgets of 6%
 and 1.6 to 1 (``make combiner``). The whole chip, whose cells reach the knee,
 balances far better there (2.16% at tt, 1.6 GHz, in ``doc/sweeps/band.txt``).
-
-The detector law ends at 2.7 V of drain amplitude, and the code-63 reading at
-ff_cold, where the held crest reaches about 3.0 V, is converted along the
-law's last segment. The test-pin row holds there (0.38 dB), but the law is
-not a measured one above 2.7 V.
 
 Inside the band the slow corner balances worse than at 2.0 GHz, where the
 row is taken: 5.8% at 1.4 GHz and 6.0% at 1.6 GHz with mismatch

@@ -142,7 +142,7 @@ now.
      - The follower gate reached 2.03 V at -40 C, and the law stopped at 2.1 V
        while ff_cold drains swing 2.6 V.
      - major
-     - Native followers with VDB at 0.15 V, law from 0.35 to 2.7 V.
+     - Native followers with VDB at 0.15 V, law from 0.35 to 3.2 V.
      - ``band`` prints gate_peak_v; ``make sweep-detector-law`` and
        ``make crossed`` record it at every corner.
    * - 13
@@ -304,9 +304,9 @@ now.
      - The law ended at 2.7 V while the held crest reaches about 3.1 V at
        ff_cold.
      - major
-     - Built only for the detector that was not kept. The present law stays
-       the schematic one from 0.35 to 2.7 V, extended along its end segments.
-     - ``testpin`` at ff_cold (locked) meets the row with the extended law.
+     - The law runs the extracted detector on the combiner's tap junctions
+       from 0.35 to 3.2 V; the code-63 reading at ff_cold falls inside it.
+     - ``make trim``; ``testpin`` at ff_cold (locked).
    * - 35
      - A unit sweep on a fixed combiner would wrongly show the rows out of
        reach.
@@ -411,7 +411,7 @@ now.
 Changes made while building
 ---------------------------
 
-Six changes depart from the plan. They were worked through on the benches
+Eight changes depart from the plan. They were worked through on the benches
 named here and have not had a separate review.
 
 .. list-table::
@@ -427,14 +427,24 @@ named here and have not had a separate review.
        the same-code invariant hold by construction.
      - ``tests/cases/carrier_activity.sp``; every whole-chip bench.
    * - The tap followers are native 3.3 V devices, and a 200 um native
-       follower drives HOLD from a 1 pF peak node.
+       follower drives HOLD from a 0.5 pF peak node.
      - A thin-oxide follower cannot keep both the 0.3 V tap and the 1.98 V
        gate limit, and the small followers could not settle the 5 pF pin in
        eight cycles.
      - ``bench/detector_law.sp``, ``make sweep-detector-law``, ``testpin``.
-   * - The replica runs at four times the detector's current.
-     - At equal current the law moved by 0.7 dB from -40 to 85 C.
+   * - The replica runs at twice the detector's sink current.
+     - At equal current the law moved by 0.7 dB from -40 to 85 C; twice is
+       flattest with the 450 uA sink.
      - ``make sweep-detector-law``.
+   * - Each midpoint MIM is split 1.64 over 2.46 pF; the detector taps the
+       junction.
+     - The series tap moved the output 0.29 dB at ss_hot, 2.0 GHz, and its
+       ratio followed the MIM corner.
+     - ``loading`` at 1.2, 1.6 and 2.0 GHz, both TEST states, every corner.
+   * - The peak sink is 450 uA, so the followers conduct over a wide angle.
+     - With the junction's common mode, code-63 crests at ff_cold read the
+       test pin 1.03 dB high with a 150 uA sink.
+     - ``testpin`` at every corner and at both crossed corners, with mismatch.
    * - The tester's fastest STROBE is 1 ns high every 2 ns, and the sequencer
        keeps its source and code step one-hot.
      - The kit's reset flip-flop alone needs about 1 ns at the slow library

@@ -283,10 +283,10 @@ Recorded attempts, ``testpin`` at codes 16 and 63 with two mismatch samples:
 
 The gain found at code 40 is 1.227 (1.8 dB). The law deck runs the detector
 schematic, which lost its estimated wire loads when the layout landed, while
-the drawn taps carry 32 fF of wiring each, so the one gain absorbs a tap ratio
-that the law does not know. This is a fix at the wrong depth and stays open as
-a known weakness: the law should come from the extracted detector, or the law
-deck should carry the tap wiring, and the trim then be made again.
+the drawn taps carry 32 fF of wiring each, so the one gain absorbed a tap ratio
+that the law did not know. The law deck now runs the extracted detector on the
+combiner's own tap junctions (entry "Detectors off the drains' tuning"), and
+the gain found at code 40 is 1.031.
 
 Detectors load the drains at ss_hot (detector_loading)
 ------------------------------------------------------
@@ -592,3 +592,63 @@ which is how the kit's model is told the device count. ``signoff sim`` of
 ``band`` at 2.0 GHz with the three samples then gives 2.56 to 3.52% at tt,
 2.89 to 3.72% at ss_hot and 2.98 to 3.71% at ff_cold, and the nominal replica
 current moved by 0.03% (``ref_startup`` at ss_hot).
+
+Detectors off the drains' tuning
+--------------------------------
+With the series tap (77 fF into the follower gate, a 12 fF shunt and 5 kohm
+of bias) the detectors moved the output by -0.293 dB at ss_hot and 2.0 GHz and
+by +0.130 dB at 1.2 GHz (``loading`` at those carriers, drawn detector
+extracted), against 0.1 dB, and the test pin read -1.006 dB at code 40 with
+fast transistors, resistors and capacitors low, 85 C and low supplies
+(``testpin`` at that crossing). The tap put about 42 fF on each drain with
+TEST low and 32 fF while reading, and the combiner is centred with that load,
+so it shifted the response on the slopes of the band. Its ratio was a MIM
+against a transistor's capacitance, so it followed the MIM corner, and the
+slow-hot and fast-cold pairing of the corners hid the rest.
+
+Each midpoint MIM is now two in series and the detector taps their junction
+at a ratio of 0.4, so two MIMs set the ratio and the drain sees the follower
+through its square. Attempts, in the order made:
+
+1. The split at a ratio of 0.5 with the 50 um followers, in a copy of the law
+   deck (schematic): 18 to 21 fF on the drain with TEST low and 10 to 13 fF
+   while reading, which the linear combiner deck at ss_hot turns into about
+   -0.15 dB at 2.0 GHz. The law's error at the two crossings fell from
+   -1.11 and +0.88 dB to -0.46 and +0.39 dB.
+2. 20 um followers: 8.5 and 6 fF, but a reading crept up by 0.36 dB across
+   its window at ss_hot. At the end of DISCH the sinks' drains rise and kick
+   NB through their overlap, and NB took several ns to return. NB at twice
+   the current, a 150 uA peak sink and a 0.5 pF peak node took it to 0.07 dB.
+3. Only part of the midpoint split (0.3 pF in parallel with the rest), so the
+   junction's 20 ns time constant would shrink: the followers' channel charge
+   then moved the small junction at the end of DISCH, and a reading fell
+   0.24 dB across its window at tt. Not kept.
+4. A ratio of 0.4 with 28 um followers and the 150 uA sink, drawn and
+   extracted: ``loading`` gave -0.057 dB at ss_hot, 2.0 GHz, but ``testpin``
+   at ff_cold, code 63 read +1.03 dB in way 0. The junction carries the
+   midpoint's common mode at 2f and 4f nearly whole against 0.4 of the
+   differential swing, and together with the third harmonic it makes the
+   code-63 crest narrow and tall. Driven with the chip's own code-63 drain
+   waveform at ff_cold, the detector read 0.69 dB above a sine of the same
+   fundamental.
+5. The peak sink at 450 uA, so PEAK falls about 0.3 V between crests and the
+   followers conduct over a wide angle: the same drive reads 0.06 dB above
+   the sine. The replica then runs at twice the sink current, where the law's
+   error over -40 to 85 C is flattest from code 16 up: at three times the
+   code-16 point read +0.57 dB at 85 C and -0.65 dB at -40 C. ``testpin`` without mismatch
+   then reads within -0.53 and +0.47 dB at tt, ss_hot, ff_cold and both
+   crossings, codes 16, 40 and 63 (standalone runs on the drawn detector).
+
+6. With the 450 uA sink a reading at 0.35 V of drain swing fell by up to
+   0.17 dB across its window in the law deck at the crossed corners (ss with
+   resistors and capacitors low, 27 C), against 0.138 dB before. When DISCH
+   ends the followers take charge from the junction and lift it by 6 to
+   10 mV, which leaves over its 20 ns. A MIM to the local DISCH line returns
+   the charge: 16 fF straight on it gave 0.07 dB but 2.4 fF more on each
+   drain, and through 12.5 kohm, which keeps it off the carrier, 0.047 dB at
+   that corner with 1.6 fF more (drawn detector extracted).
+
+``make combiner-tune`` with the lighter drains (0.500 pF at tt, 0.507 pF at
+ss_hot, 0.496 pF at ff_cold) moves only way 2's C_in, from 27 to 21 fF, for
+0.06 of merit, so the combiner is kept as tuned.
+

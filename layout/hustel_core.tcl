@@ -344,9 +344,11 @@ set detectorRow {
     xdlp  pfet_01v8 5.0  0.15 4  VDD  DISCHL DISCHB
     xsw   pfet_01v8 5.0  0.15 8  VDD  FD     DISCHL
     rbp   res       0    4.0  0  VDB  TAPP   {}
-    pair  {}        5.0  0.5  20 PEAK FD     {}
+    pair  {}        7.0  0.5  8  PEAK FD     {}
     rbn   res       0    4.0  0  VDB  TAPN   {}
-    xsink nfet_01v8 9.0  1.0  6  VSS  PEAK   NB
+    rkp   res       0    10.0 0  DISCHL KP   {}
+    rkn   res       0    10.0 0  DISCHL KN   {}
+    xsink nfet_01v8 9.0  1.0  9  VSS  PEAK   NB
     xrst  nfet_01v8 4.0  0.15 8  VSS  PEAK   DISCHL
     xbuf  nfet_03v3_nvt 5.0 0.5 40 HOLD BD   PEAK
     xbsw  pfet_01v8 5.0  0.15 16 VDD  BD     DISCHL
@@ -355,10 +357,9 @@ set detectorRow {
 }
 
 # routing tracks in met4 over the row, bottom up
-set detectorTracks {VSS VDD DISCH DISCHB DISCHL FD PEAK BD HOLD NB TAPN VDB TAPP}
-set seriesTap 6.06
-set shuntTap 2.3
-set holdCap 22.2
+set detectorTracks {VSS VDD DISCH DISCHB DISCHL FD PEAK BD HOLD NB TAPN VDB TAPP KP KN}
+set holdCap 15.66
+set kickCap 2.68
 set biasLength 4.0
 
 # met3 riser from a met2 box at x up to the track of net, with via2 below and via3 above
@@ -479,8 +480,9 @@ proc follower_pair {left width length fingers} {
     return [expr {$x + $fingers / 2.0 * $p + 3.6}]
 }
 
-# Bias resistor standing in the row: tap end up, VDB end down
-proc bias_resistor {left length tap} {
+# Resistor standing in the row: tap end up, the other end (VDB for the tap
+# bias) down
+proc bias_resistor {left length tap {lowNet VDB}} {
     set cell [device sky130_fd_pr__res_high_po_0p35 [list l $length]]
     set x [expr {$left + 3.0}]
     place $cell $x 0
@@ -491,12 +493,12 @@ proc bias_resistor {left length tap} {
     riser $tap [expr {$x - 0.3}] [expr {$high - 0.8}] [expr {$high - 0.2}]
     strip_via1 $x [expr {0.2 - $high}] [expr {-$low - 0.2}]
     rect metal2 [expr {$left + 0.4}] [expr {0.2 - $high}] [expr {$x + 0.16}] [expr {-$low - 0.2}]
-    riser VDB [expr {$left + 0.4}] [expr {0.2 - $high}] [expr {-$low - 0.2}]
+    riser $lowNet [expr {$left + 0.4}] [expr {0.2 - $high}] [expr {-$low - 0.2}]
     return [expr {$x + 2.4}]
 }
 
 proc draw_detector {} {
-    global detectorRow detectorTracks trackY trackSpan seriesTap shuntTap holdCap biasLength
+    global detectorRow detectorTracks trackY trackSpan holdCap kickCap biasLength
     set trackSpan [dict create]
 
     # device cells first, because making one moves the box out of the edit cell
@@ -510,9 +512,8 @@ proc draw_detector {} {
             device sky130_fd_pr__$type [list w $width l $length nf $fingers guard [string match pfet* $type] full_metal 1]
         }
     }
-    set series [device sky130_fd_pr__cap_mim_m3_1 [list w $seriesTap l $seriesTap]]
-    set shunt [device sky130_fd_pr__cap_mim_m3_1 [list w $shuntTap l $shuntTap]]
     set hold [device sky130_fd_pr__cap_mim_m3_1 [list w $holdCap l $holdCap]]
+    set kick [device sky130_fd_pr__cap_mim_m3_1 [list w $kickCap l $kickCap]]
     load hustel_detector
     select top cell
     box 0 0 0 0
@@ -534,35 +535,16 @@ proc draw_detector {} {
             set left [follower_pair $left $width $length $fingers]
             set pairCentre [expr {($pairLeft + $left) / 2.0}]
         } elseif {$type eq "res"} {
-            set left [bias_resistor $left $length $odd]
+            set left [bias_resistor $left $length $odd $even]
         } else {
             set left [row_device $left $type $width $length $fingers $even $odd $gate]
         }
     }
     set rowRight $left
 
-    # passives over the channel: series taps side by side, then the shunt taps, then the hold
+    # hold capacitor over the channel, centred on the follower pair
     set capY [expr {$channelTop + 3.0 + $holdCap / 2.0}]
-    set group [expr {2 * ($seriesTap + $shuntTap) + 4 * 1.66 + 4 * 5.0}]
-    set x [expr {$pairCentre - $group / 2.0}]
-    foreach cell [list $shunt $series $series $shunt] s [list $shuntTap $seriesTap $seriesTap $shuntTap] \
-            top {TAPP TAPP TAPN TAPN} bottom {DISCHL DP DN DISCHL} {
-        lassign [mim $cell $s [expr {$x + $s / 2.0 + 0.5}] [expr {$channelTop + 3.0 + $s / 2.0}] 0] topBox bottomBox
-        lassign $topBox tx1 ty1 tx2 ty2
-        rect metal4 $tx1 $ty1 [expr {$tx1 + 1.6}] [expr {$ty1 - 2.4}]
-        drop $top $tx1 [expr {$ty1 - 1.6}]
-        lassign $bottomBox bx1 by1 bx2 by2
-        if {$bottom in {DP DN}} {
-            port_label $bottom metal4 $bx1 $by1 $bx2 $by2
-            rect metal4 $bx1 [expr {$by2 - 0.5}] $bx2 [expr {$by2 + 3.0}]
-        } else {
-            rect metal3 [expr {$bx2 - 0.5}] $by1 [expr {$bx2 + 2.6}] [expr {$by1 + 1.2}]
-            rect metal4 [expr {$bx2 + 1.0}] [expr {$by1 - 0.4}] [expr {$bx2 + 2.6}] [expr {$by1 + 1.2}]
-            rect via3 [expr {$bx2 + 1.15}] [expr {$by1 + 0.15}] [expr {$bx2 + 2.45}] [expr {$by1 + 1.05}]
-            drop $bottom [expr {$bx2 + 1.0}] [expr {$by1 + 0.4}]
-        }
-        set x [expr {$bx2 + 5.0}]
-    }
+    set x [expr {$pairCentre - $holdCap / 2.0 - 0.5}]
     lassign [mim $hold $holdCap [expr {$x + $holdCap / 2.0 + 0.5}] $capY 0] topBox bottomBox
     lassign $topBox tx1 ty1 tx2 ty2
     rect metal4 $tx1 $ty1 [expr {$tx1 + 1.6}] [expr {$ty1 - 2.4}]
@@ -572,7 +554,22 @@ proc draw_detector {} {
     rect metal4 [expr {$bx2 + 1.0}] [expr {$by1 - 0.4}] [expr {$bx2 + 2.6}] [expr {$by1 + 1.2}]
     rect via3 [expr {$bx2 + 1.15}] [expr {$by1 + 0.15}] [expr {$bx2 + 2.45}] [expr {$by1 + 1.05}]
     drop VSS [expr {$bx2 + 1.0}] [expr {$by1 + 0.4}]
-    set right [expr {max($rowRight, $bx2 + 5.0)}]
+
+    # kick compensation MIMs beside the hold, tap on top, resistor below
+    set x [expr {$bx2 + 5.0}]
+    foreach net {TAPP TAPN} bottom {KP KN} {
+        lassign [mim $kick $kickCap [expr {$x + $kickCap / 2.0 + 0.5}] [expr {$channelTop + 3.0 + $kickCap / 2.0}] 0] topBox bottomBox
+        lassign $topBox tx1 ty1 tx2 ty2
+        rect metal4 $tx1 $ty1 [expr {$tx1 + 1.6}] [expr {$ty1 - 2.4}]
+        drop $net $tx1 [expr {$ty1 - 1.6}]
+        lassign $bottomBox bx1 by1 bx2 by2
+        rect metal3 [expr {$bx2 - 0.5}] $by1 [expr {$bx2 + 2.6}] [expr {$by1 + 1.2}]
+        rect metal4 [expr {$bx2 + 1.0}] [expr {$by1 - 0.4}] [expr {$bx2 + 2.6}] [expr {$by1 + 1.2}]
+        rect via3 [expr {$bx2 + 1.15}] [expr {$by1 + 0.15}] [expr {$bx2 + 2.45}] [expr {$by1 + 1.05}]
+        drop $bottom [expr {$bx2 + 1.0}] [expr {$by1 + 0.4}]
+        set x [expr {$bx2 + 5.0}]
+    }
+    set right [expr {max($rowRight, $x)}]
     set top [expr {$capY + $holdCap / 2.0 + 2.0}]
 
     # tracks and their port labels
@@ -580,7 +577,7 @@ proc draw_detector {} {
         lassign $span x1 x2
         set ty [dict get $trackY $net]
         rect metal4 [expr {$x1 - 0.2}] [expr {$ty - 0.65}] [expr {$x2 + 0.2}] [expr {$ty + 0.65}]
-        if {$net in {VDB NB DISCH HOLD VDD}} {
+        if {$net in {TAPP TAPN VDB NB DISCH HOLD VDD}} {
             port_label $net metal4 $x1 [expr {$ty - 0.65}] [expr {$x1 + 0.6}] [expr {$ty + 0.65}]
         } else {
             box $x1 [expr {$ty - 0.65}] [expr {$x1 + 0.6}] [expr {$ty + 0.65}]
@@ -588,8 +585,15 @@ proc draw_detector {} {
         }
     }
 
-    # substrate ring, joined to the VSS track at its left end
-    set bottom -8.0
+    # substrate ring, joined to the VSS track at its left end, clear of the
+    # longest resistor's lower head
+    set longest 0.0
+    foreach {name type width length fingers even odd gate} $detectorRow {
+        if {$type eq "res"} {
+            set longest [expr {max($longest, $length)}]
+        }
+    }
+    set bottom [expr {min(-8.0, -$longest / 2.0 - 4.5)}]
     substrate_ring -3.0 $bottom [expr {$right + 3.0}] $top
     set vss [dict get $trackY VSS]
     lassign [dict get $trackSpan VSS] vx1 vx2

@@ -1,6 +1,7 @@
 * hustel_combiner: four-way series-combining transformer with balance compensation
 
-.subckt hustel_combiner DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 VDRAIN RFOUT VSS fcarrier=1.6e9
+.subckt hustel_combiner DP0 DN0 DP1 DN1 DP2 DN2 DP3 DN3 TP0 TN0 TP1 TN1 TP2 TN2 TP3 TN3
++ VDRAIN RFOUT VSS fcarrier=1.6e9
 
 * windings
 * Centred for the corners that bind (make combiner-tune, linear deck, every MIM
@@ -92,7 +93,7 @@ XCIN1 DP1 DN1 sky130_fd_pr__cap_mim_m3_1 w=6.02 l=6.02 $ 76 fF
 XCIN2 DP2 DN2 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53 $ 27 fF
 XCIN3 DP3 DN3 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ 9 fF
 
-* common-mode damping
+* common-mode damping and detector taps
 * DP and DN each reach a midpoint through 0.985 pF, and the midpoint reaches the
 * centre tap through 30 ohm. The differential mode sees only 0.49 pF across the
 * primary, so it is lossless tuning. The midpoint MIMs and C_bc below are tuned
@@ -101,17 +102,30 @@ XCIN3 DP3 DN3 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ 9 fF
 * wiring below). The midpoint MIMs are 5% under the typical centring (1.036 pF):
 * any less raises the 3f impedance across the primary at cap low over its
 * bound (71.9 ohm), so the windings, not these, move the centre.
-XDPM0 DP0 M0 sky130_fd_pr__cap_mim_m3_1 w=22.04 l=22.04 $ 0.985 pF
-XDNM0 DN0 M0 sky130_fd_pr__cap_mim_m3_1 w=22.04 l=22.04
+* Each midpoint MIM is drawn as two in series, and the detector taps their
+* junction (TPk, TNk), which carries 0.4 of the drain's swing about the
+* midpoint whatever the MIM corner. The junction node is 4.1 pF, so the
+* follower behind it reaches the drain as 0.16 of its own capacitance.
+* 1.642 pF from the drain and 2.462 pF to the midpoint, 0.985 pF in series
+XDPA0 DP0 TP0 sky130_fd_pr__cap_mim_m3_1 w=28.50 l=28.50
+XDPB0 TP0 M0 sky130_fd_pr__cap_mim_m3_1 w=24.66 l=24.66 m=2
+XDNA0 DN0 TN0 sky130_fd_pr__cap_mim_m3_1 w=28.50 l=28.50
+XDNB0 TN0 M0 sky130_fd_pr__cap_mim_m3_1 w=24.66 l=24.66 m=2
 XRM0 M0 VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=4 $ 30 ohm, mostly contact heads
-XDPM1 DP1 M1 sky130_fd_pr__cap_mim_m3_1 w=22.04 l=22.04 $ 0.985 pF
-XDNM1 DN1 M1 sky130_fd_pr__cap_mim_m3_1 w=22.04 l=22.04
+XDPA1 DP1 TP1 sky130_fd_pr__cap_mim_m3_1 w=28.50 l=28.50
+XDPB1 TP1 M1 sky130_fd_pr__cap_mim_m3_1 w=24.66 l=24.66 m=2
+XDNA1 DN1 TN1 sky130_fd_pr__cap_mim_m3_1 w=28.50 l=28.50
+XDNB1 TN1 M1 sky130_fd_pr__cap_mim_m3_1 w=24.66 l=24.66 m=2
 XRM1 M1 VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=4
-XDPM2 DP2 M2 sky130_fd_pr__cap_mim_m3_1 w=22.04 l=22.04 $ 0.985 pF
-XDNM2 DN2 M2 sky130_fd_pr__cap_mim_m3_1 w=22.04 l=22.04
+XDPA2 DP2 TP2 sky130_fd_pr__cap_mim_m3_1 w=28.50 l=28.50
+XDPB2 TP2 M2 sky130_fd_pr__cap_mim_m3_1 w=24.66 l=24.66 m=2
+XDNA2 DN2 TN2 sky130_fd_pr__cap_mim_m3_1 w=28.50 l=28.50
+XDNB2 TN2 M2 sky130_fd_pr__cap_mim_m3_1 w=24.66 l=24.66 m=2
 XRM2 M2 VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=4
-XDPM3 DP3 M3 sky130_fd_pr__cap_mim_m3_1 w=22.04 l=22.04 $ 0.985 pF
-XDNM3 DN3 M3 sky130_fd_pr__cap_mim_m3_1 w=22.04 l=22.04
+XDPA3 DP3 TP3 sky130_fd_pr__cap_mim_m3_1 w=28.50 l=28.50
+XDPB3 TP3 M3 sky130_fd_pr__cap_mim_m3_1 w=24.66 l=24.66 m=2
+XDNA3 DN3 TN3 sky130_fd_pr__cap_mim_m3_1 w=28.50 l=28.50
+XDNB3 TN3 M3 sky130_fd_pr__cap_mim_m3_1 w=24.66 l=24.66 m=2
 XRM3 M3 VDRAIN VSS sky130_fd_pr__res_high_po w=5.73 l=0.83 m=4
 
 * C_out kept small, because more costs balance at 2.0 GHz; 0.112 pF (0.2 pF
@@ -123,7 +137,8 @@ XCOUT RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.34 l=7.34 $ 0.112 pF
 XCBC S4 VSS sky130_fd_pr__cap_mim_m3_1 w=23.87 l=23.87 m=13 $ 15.00 pF, tuned with the C_in grading
 
 * wire loads
-* 7 fF of drain feed up to the primary and 6 fF of detector tap on every drain
+* 7 fF of drain feed up to the primary and 6 fF of strap to the tap MIMs on
+* every drain; the MIMs sit at the detector, so each junction has 2 fF of stub
 CWDP0 DP0 VSS 13f
 CWDN0 DN0 VSS 13f
 CWDP1 DP1 VSS 13f
@@ -132,4 +147,12 @@ CWDP2 DP2 VSS 13f
 CWDN2 DN2 VSS 13f
 CWDP3 DP3 VSS 13f
 CWDN3 DN3 VSS 13f
+CWTP0 TP0 VSS 2f
+CWTN0 TN0 VSS 2f
+CWTP1 TP1 VSS 2f
+CWTN1 TN1 VSS 2f
+CWTP2 TP2 VSS 2f
+CWTN2 TN2 VSS 2f
+CWTP3 TP3 VSS 2f
+CWTN3 TN3 VSS 2f
 .ends hustel_combiner

@@ -1,6 +1,9 @@
 * hustel_detector: drain peak detector of one way
 
-.subckt hustel_detector DP DN VDB NB DISCH HOLD VDD VSS
+* TAPP and TAPN are the junctions of the combiner's split midpoint MIMs, so the
+* tap ratio (0.4) is set by two MIMs alone and the follower gates reach the
+* drain through its square.
+.subckt hustel_detector TAPP TAPN VDB NB DISCH HOLD VDD VSS
 
 * DISCH buffer
 * A local inverter pair drives the switches and resets, because the kit
@@ -14,47 +17,52 @@ xdlp DISCHL DISCHB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.
 * 10 um, half the PMOS
 xdln DISCHL DISCHB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
 
-* drain taps
-* 77 fF series, ratio 0.55 with the shunt and the follower gate behind it
-xcsp TAPP DP sky130_fd_pr__cap_mim_m3_1 w=6.06 l=6.06
-* 77 fF series, matches the P side
-xcsn TAPN DN sky130_fd_pr__cap_mim_m3_1 w=6.06 l=6.06
-* The shunt goes to DISCHL rather than VSS. DISCHL falls as the follower drain
-* rises at the end of DISCH, so the shunt cancels the kick that the drain
-* overlap gives the tap, which otherwise took 10 cycles to leave the reading.
-* 12 fF, about the follower's drain overlap
-xcpp TAPP DISCHL sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
-* 12 fF, matches the P side
-xcpn TAPN DISCHL sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
-
 * tap bias
-* 5 kohm, the tap recovers within 1 ns of the follower charge kick and loses 3% of its swing
+* 5 kohm on the 4.1 pF junction, 20 ns, so the tap's mean follows a code step
+* before the first reading and the drain sees 31 kohm
 xrbp TAPP VDB VSS sky130_fd_pr__res_high_po w=0.35 l=4
 * 5 kohm, matches the P side
 xrbn TAPN VDB VSS sky130_fd_pr__res_high_po w=0.35 l=4
 
+* kick compensation
+* At the end of DISCH the followers' drains rise and their channels empty,
+* which lifts each 4.1 pF junction by about 7 mV for its 20 ns. DISCHL falls at
+* the same moment and returns that charge through 16 fF. The 12.5 kohm keeps
+* the MIM off the carrier (about 0.4 fF at the drain) and passes the step in 0.3 ns.
+* 16 fF
+xckp TAPP KP sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
+* 16 fF, matches the P side
+xckn TAPN KN sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
+* 12.5 kohm
+xrkp KP DISCHL VSS sky130_fd_pr__res_high_po w=0.35 l=10
+* 12.5 kohm, matches the P side
+xrkn KN DISCHL VSS sky130_fd_pr__res_high_po w=0.35 l=10
+
 * followers
-* The followers are native 3.3 V devices. With a thin-oxide follower the tap
-* would have to sit near 0.6 V to keep the replica conducting, and a 0.3 V
-* tap at code 16 then puts the gate over 1.98 V at 2.7 V of drain swing.
-* 25 um2 each, 1.7 mV sigma of the pair against the replica pair
-xfp FD TAPP PEAK VSS sky130_fd_pr__nfet_03v3_nvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=27.9 ps=33.48
+* The followers are native 3.3 V devices, because the tap swings below ground
+* and up to 1.4 V with VDB at 0.15 V.
+* 14 um2 each, 47 fF on the tap with TEST low and 31 fF while reading, which
+* the drain sees as 7.6 and 5 fF
+xfp FD TAPP PEAK VSS sky130_fd_pr__nfet_03v3_nvt w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=15.16 ps=22.74
 * same as the P follower, interdigitated with it
-xfn FD TAPN PEAK VSS sky130_fd_pr__nfet_03v3_nvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=27.9 ps=33.48
+xfn FD TAPN PEAK VSS sky130_fd_pr__nfet_03v3_nvt w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=15.16 ps=22.74
 * end fingers of the interdigitated pair, tied off
-xdummy VSS VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
+xdummy VSS VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=7.58 ps=15.16
 
 * follower drain switch, open while DISCH is high
 * 40 um, FD within 15 mV of VDD while reading
 xsw FD DISCHL VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=22.3 ps=27.9
 
 * peak hold
-* 300 uA, half of NB, pulls PEAK down at 300 mV/ns after the charge kick
-xsink PEAK NB VSS VSS sky130_fd_pr__nfet_01v8 w=54 l=1 nf=6 ad=7.83 as=10.44 pd=28.74 ps=38.32
+* 450 uA, three eighths of NB. PEAK falls about 0.3 V between crests, so
+* the followers conduct over a wide angle and a reading follows the drain's
+* fundamental more than its crest: the harmonics of code 63 at ff_cold move
+* it by 0.1 dB where a 150 uA sink let them move it by 0.7 dB
+xsink PEAK NB VSS VSS sky130_fd_pr__nfet_01v8 w=81 l=1 nf=9 ad=11.75 as=13.05 pd=43.11 ps=47.9
 * 32 um, holds PEAK near VSS against the follower channel charge
 xrst PEAK DISCHL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=18.32 ps=22.9
-* 1 pF, keeps the carrier ripple on PEAK under 100 mV
-xch PEAK VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* 0.5 pF, PEAK settles within eight cycles of the end of DISCH
+xch PEAK VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * pin buffer
 * The peak followers cannot charge the 5 pF pin within eight cycles, because

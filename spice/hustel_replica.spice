@@ -21,10 +21,11 @@ xrtop VDD VDB VSS sky130_fd_pr__res_high_po w=5.73 l=30.5
 xrbot VDB VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
 
 * sink reference
-* 1.7 kohm, 600 uA
-xrnb VDD NB VSS sky130_fd_pr__res_high_po w=1.41 l=6.2
-* 108 um at 600 uA, so NB recovers within 2 ns from the sinks' drain kick
-xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=108 l=1 nf=12 ad=15.66 as=18.27 pd=57.48 ps=67.06
+* 0.85 kohm, 1.2 mA: the sinks' drains kick NB at the end of every DISCH, and
+* the lower impedance brings the peak sinks back within a few cycles
+xrnb VDD NB VSS sky130_fd_pr__res_high_po w=2.85 l=6.2
+* 216 um at 1.2 mA, the peak sinks' density
+xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=216 l=1 nf=24 ad=31.32 as=33.93 pd=114.96 ps=124.54
 
 * reference decoupling
 * 4 pF
@@ -34,22 +35,23 @@ xcnb NB VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * replica followers
 * matched to the detector followers
-xfa RFD VDB RPEAK VSS sky130_fd_pr__nfet_03v3_nvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=27.9 ps=33.48
+xfa RFD VDB RPEAK VSS sky130_fd_pr__nfet_03v3_nvt w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=15.16 ps=22.74
 * matched to the detector followers
-xfb RFD VDB RPEAK VSS sky130_fd_pr__nfet_03v3_nvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=27.9 ps=33.48
+xfb RFD VDB RPEAK VSS sky130_fd_pr__nfet_03v3_nvt w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=15.16 ps=22.74
 * same as the detector
 xsw RFD DISCHL VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=22.3 ps=27.9
 
 * replica peak hold
-* The replica pair runs at four times the detector current. A peak detector
-* conducts in short pulses well above its mean current, so this matches the
-* temperature drift of the two followers at code 16.
-* 1.2 mA, four times the detector peak sink
-xsink RPEAK NB VSS VSS sky130_fd_pr__nfet_01v8 w=216 l=1 nf=24 ad=31.32 as=33.93 pd=114.96 ps=124.54
+* The replica pair runs at twice the detector's sink current. A peak detector
+* conducts in pulses well above its mean current, and at twice the reading's
+* error over temperature stays flattest from code 16 to 63 (law deck at -40
+* and 85 C).
+* 900 uA, twice the detector peak sink
+xsink RPEAK NB VSS VSS sky130_fd_pr__nfet_01v8 w=162 l=1 nf=18 ad=23.49 as=24.8 pd=86.22 ps=91.01
 * same as the detector
 xrst RPEAK DISCHL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=18.32 ps=22.9
 * same as the detector
-xch RPEAK VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch RPEAK VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * replica buffer
 * same as the detector

@@ -141,7 +141,7 @@ proc write_band {folder {corrupt 0}} {
     foreach way {0 1 2 3} {
         lappend names v(xdut.xpa.dp$way) v(xdut.xpa.dn$way)
     }
-    lappend names v(xdut.xpa.xway0.xarray.p0) v(xdut.xpa.xway0.xdet.tapp)
+    lappend names v(xdut.xpa.xway0.xarray.p0) v(xdut.xpa.tp0)
     puts $handle "time $names"
     set t [expr {29.0 / $f}]
     set end [expr {40.5 / $f}]

@@ -101,12 +101,29 @@ check knee_no_current {[raises {modelruns::knee_from [dict create time {0.0 2.5}
 
 # drain run: mean capacitance of the two states, conductance of the off drain
 set omega [expr {2 * $pi * $f}]
-set log "-i(vdp) = 2.0e-03,[expr {$omega * 0.5e-12}]\n-i(vdn) = 4.0e-05,[expr {$omega * 0.3e-12}]\n"
+set log "ydp = 2.0e-03,[expr {$omega * 0.5e-12}]\nydn = 4.0e-05,[expr {$omega * 0.3e-12}]\n"
 lassign [modelruns::drain_from $log $f] capacitance conductance
 check drain_capacitance {[near $capacitance 0.4e-12 1e-16]}
 check drain_conductance {[near $conductance 4.0e-05 1e-12]}
-check drain_missing {[raises {modelruns::drain_from "-i(vdp) = 2.0e-03,1e-3\n" $f}]}
-check drain_garbled {[raises {modelruns::drain_from "-i(vdp) = 2.0e-03,1e-3\n-i(vdn) = nan,1e-3\n" $f}]}
+check drain_missing {[raises {modelruns::drain_from "ydp = 2.0e-03,1e-3\n" $f}]}
+check drain_garbled {[raises {modelruns::drain_from "ydp = 2.0e-03,1e-3\nydn = nan,1e-3\n" $f}]}
+
+# the split midpoint MIMs of way 0 that the drain run copies, without their comment
+set folder [file join $root build tests model_taps]
+file mkdir $folder
+deck::write [file join $folder split.spice] [list \
+    "XDPA0 DP0 TP0 sky130_fd_pr__cap_mim_m3_1 w=28.50 l=28.50 \$ drain half" \
+    "XDPB0 TP0 M0 sky130_fd_pr__cap_mim_m3_1 w=24.66 l=24.66 m=2"]
+lassign [modelruns::tap_mims [file join $folder split.spice]] upper lower
+check taps_upper {$upper eq "sky130_fd_pr__cap_mim_m3_1 w=28.50 l=28.50"}
+check taps_lower {$lower eq "sky130_fd_pr__cap_mim_m3_1 w=24.66 l=24.66 m=2"}
+check taps_product {[llength [modelruns::tap_mims]] == 2}
+deck::write [file join $folder swapped.spice] [list \
+    "XDPA0 TP0 DP0 sky130_fd_pr__cap_mim_m3_1 w=28.50 l=28.50" \
+    "XDPB0 TP0 M0 sky130_fd_pr__cap_mim_m3_1 w=24.66 l=24.66 m=2"]
+check taps_swapped {[raises {modelruns::tap_mims [file join $folder swapped.spice]}]}
+deck::write [file join $folder unsplit.spice] [list "XDPM0 DP0 M0 sky130_fd_pr__cap_mim_m3_1 w=22.04 l=22.04"]
+check taps_unsplit {[raises {modelruns::tap_mims [file join $folder unsplit.spice]}]}
 
 # combiner run: each way's active impedance is the sum over driven ways, with
 # the sign turned because the source sinks from DP

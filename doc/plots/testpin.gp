@@ -3,7 +3,7 @@ set terminal pngcairo size 640,420 font "Sans,9" noenhanced
 set output output
 colours = "#1f5fa8 #c8321e #2a8a3e #8a4fa8"
 
-set title "Test-pin reading, detector of one way, schematic"
+set title "Test-pin reading, detector of one way, drawn and extracted"
 set grid
 set xlabel "Drain amplitude (V)"
 set ylabel "Reading above the replica (V)"

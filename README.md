@@ -49,9 +49,17 @@ graded along the chain (135, 76, 27 and 9 fF from the output end), C_bc is
 each drain to a midpoint and 30 ohm to the centre tap. At ss_hot each way
 sees 89.8 ohm real or more across the band in the linear deck, while the
 ff_cold load, the balance at 2.0 GHz and the impedance across each primary at
-the third harmonic stay where the typical centring had them. The detectors
-tap each drain through 77 fF into a native follower pair, which charges a
-1 pF peak node, and a native follower drives HOLD.
+the third harmonic stay where the typical centring had them. Each midpoint
+MIM is drawn as two in series, 1.64 pF from the drain and 2.46 pF to the
+midpoint, and the detector taps their junction. Two MIMs set its ratio (0.4
+of the drain's swing) at every corner, and the drain sees the detector
+through the square of that ratio. A native follower pair on the two
+junctions charges a 0.5 pF peak node against a 450 uA sink, so it conducts
+over a wide angle and follows the drain's fundamental more than its crest,
+and a native follower drives HOLD. When DISCH ends, a 16 fF MIM from each
+junction to the local DISCH line, through 12.5 kohm, returns the charge that
+the followers take from the junction, so a reading does not drift in its
+window.
 
 The array and the detector of one way are drawn by `layout/hustel_core.tcl`
 in Magic from the kit's device generators, pass the kit's DRC and LVS, and run
@@ -87,19 +95,22 @@ pin, and the sequencer beside them.
 
 The drain straps of the array run along the top of each side and are fed from
 their inner ends, so DP and DN leave the array next to the centre line and rise
-straight to the primary. The detector taps each strap at its inner end too.
+straight to the primary. The strap to each drain's split midpoint MIMs
+leaves from its inner end too, and the MIMs sit beside the detector, so each
+junction reaches its follower over a short wire.
 
 | Wire | Layer and size | Capacitance | Resistance |
 |---|---|---|---|
 | Drain feed, strap to primary terminal (each of DP and DN, every way) | met5, 6 um wide, 50 um | 7 fF | 0.24 ohm |
-| Detector tap, strap to detector input (each drain) | met4, 1 um wide, 60 um | 6 fF | 2.8 ohm |
+| Detector tap, strap to the tap MIMs beside the detector (each drain) | met4, 1 um wide, 60 um | 6 fF | 2.8 ohm |
+| Tap junction, MIMs to detector input (each junction) | met4, 1 um wide, 15 um | 2 fF | 0.7 ohm |
 | DISCH, sequencer buffer to the mux, replica and four detectors | met3, 1 um wide, 1.9 mm with drops | 210 fF | 90 ohm |
 
 The capacitances come from the area and edge capacitance to substrate of the
 kit's technology LEF (sky130_fd_sc_hd, nominal), with about 20% added for
-neighbours. The drain loads (13 fF on every drain) are placed in the
-combiner's drain ports and the DISCH load in the replica, because the array and
-detector run as their extraction. The resistances are left out of the
+neighbours. The drain loads (13 fF on every drain) and the junction loads
+(2 fF) are placed in the combiner, whose ports they are, and the DISCH load in
+the replica, because the array and detector run as their extraction. The resistances are left out of the
 schematic. The 0.24 ohm feed is in series with a load of 95 ohm or more, and
 DISCH has an RC of about 20 ps on its kit buffer.
 
