@@ -108,7 +108,7 @@ even steps. At
 high codes the drains reach the cascode knee once a cycle and the amplitude
 flattens, most at ff_cold, where the cells carry the most current. The
 every-code transistor sweep (``make sweep-codes``, drawn core extracted) puts
-the knee code at ff_cold at 61 (1.2 GHz) and 56 (2.0 GHz), so the binary cells keep their full weights and every code
+the knee code at ff_cold at 62 (1.2 GHz) and 54 (2.0 GHz), so the binary cells keep their full weights and every code
 between 0 and 63 gives a distinct amplitude with no gaps.
 
 A carrier that stops, high or low, turns the binary cells off first (their
@@ -123,7 +123,7 @@ The RF envelope follows AMP after a delay that the graded unary lines and the
 transformer's bandwidth set. At 1.6 GHz the envelope (fundamental at RFOUT)
 makes half of a step from code 63 to 0 within 2.17 ns of the AMP edge at tt
 and 1.96 ns at ff_cold, and 90% of it within 3.10 and 2.67 ns. A step from 0
-to 63 takes 1.80 and 1.39 ns to half, and 2.73 and 2.03 ns to 90% (``make
+to 63 takes 1.80 and 1.38 ns to half, and 2.73 and 2.02 ns to 90% (``make
 stopped-carrier``, drawn core extracted).
 
 Test mode
@@ -159,7 +159,7 @@ Results
 -------
 
 Every transistor figure below is from ``signoff run signoff/hustel.toml`` in
-the fresh-clone ``.ci/run`` on commit fc659f0, with the drawn array and
+the fresh-clone ``.ci/run`` on commit a3e1b31, with the drawn array and
 detector extracted in all four ways and every other block as its schematic
 with estimated wire loads. The model rows come from the real-number model in
 the same run, with its parameters taken from block runs at that corner on the
@@ -181,26 +181,26 @@ in ``signoff run`` of ``signoff/hustel_array.toml`` and
    * - Output power, code 63, 1.6 GHz
      - 17 dBm min
      - 21.40 dBm
-     - 20.26 dBm
-     - 22.26 dBm
+     - 20.30 dBm
+     - 22.24 dBm
      - extracted core
    * - Output power, code 63, 1.2, 1.6 and 2.0 GHz
      - 17 dBm min
-     - 19.53 dBm
-     - 17.73 dBm
-     - 20.31 dBm
+     - 19.43 dBm
+     - 17.96 dBm
+     - 20.23 dBm
      - extracted core
    * - Drain efficiency, code 63, 1.6 GHz
      - 25% min
-     - 41.65%
-     - 38.06%
-     - 42.54%
+     - 41.84%
+     - 38.72%
+     - 42.40%
      - extracted core
    * - Way balance, 2.0 GHz, worst of 3 mismatch samples
      - 6% max
-     - 3.52%
-     - 3.72%
-     - 3.71%
+     - 4.05%
+     - 4.09%
+     - 4.51%
      - extracted core
    * - Peak cascode drain, 1.2 to 2.0 GHz
      - 5.5 V max at ff_cold
@@ -211,33 +211,46 @@ in ``signoff run`` of ``signoff/hustel_array.toml`` and
    * - Test-pin error against each drain's fundamental amplitude, codes 16
        and 63, worst of 2 mismatch samples
      - 1 dB max
-     - 0.29 dB
-     - 0.56 dB
-     - 0.41 dB
+     - 0.33 dB
+     - 0.34 dB
+     - 0.44 dB
+     - extracted core
+   * - Test-pin error where the corners cross, codes 16, 40 and 63, worst of
+       2 mismatch samples
+     - 1 dB max
+     -
+     - 0.71 dB (-40 C, high supplies)
+     - 0.58 dB (85 C, low supplies)
      - extracted core
    * - Supply power, 1.6 GHz
      - 500 mW max at tt
-     - 363.3 mW
-     - 307.3 mW
-     - 431.6 mW
+     - 362.9 mW
+     - 306.2 mW
+     - 432.4 mW
      - extracted core
-   * - Output power moved by the detectors, worse TEST state
+   * - Output power moved by the detectors, 1.6 GHz, worse TEST state
      - 0.1 dB max
-     - 0.010 dB
-     - 0.062 dB
-     - 0.020 dB
+     - 0.009 dB
+     - 0.017 dB
+     - 0.003 dB
+     - extracted core
+   * - Output power moved by the detectors, 1.2 and 2.0 GHz, worse TEST state
+     - 0.1 dB max
+     - 0.056 dB
+     - 0.068 dB
+     - 0.034 dB
      - extracted core
    * - Dynamic range, code 63 over code 1, 1.2 GHz
      - 30 dB min
-     - 35.24 dB
-     - 35.39 dB
-     - 35.14 dB
+     - 35.28 dB
+     - 35.44 dB
+     - 35.18 dB
      - model
    * - Dynamic range, code 63 over code 1, 2.0 GHz
      - 30 dB min
-     - 35.10 dB
-     - 35.69 dB
-     - 34.16 dB
+     - 35.01 dB
+     - 35.65 dB
+     - 34.01 dB
      - model
    * - Falling code steps at 1.2, 1.6 and 2.0 GHz
      - none
@@ -247,21 +260,21 @@ in ``signoff run`` of ``signoff/hustel_array.toml`` and
      - model
    * - Model against transistors, codes 16 and 63, 1.6 GHz
      - 0.5 dB max
-     - 0.107 dB
-     - 0.051 dB
-     - 0.169 dB
+     - 0.103 dB
+     - 0.041 dB
+     - 0.147 dB
      - model and extracted core
    * - Drain efficiency at 6 dB back-off, 1.6 GHz (stretch)
      - 15% min
-     - 22.16%
-     - 20.49%
-     - 22.94%
+     - 22.22%
+     - 20.80%
+     - 22.82%
      - model
    * - Output phase spread, codes 8 to 63, 1.6 GHz (stretch)
      - 12 deg max
-     - 1.61 deg
-     - 3.76 deg
-     - 3.22 deg
+     - 0.60 deg
+     - 3.17 deg
+     - 4.40 deg
      - model
    * - Reference start-up, replica current after the supplies ramp in any order
      - 1.0 to 2.2 mA
@@ -277,25 +290,27 @@ in ``signoff run`` of ``signoff/hustel_array.toml`` and
      - schematic
    * - Drawn array alone, output power, 1.6 GHz
      - 17 dBm min
-     - 21.39 dBm
-     - 20.26 dBm
-     - 22.26 dBm
+     - 21.40 dBm
+     - 20.30 dBm
+     - 22.24 dBm
      - extracted array
-   * - Drawn detector alone, output power moved
+   * - Drawn detector alone, output power moved, 1.6 GHz
      - 0.1 dB max
-     - 0.010 dB
-     - 0.062 dB
-     - 0.020 dB
+     - 0.009 dB
+     - 0.017 dB
+     - 0.003 dB
      - extracted detector
 
 The supply power is bound at tt only and the cascode drain peak at ff_cold
 only, as the specification sets them. The phase-spread row is the model's,
 which leaves out the drain capacitance's dependence on swing, so it does not
 give the chip's spread: the every-code transistor sweep at ff_cold spans
-10.5 deg over codes 8 to 63 at 1.2 GHz, where the model gives 5.8 deg. The dynamic-range rows use code 1, where
+10.3 deg over codes 8 to 63 at 1.2 GHz, where the model gives 5.5 deg. The dynamic-range rows use code 1, where
 the cells are current sources, against code 63, where ff_cold is deepest into
-the knee. With TEST high the detectors move the output by 0.008, 0.044 and
-0.014 dB at tt, ss_hot and ff_cold. The reference's rows are the project's
+the knee. With TEST high the detectors move the output by 0.003, 0.001 and
+0.002 dB at tt, ss_hot and ff_cold at 1.6 GHz. At the band edges they move it
+most at 2.0 GHz with TEST low (-0.056, -0.068 and -0.034 dB), because the
+combiner is centred with their load in place and 2.0 GHz sits on its slope. The reference's rows are the project's
 own (start-up from zero with both supplies together, VDD first and VDRAIN
 first, VCAS of every way between 1.4 and 2.15 V, and a loop gain of 30 dB or
 more), run on the reference, the four replicas and their decoupling.
@@ -311,20 +326,20 @@ The model agrees with the whole chip at 1.6 GHz as follows (dBm, same run):
      - Model, code 63
      - Chip, code 63
    * - tt
-     - 12.08
-     - 12.10
-     - 21.29
+     - 12.09
+     - 12.13
+     - 21.30
      - 21.40
    * - ss_hot
-     - 10.33
-     - 10.28
-     - 20.28
-     - 20.26
+     - 10.43
+     - 10.39
+     - 20.31
+     - 20.31
    * - ff_cold
-     - 13.60
-     - 13.68
-     - 22.09
-     - 22.26
+     - 13.56
+     - 13.64
+     - 22.10
+     - 22.24
 
 The test sequencer, in the same run:
 
@@ -356,7 +371,7 @@ The test sequencer, in the same run:
      - 0 ns min
      - 0.272 ns
 
-The drawn array covers 4140 um2 and the drawn detector 10938 um2 of one way,
+The drawn array covers 4140 um2 and the drawn detector 10995 um2 of one way,
 from the LVS check of the two drawn blocks' configurations.
 
 Over the band
@@ -368,10 +383,10 @@ Over the band
    three corners, drawn core extracted (``make sweep-band``, recorded in
    ``doc/sweeps/band.txt``).
 
-The output peaks between 1.4 and 1.8 GHz. At ss_hot it stays at 17.7 dBm or
+The output peaks between 1.4 and 1.8 GHz. At ss_hot it stays at 17.96 dBm or
 more from 1.2 to 2.0 GHz, lowest at 2.0 GHz, where the combiner's load is
 lowest and the slow cells run out of current before the knee. Drain
-efficiency falls with it, to 19.5% at ss_hot and 2.0 GHz, and it is 22.8% at
+efficiency falls with it, to 20.6% at ss_hot and 2.0 GHz, and it is 22.3% at
 ff_cold and 1.2 GHz, where the load is most reactive.
 
 The harmonics at RFOUT come from the same runs (``band``, drawn core
@@ -386,30 +401,30 @@ largest where the ff_cold cells clip hardest:
      - ss_hot, 2nd / 3rd
      - ff_cold, 2nd / 3rd
    * - 1.2 GHz
-     - -55.7 / -18.1 dBc
-     - -60.6 / -20.4 dBc
-     - -50.7 / -16.1 dBc
+     - -55.4 / -17.7 dBc
+     - -60.6 / -20.0 dBc
+     - -50.9 / -15.8 dBc
    * - 1.4 GHz
-     - -53.1 / -18.0 dBc
-     - -57.8 / -19.6 dBc
-     - -47.5 / -16.2 dBc
+     - -52.8 / -18.0 dBc
+     - -57.6 / -19.7 dBc
+     - -47.4 / -16.2 dBc
    * - 1.6 GHz
-     - -51.9 / -19.0 dBc
-     - -54.4 / -21.2 dBc
-     - -48.3 / -16.8 dBc
+     - -51.8 / -18.8 dBc
+     - -54.5 / -20.9 dBc
+     - -48.1 / -16.6 dBc
    * - 1.8 GHz
-     - -50.1 / -23.5 dBc
-     - -49.2 / -26.4 dBc
-     - -49.2 / -20.6 dBc
+     - -50.2 / -23.1 dBc
+     - -49.4 / -25.9 dBc
+     - -49.1 / -20.3 dBc
    * - 2.0 GHz
-     - -45.0 / -28.4 dBc
-     - -42.5 / -30.7 dBc
-     - -46.1 / -26.2 dBc
+     - -45.1 / -28.2 dBc
+     - -42.8 / -30.6 dBc
+     - -46.3 / -25.8 dBc
 
 The way balance row holds at 2.0 GHz, but inside the band the slow corner
 balances worse. With the three sign-off mismatch samples at ss_hot it reaches
-5.83% at 1.4 GHz and 6.02% at 1.6 GHz, against 3.72% at 2.0 GHz
-(``doc/sweeps/band_mismatch.txt``, from ``make sweep-band``).
+5.45% at 1.4 GHz, 6.78% at 1.6 GHz and 6.35% at 1.8 GHz, against 4.09% at
+2.0 GHz (``doc/sweeps/band_mismatch.txt``, from ``make sweep-band``).
 
 Amplitude and phase against the code
 ------------------------------------
@@ -426,8 +441,8 @@ switch about 30 ps later than the binary cells (the model's way run at tt and
 1.6 GHz). Above the knee the phase turns further, because the per-way load
 is inductive at the low end of the band and the knee clips one flank of each
 current pulse more than the other. With the knee at code 61 at ff_cold and
-1.2 GHz the transistors' phase still turns by 10.5 degrees from code 8 to
-code 63 there, against 5.8 degrees in the model.
+1.2 GHz the transistors' phase still turns by 10.3 degrees from code 8 to
+code 63 there, against 5.5 degrees in the model.
 
 Test-pin reading
 ----------------
@@ -459,11 +474,11 @@ Known limits
 ------------
 
 Every row of the specification is met. The margins that are thinnest are
-the slow corner's output power at 2.0 GHz (17.73 dBm, 17.48 dBm at worst over
+the slow corner's output power at 2.0 GHz (17.96 dBm, 17.90 dBm at worst over
 the mismatch samples of ``make sweep-band``) and the fast corner's drain peak
-(5.30 V in 50 MHz steps, 5.33 V at worst over the mismatch samples of ``make
+(5.31 V in 50 MHz steps, 5.34 V at worst over the mismatch samples of ``make
 sample-drain-peak``). The whole chip at ss with resistors and capacitors high
-at -40 C gives 17.63 dBm at 2.0 GHz, 0.10 dB under ss_hot (``make
+at -40 C gives 17.90 dBm at 2.0 GHz, 0.06 dB under ss_hot (``make
 crossed``).
 
 The combiner is centred for the corners that bind, which flattens the ss_hot
@@ -471,17 +486,22 @@ load at the cost of the band's shape at typical. In its linear deck, with an
 ideal current into each primary, the ways differ by up to 9.0% at tt near
 1.65 GHz, and the load spreads 1.61 to 1 over the band, against budgets of 6%
 and 1.6 to 1 (``make combiner``). The whole chip, whose cells reach the knee,
-balances far better there (2.16% at tt, 1.6 GHz, in ``doc/sweeps/band.txt``).
+balances far better there (2.12% at tt, 1.6 GHz, in ``doc/sweeps/band.txt``).
 
 Inside the band the slow corner balances worse than at 2.0 GHz, where the
-row is taken: 5.8% at 1.4 GHz and 6.0% at 1.6 GHz with mismatch
+row is taken: up to 6.8% at 1.6 GHz with mismatch
 (``doc/sweeps/band_mismatch.txt``).
+
+At ss_hot a test-pin reading still moves by up to 0.086 dB across its window
+(``testpin`` in the same CI run), against the 0.05 dB that the timeline
+budgets; at the other corners and where they cross it moves 0.025 dB or
+less.
 
 The model takes the cascode knee from a DC sweep of the array and the per-way
 load from a linear run of the combiner, so it leaves out the drain
-capacitance's dependence on swing. At code 63 it lies between 0.17 dB below
-and 0.36 dB above the transistors over the band, most above at ff_cold and
-1.2 GHz (20.68 dBm in ``doc/sweeps/model.txt`` against 20.32 dBm in
+capacitance's dependence on swing. At code 63 it lies between 0.15 dB below
+and 0.35 dB above the transistors over the band, most above at ff_cold and
+1.2 GHz (20.58 dBm in ``doc/sweeps/model.txt`` against 20.23 dBm in
 ``doc/sweeps/band.txt``).
 The model's output phase at ff_cold, 2.0 GHz sits 9 to 13 degrees behind
 code 63's over codes 1 to 8, where the every-code transistor sweep stays

@@ -207,7 +207,7 @@ now.
        unit sweep, with the combiner retuned at every point, and a 3f trap
        found no point that also holds the drain peak over the band. The
        bandgap reference and the corner-centred combiner (rows 39 and 40)
-       met the row: 17.73 dBm at ss_hot, 2.0 GHz.
+       met the row: 17.96 dBm at ss_hot, 2.0 GHz.
      - ``make sweep-units`` (``doc/sweeps/units.txt``, series "reference");
        the failure notes; function_corners (locked).
    * - 22
@@ -216,8 +216,8 @@ now.
        current for ss_hot deepens it.
      - blocker
      - The replica bias takes the same share of current off at ff_cold as it
-       adds at ss_hot. The row is met (5.30 V at worst from 1.2 to 2.0 GHz
-       with the reference, 5.33 V over the mismatch samples).
+       adds at ss_hot. The row is met (5.31 V at worst from 1.2 to 2.0 GHz
+       with the reference, 5.34 V over the mismatch samples).
      - ``band`` prints drain_mean_v, drain_h1_v, dm_3f_v, cm_2f_v and cm_4f_v
        of the drain that peaks; ``make sweep-units``; cascode_drain_peak
        (locked).
@@ -228,11 +228,12 @@ now.
      - major
      - A detector that runs only while its own SEL line is high met the row
        (0.076 dB) but left too small a tap for the test-pin row at ss_hot, so
-       it was not kept. With the reference and the corner-centred combiner
-       the unchanged detectors move the output by 0.062 dB at worst, so the
-       row is met.
+       it was not kept. The detectors now tap the junctions of the split
+       midpoint MIMs and move the output by 0.068 dB at worst over 1.2 to
+       2.0 GHz.
      - ``loading`` prints delta_low_db and delta_high_db at every corner;
-       detector_loading (locked); the attempts in the failure notes.
+       detector_loading (locked) at 1.6 GHz and detector_loading_band_edges
+       at 1.2 and 2.0 GHz; the attempts in the failure notes.
    * - 24
      - The first unary line switched with the binary lines, so a stop, restart
        or unary step moved 15 units at once.
@@ -259,7 +260,7 @@ now.
      - The drain feeds and DISCH carried no wire load.
      - major
      - Floorplan in the README; 13 fF on every drain and 210 fF on DISCH;
-       combiner retuned for the 0.541 pF drain.
+       the combiner is tuned with them.
      - ``make combiner``; way_balance (locked).
    * - 28
      - The array's VSS strap had one label at the centre and about 4 ohm end
@@ -344,7 +345,7 @@ now.
        drain), with the largest ff_cold load magnitude, balance at 2.0 GHz at
        all three capacitor corners and the 3f impedance at cap low held. The
        windings are 8% shorter, C_bc is 15 pF, and the ss_hot real load is
-       89.8 ohm or more.
+       95.6 ohm or more.
      - ``make combiner`` (``doc/sweeps/combiner.txt``, corner section);
        function_corners (locked).
    * - 40

@@ -652,3 +652,9 @@ through its square. Attempts, in the order made:
 ss_hot, 0.496 pF at ff_cold) moves only way 2's C_in, from 27 to 21 fF, for
 0.06 of merit, so the combiner is kept as tuned.
 
+In the fresh-clone CI run on commit a3e1b31 the detectors move the output by
+0.068 dB at worst (ss_hot, 2.0 GHz, TEST low) and the test pin reads within
+0.44 dB at the three corners and 0.71 dB where they cross (ss with resistors
+and capacitors high at -40 C and high supplies, code 16, one mismatch
+sample).
+

@@ -8,12 +8,13 @@
 * at the kit's cap-high corner with the ss_hot drain, at cap-low with the
 * ff_cold drain, doc/sweeps/combiner.txt), not for typical.
 * half 2.99 nH (3.25 nH when centred at typical): 8% less raises the band's
-* centre so that ss_hot, where every MIM is 11.5% high, keeps about 90 ohm real
-* or more up to 2.0 GHz (74 before), while the capacitance across each primary,
-* which sets the 3f impedance on the ff_cold crest, stays where it was
+* centre so that ss_hot, where every MIM is 11.5% high, keeps about 96 ohm real
+* or more up to 2.0 GHz (78 with the typical centring), while the capacitance
+* across each primary, which sets the 3f impedance on the ff_cold crest, stays
+* where it was
 .param lhalf=2.99n
 * segment 0.851 nH, 8% less with the half, keeps the 50 ohm transformation
-* and so the load level (ff_cold peak 259 ohm against 254)
+* and so the load level (ff_cold peak 258 ohm)
 .param lseg=0.851n
 * Each half couples to its segment at 0.7016, so that the whole primary
 * couples to it at exactly 0.75.
@@ -86,8 +87,8 @@ CPA3 S3 DP3 50f
 CPB3 S4 DN3 50f
 
 * C_in graded along the chain, largest at the output end; way 1 10% up from
-* 69 fF with C_bc at 15 pF holds balance at 2.0 GHz to 4.4% at worst over
-* the three capacitor corners (5.4% before)
+* 69 fF with C_bc at 15 pF holds balance at 2.0 GHz to 4.7% at worst over
+* the three capacitor corners
 XCIN0 DP0 DN0 sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ 135 fF
 XCIN1 DP1 DN1 sky130_fd_pr__cap_mim_m3_1 w=6.02 l=6.02 $ 76 fF
 XCIN2 DP2 DN2 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53 $ 27 fF
@@ -96,10 +97,11 @@ XCIN3 DP3 DN3 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ 9 fF
 * common-mode damping and detector taps
 * DP and DN each reach a midpoint through 0.985 pF, and the midpoint reaches the
 * centre tap through 30 ohm. The differential mode sees only 0.49 pF across the
-* primary, so it is lossless tuning. The midpoint MIMs and C_bc below are tuned
-* for 0.541 pF on each drain at tt, 0.551 at ss_hot and 0.533 at ff_cold
-* (extracted array and detector, make combiner-drains, with the feed and tap
-* wiring below). The midpoint MIMs are 5% under the typical centring (1.036 pF):
+* primary, so it is lossless tuning. The midpoint MIMs and C_bc below hold the
+* corner tuning for 0.500 pF on each drain at tt, 0.507 at ss_hot and 0.496 at
+* ff_cold (extracted array and detector, make combiner-drains, with the feed
+* and tap wiring below), where it would move only way 2's C_in, by 6 fF. The
+* midpoint MIMs are 5% under the typical centring (1.036 pF):
 * any less raises the 3f impedance across the primary at cap low over its
 * bound (71.9 ohm), so the windings, not these, move the centre.
 * Each midpoint MIM is drawn as two in series, and the detector taps their

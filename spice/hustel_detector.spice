@@ -18,8 +18,7 @@ xdlp DISCHL DISCHB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.
 xdln DISCHL DISCHB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
 
 * tap bias
-* 5 kohm on the 4.1 pF junction, 20 ns, so the tap's mean follows a code step
-* before the first reading and the drain sees 31 kohm
+* 5 kohm on the 4.1 pF junction, 20 ns; the drain sees it as about 30 kohm
 xrbp TAPP VDB VSS sky130_fd_pr__res_high_po w=0.35 l=4
 * 5 kohm, matches the P side
 xrbn TAPN VDB VSS sky130_fd_pr__res_high_po w=0.35 l=4
@@ -28,7 +27,7 @@ xrbn TAPN VDB VSS sky130_fd_pr__res_high_po w=0.35 l=4
 * At the end of DISCH the followers' drains rise and their channels empty,
 * which lifts each 4.1 pF junction by about 7 mV for its 20 ns. DISCHL falls at
 * the same moment and returns that charge through 16 fF. The 12.5 kohm keeps
-* the MIM off the carrier (about 0.4 fF at the drain) and passes the step in 0.3 ns.
+* the MIM largely off the carrier and passes the step within 0.3 ns.
 * 16 fF
 xckp TAPP KP sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
 * 16 fF, matches the P side
@@ -41,8 +40,8 @@ xrkn KN DISCHL VSS sky130_fd_pr__res_high_po w=0.35 l=10
 * followers
 * The followers are native 3.3 V devices, because the tap swings below ground
 * and up to 1.4 V with VDB at 0.15 V.
-* 14 um2 each, 47 fF on the tap with TEST low and 31 fF while reading, which
-* the drain sees as 7.6 and 5 fF
+* 14 um2 each; with their wiring and the kick compensation the drain sees
+* about 11 fF with TEST low and 8 fF while reading (law deck, extracted)
 xfp FD TAPP PEAK VSS sky130_fd_pr__nfet_03v3_nvt w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=15.16 ps=22.74
 * same as the P follower, interdigitated with it
 xfn FD TAPN PEAK VSS sky130_fd_pr__nfet_03v3_nvt w=28 l=0.5 nf=4 ad=4.06 as=6.09 pd=15.16 ps=22.74
@@ -61,7 +60,7 @@ xsw FD DISCHL VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd
 xsink PEAK NB VSS VSS sky130_fd_pr__nfet_01v8 w=81 l=1 nf=9 ad=11.75 as=13.05 pd=43.11 ps=47.9
 * 32 um, holds PEAK near VSS against the follower channel charge
 xrst PEAK DISCHL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=18.32 ps=22.9
-* 0.5 pF, PEAK settles within eight cycles of the end of DISCH
+* 0.5 pF, small enough for the followers to restore at every crest
 xch PEAK VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * pin buffer

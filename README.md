@@ -47,7 +47,7 @@ low at ff_cold. Its halves are 2.99 nH and its segments 0.851 nH, C_in is
 graded along the chain (135, 76, 27 and 9 fF from the output end), C_bc is
 15 pF and C_out 0.112 pF, and the common mode is damped through 0.985 pF from
 each drain to a midpoint and 30 ohm to the centre tap. At ss_hot each way
-sees 89.8 ohm real or more across the band in the linear deck, while the
+sees 95.6 ohm real or more across the band in the linear deck, while the
 ff_cold load, the balance at 2.0 GHz and the impedance across each primary at
 the third harmonic stay where the typical centring had them. Each midpoint
 MIM is drawn as two in series, 1.64 pF from the drain and 2.46 pF to the
@@ -124,27 +124,29 @@ real-number model with parameters from block runs on the same netlists.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Output power at 1.6 GHz, code 63 | 17 dBm or more | 21.40 dBm | 20.26 dBm | 22.26 dBm |
-| Output power at 1.2, 1.6 and 2.0 GHz | 17 dBm or more | 19.53 to 21.40 dBm | 17.73 to 20.26 dBm | 20.31 to 22.26 dBm |
-| Drain efficiency at 1.6 GHz | 25% or more | 41.65% | 38.06% | 42.54% |
-| Way balance at 2.0 GHz, 3 mismatch samples | 6% or less | 2.56 to 3.52% | 2.89 to 3.72% | 2.98 to 3.71% |
-| Peak cascode drain, 1.2 to 2.0 GHz | 5.5 V or less at ff_cold | | | 4.95 to 5.30 V |
-| Test-pin error, codes 16 and 63, 2 mismatch samples | 1 dB or less | 0.29 dB | 0.56 dB | 0.41 dB |
-| Supply power at 1.6 GHz | 500 mW or less at tt | 363.3 mW | 307.3 mW | 431.6 mW |
-| Output power moved by the detectors, TEST low and high | 0.1 dB or less | 0.010 and 0.008 dB | 0.062 and 0.044 dB | 0.020 and 0.014 dB |
-| Dynamic range at 1.2 GHz (model) | 30 dB or more | 35.24 dB | 35.39 dB | 35.14 dB |
-| Dynamic range at 2.0 GHz (model) | 30 dB or more | 35.10 dB | 35.69 dB | 34.16 dB |
+| Output power at 1.6 GHz, code 63 | 17 dBm or more | 21.40 dBm | 20.30 dBm | 22.24 dBm |
+| Output power at 1.2, 1.6 and 2.0 GHz | 17 dBm or more | 19.43 to 21.40 dBm | 17.96 to 20.30 dBm | 20.23 to 22.24 dBm |
+| Drain efficiency at 1.6 GHz | 25% or more | 41.84% | 38.72% | 42.40% |
+| Way balance at 2.0 GHz, 3 mismatch samples | 6% or less | 2.65 to 4.05% | 3.20 to 4.09% | 2.46 to 4.51% |
+| Peak cascode drain, 1.2 to 2.0 GHz | 5.5 V or less at ff_cold | | | 4.98 to 5.30 V |
+| Test-pin error against each drain's fundamental amplitude, codes 16 and 63, 2 mismatch samples | 1 dB or less | 0.33 dB | 0.34 dB | 0.44 dB |
+| Test-pin error where the corners cross, codes 16, 40 and 63, 2 mismatch samples | 1 dB or less | | 0.71 dB at -40 C, high supplies | 0.58 dB at 85 C, low supplies |
+| Supply power at 1.6 GHz | 500 mW or less at tt | 362.9 mW | 306.2 mW | 432.4 mW |
+| Output power moved by the detectors at 1.6 GHz, TEST low and high | 0.1 dB or less | 0.009 and 0.003 dB | 0.017 and 0.001 dB | 0.003 and 0.002 dB |
+| Output power moved by the detectors at 1.2 and 2.0 GHz, worse TEST state | 0.1 dB or less | 0.015 and 0.056 dB | 0.022 and 0.068 dB | 0.015 and 0.034 dB |
+| Dynamic range at 1.2 GHz (model) | 30 dB or more | 35.28 dB | 35.44 dB | 35.18 dB |
+| Dynamic range at 2.0 GHz (model) | 30 dB or more | 35.01 dB | 35.65 dB | 34.01 dB |
 | Falling code steps at 1.2, 1.6 and 2.0 GHz (model) | none | 0 | 0 | 0 |
-| Model against the chip, codes 16 and 63, 1.6 GHz | 0.5 dB or less | 0.107 dB | 0.051 dB | 0.169 dB |
-| Drain efficiency at 6 dB back-off (model, stretch) | 15% or more | 22.16% | 20.49% | 22.94% |
-| Phase spread over codes 8 to 63 (model, stretch) | 12 deg or less | 1.61 deg | 3.76 deg | 3.22 deg |
+| Model against the chip, codes 16 and 63, 1.6 GHz | 0.5 dB or less | 0.103 dB | 0.041 dB | 0.147 dB |
+| Drain efficiency at 6 dB back-off (model, stretch) | 15% or more | 22.22% | 20.80% | 22.82% |
+| Phase spread over codes 8 to 63 (model, stretch) | 12 deg or less | 0.60 deg | 3.17 deg | 4.40 deg |
 | Reference start-up, replica current after both supplies ramp from zero in any order | 1.0 to 2.2 mA | 1.371 mA | 1.186 mA | 1.593 mA |
 | Reference start-up, VCAS of the four ways | 1.4 to 2.15 V | 1.749 V | 1.901 V | 1.626 V |
 | Reference loop phase margin and gain | 45 deg and 30 dB or more | 86.7 deg, 34.8 dB | 87.8 deg, 34.6 dB | 85.4 deg, 34.6 dB |
-| Drain trough at 1.6 GHz | budget 0.6 V or less at ss_hot | 0.30 V | 0.42 V | 0.18 V |
-| Common mode at 2f, 1.6 GHz | budget 0.25 V | 0.04 V | 0.02 V | 0.11 V |
-| Follower gate peak, every `band` run | budget 1.98 V | 1.14 V | 1.05 V | 1.20 V |
-| Thin-oxide switch drain peak, every `band` run | budget 1.98 V | 1.11 V | 1.19 V | 1.05 V |
+| Drain trough at 1.6 GHz | budget 0.6 V or less at ss_hot | 0.29 V | 0.42 V | 0.18 V |
+| Common mode at 2f, 1.6 GHz | budget 0.25 V | 0.05 V | 0.01 V | 0.12 V |
+| Follower gate peak, every `band` run | budget 1.98 V | 1.17 V | 1.01 V | 1.30 V |
+| Thin-oxide switch drain peak, every `band` run | budget 1.98 V | 1.10 V | 1.18 V | 1.05 V |
 
 The sequencer's bench around the model finds no failure and no unknown output
 after reset. Through the stock flow it routes with no violation, and with the
@@ -152,58 +154,57 @@ after reset. Through the stock flow it routes with no violation, and with the
 slack at ss_100C_1v60 and 1.057 ns and 0.272 ns at ff_n40C_1v95.
 
 Every figure above comes from `signoff run signoff/hustel.toml` in the
-fresh-clone `.ci/run` on commit fc659f0 (`band` at 1.2, 1.6 and 2.0 GHz at
+fresh-clone `.ci/run` on commit a3e1b31 (`band` at 1.2, 1.6 and 2.0 GHz at
 every corner, also 1.4 and 1.8 GHz at ff_cold, three mismatch samples at
-2.0 GHz; `testpin` at codes 16 and 63 with two mismatch samples; `loading`,
-`model`, `agreement`, `ref_startup` and `ref_loop` at each corner; `seqbench`
-and `flow` once). The last four lines of the table are design budgets,
-printed by the same `band` runs; the switch drain samples two cells of ways 0
-and 3. The drawn blocks alone, in `signoff/hustel_array.toml` and
+2.0 GHz; `testpin` at codes 16 and 63 at each corner and at codes 16, 40 and
+63 where the corners cross, with two mismatch samples; `loading` at 1.2, 1.6
+and 2.0 GHz at each corner; `model`, `agreement`, `ref_startup` and
+`ref_loop` at each corner; `seqbench` and `flow` once). The crossings are
+fast transistors with resistors and capacitors low at 85 C, VDD 1.71 V and
+VDRAIN 2.375 V, and slow transistors with them high at -40 C, VDD 1.89 V and
+VDRAIN 2.625 V. The last four lines of the table are design budgets, printed
+by the same `band` runs; the switch drain samples two cells of ways 0 and 3.
+The drawn blocks alone, in `signoff/hustel_array.toml` and
 `signoff/hustel_detector.toml`, give the same output power and loading.
 
 The amplifier meets every row of the specification at every corner, with the
 reference's start-up and loop rows, and the sequencer meets its bench, reset,
-route and slack rows, so `signoff/hustel.toml` signs off. The slow corner's
-power at 2.0 GHz, open until this revision, now has 0.73 dB to spare (0.48 dB
-over the mismatch samples), and the ff_cold drain peak 0.20 V (0.17 V over
-the samples). The bandgap reference took the cell current off VDRAIN, and the
-combiner centred for the capacitor corners raised the ss_hot load at 2.0 GHz;
-the failure notes give each attempt and the curve over the replica mirror
-that set the point. The detectors, unchanged, now move the output by
-0.062 dB at worst (ss_hot, TEST low) against 0.164 dB on the previous design,
-so the loading row is met too; which of the two changes brought it down has
-not been separated by a run. `signoff/pending` lists the budget lines of recorded runs and of CI time
-that miss.
+route and slack rows, so all three configurations sign off. The detectors tap
+the junctions of the split midpoint MIMs, so the drain sees the follower
+through the square of a 0.4 ratio, and the output moves by 0.068 dB at worst
+(ss_hot, 2.0 GHz, TEST low). The test pin holds 1 dB where the corners cross
+(0.71 dB at worst), because two MIMs set the tap ratio and the wide
+conduction of the followers keeps the reading on the fundamental. The slow corner's power at 2.0 GHz has 0.96 dB to spare
+(0.90 dB over the way_balance samples) and the ff_cold drain peak 0.20 V. `signoff/pending` lists the budget lines of recorded runs and of CI
+time that miss.
 
-The recorded runs, all with the drawn core extracted. Each was made again on
-the present design unless its line says otherwise. The band, drain-peak,
-every-code, model, stopped-carrier and crossed records were made just before
-the reference's output sinks were enlarged for matching, a change that moved
-the nominal replica current by 0.03% and the same `band` figures in CI by
-2 mdB or less (17.727 and 17.725 dBm at ss_hot, 2.0 GHz); the two mismatch
-records were made after it.
+The recorded runs, all with the drawn core extracted. The combiner, crossed,
+detector-law, band, band-mismatch, drain-peak, sampled drain-peak, every-code,
+model and stopped-carrier records were made again on commit a3e1b31 with the
+detectors on the split midpoint MIMs; the others were made on the series tap
+and say what they were recorded before.
 
 | Record | Result |
 |---|---|
-| `doc/sweeps/combiner.txt` | the corner-centred combiner beside the typical-centred one, with every MIM at its corner and the drain of the extracted array at each corner (0.551 pF at ss_hot, 0.533 pF at ff_cold): ss_hot real load 89.8 ohm or more over the band (73.5 before), largest ff_cold load 259 ohm (254), balance at 2.0 GHz 2.02, 2.75 and 4.38% at the three capacitor corners (3.95 to 5.37%), 71.8 ohm across each primary at 3f at cap low (71.9); in-band imbalance 9.0% at tt and load spread 1.61 to 1, both over their budgets |
-| `doc/sweeps/units.txt` | unit width 1.0 to 1.4 with the combiner retuned at each point for the earlier drive and bias, the sized drive with the replica bias and the same with a 3f trap, none inside the box; and the reference series over the replica mirror M with the centred combiner: M of 66, 74, 82 and 90 give 17.00, 17.73, 18.26 and 18.48 dBm at ss_hot at worst against 5.19, 5.30, 5.39 and 5.46 V at ff_cold, so 74 to 90 are inside the box; the product uses 74, because 82 reached 5.44 V at ff_cold with the sign-off mismatch samples |
-| `doc/sweeps/terminations.txt` | a 3f trap and a common-mode inductor in the linear deck, each retuned, with their cost to balance, efficiency and load |
-| `doc/sweeps/codes.txt` | knee code 61 at 1.2 GHz and 56 at 2.0 GHz at ff_cold, no falling step, code 63 over code 1 34.7 and 34.4 dB, so the binary cells keep 1, 2 and 4 units |
-| `doc/sweeps/drain_peak.txt` | 4.95 to 5.30 V at ff_cold from 1.2 to 2.0 GHz, worst at 1.55 GHz |
-| `doc/sweeps/band.txt` | at code 63 from 1.2 to 2.0 GHz: 19.54 to 21.40 dBm at tt, 17.73 to 20.26 dBm at ss_hot (lowest at 2.0 GHz), 20.32 to 22.27 dBm at ff_cold; drain efficiency 19.5% (ss_hot, 2.0 GHz) to 42.5%; third harmonic at RFOUT -16.2 dBc at worst (ff_cold, 1.2 and 1.4 GHz), second -42.5 dBc |
-| `doc/sweeps/band_mismatch.txt` | way balance and output power at ss_hot over the band with the three sign-off mismatch samples: balance 3.72% at worst at 2.0 GHz, where the row is, but up to 5.83% at 1.4 GHz and 6.02% at 1.6 GHz (4.08 and 4.41% without mismatch), not a row; output power 17.48 dBm at worst over the 2.0 GHz samples (17.73 dBm nominal) |
+| `doc/sweeps/combiner.txt` | the corner-centred combiner beside the typical-centred one, with every MIM at its corner and the drain of the extracted array and detector at each corner (0.500 pF at tt, 0.507 pF at ss_hot, 0.496 pF at ff_cold): ss_hot real load 95.6 ohm or more over the band (78.0 for the typical centring), largest ff_cold load 258 ohm, balance at 2.0 GHz 2.16, 2.90 and 4.73% at the three capacitor corners, 73.85 ohm across each primary at 3f at cap low (73.84 for the typical centring); in-band imbalance 9.05% at tt and load spread 1.64 to 1, both over their budgets |
+| `doc/sweeps/units.txt` | unit width 1.0 to 1.4 with the combiner retuned at each point for the earlier drive and bias, the sized drive with the replica bias and the same with a 3f trap, none inside the box; and the reference series over the replica mirror M with the centred combiner: M of 66, 74, 82 and 90 give 17.00, 17.73, 18.26 and 18.48 dBm at ss_hot at worst against 5.19, 5.30, 5.39 and 5.46 V at ff_cold, so 74 to 90 are inside the box; the product uses 74, because 82 reached 5.44 V at ff_cold with the sign-off mismatch samples (recorded on the series tap) |
+| `doc/sweeps/terminations.txt` | a 3f trap and a common-mode inductor in the linear deck, each retuned, with their cost to balance, efficiency and load (recorded on the series tap) |
+| `doc/sweeps/codes.txt` | knee code 62 at 1.2 GHz and 54 at 2.0 GHz at ff_cold, no falling step, code 63 over code 1 34.8 and 34.3 dB, so the binary cells keep 1, 2 and 4 units |
+| `doc/sweeps/drain_peak.txt` | 4.98 to 5.31 V at ff_cold from 1.2 to 2.0 GHz, worst at 1.55 GHz |
+| `doc/sweeps/band.txt` | at code 63 from 1.2 to 2.0 GHz: 19.43 to 21.40 dBm at tt, 17.96 to 20.30 dBm at ss_hot (lowest at 2.0 GHz), 20.23 to 22.28 dBm at ff_cold; drain efficiency 20.6% (ss_hot, 2.0 GHz) to 42.4%; third harmonic at RFOUT -15.9 dBc at worst (ff_cold, 1.2 GHz), second -42.8 dBc |
+| `doc/sweeps/band_mismatch.txt` | way balance and output power at ss_hot over the band with the three sign-off mismatch samples: balance 4.09% at worst at 2.0 GHz, where the row is, but up to 5.45% at 1.4 GHz, 6.78% at 1.6 GHz and 6.35% at 1.8 GHz (4.06, 4.42 and 3.29% without mismatch), not a row; output power 17.90 dBm at worst over the 2.0 GHz samples (17.96 dBm nominal) |
 | `doc/sweeps/stopped_carrier.txt` | VDRAIN current 5.5 mA at tt and 6.4 mA at ff_cold with the carrier stopped either way (the four replicas and their mirrors), drain peak 5.30 V at ff_cold through the stop, restart and step from 63 to 0; envelope delay of the code steps 1.4 to 2.2 ns to 50% |
-| `doc/sweeps/drain_peak_samples.txt` | drain peak at ff_cold with the three sign-off mismatch samples: 5.33 V at worst at 1.4 GHz and 5.30 V at 1.35 GHz (5.28 and 5.24 V nominal); output power 21.34 dBm or more |
-| `doc/sweeps/reference.txt` | reference and replica current over the resistor corners and temperature (tt transistors): replica 1.37 mA at nominal resistors and 27 C, within 1.6% from -40 to 85 C at each resistor corner, 1.20 to 1.59 mA from the high to the low resistor |
-| `doc/sweeps/straps.txt` | at ff_cold with a side's 45.6 mA DC peak, source rise up to 73 mV and drain drop up to 26 mV across the cells, 8-unit cells within 0.7% of the mean current per unit (the 1-unit cell 5.4% low, from its one-finger device); worst current density 0.84 of the kit's 90 C average limit (switch strips' via1) |
-| `doc/sweeps/crossed.txt` | every block at its budgets at the four crossed corners except the detector's settling at ff_hot_low and ff_rc_high, listed in `signoff/pending`; the whole chip gives 17.63 dBm at ss with resistors and capacitors high at -40 C and 2.0 GHz, 0.10 dB under ss_hot, and a drain peak of 5.20 V at ff with them low at 85 C, 2.625 V and 1.4 GHz, under ff_cold's 5.28 V |
-| `doc/sweeps/detector_law.txt` | law error after one gain within 0.73 dB from -40 to 85 C and at both corners from 0.35 V up, follower gate 1.88 V at most, tap 285 to 319 mV at code 16 (recorded on the detector as it is, before this revision of the array and bias) |
+| `doc/sweeps/drain_peak_samples.txt` | drain peak at ff_cold with the three sign-off mismatch samples: 5.34 V at worst at 1.4 GHz and 5.31 V at 1.35 GHz (5.28 and 5.24 V nominal); output power 21.36 dBm or more |
+| `doc/sweeps/reference.txt` | reference and replica current over the resistor corners and temperature (tt transistors): replica 1.37 mA at nominal resistors and 27 C, within 1.6% from -40 to 85 C at each resistor corner, 1.20 to 1.59 mA from the high to the low resistor (the reference and replicas alone, which this revision left as they were) |
+| `doc/sweeps/straps.txt` | at ff_cold with a side's 45.6 mA DC peak, source rise up to 73 mV and drain drop up to 26 mV across the cells, 8-unit cells within 0.7% of the mean current per unit (the 1-unit cell 5.4% low, from its one-finger device); worst current density 0.84 of the kit's 90 C average limit (switch strips' via1); the array alone, which this revision left as it was |
+| `doc/sweeps/crossed.txt` | every block at its budgets at the four crossed corners except the detector's settling at ss_cold, listed in `signoff/pending`; the whole chip gives 17.90 dBm at ss with resistors and capacitors high at -40 C and 2.0 GHz, 0.06 dB under ss_hot, and a drain peak of 5.20 V at ff with them low at 85 C, 2.625 V and 1.4 GHz, under ff_cold's 5.28 V |
+| `doc/sweeps/detector_law.txt` | the drawn detector, extracted, on the combiner's tap junctions: law error after one gain within 0.37 dB from -40 to 85 C and at both corners from 0.45 V up, follower gate 1.43 V at most, tap 210 mV at code 16 |
 | `doc/sweeps/centre_tap.txt` | drain peak 5.46 to 5.53 V at 1.6 GHz for couplings from 0.5 to 0.8, 5.30 V at 0.9 (recorded before the replica bias) |
 | `doc/sweeps/cbc.txt` | at tt, C_bc from 8.8 to 35 pF moves 2.0 GHz balance from 2.0 to 4.7% and power by 0.4 dB (recorded before the replica bias) |
-| `doc/sweeps/model.txt` | the model over every code at three frequencies and corners: no falling step, code 63 over code 1 32.2 to 35.7 dB, within 0.36 dB of `band.txt` at code 63 (most at ff_cold, 1.2 GHz) |
+| `doc/sweeps/model.txt` | the model over every code at three frequencies and corners: no falling step, code 63 over code 1 32.3 to 35.7 dB, within 0.35 dB of `band.txt` at code 63 (most at ff_cold, 1.2 GHz) |
 | `doc/sweeps/model_steps.txt` | the model's rise into every unary boundary code within 0.041 dB of the every-code record at ff_cold, 1.2 and 2.0 GHz |
 
-The drawn array covers 4140 um2 and the drawn detector 10938 um2 of one way.
+The drawn array covers 4140 um2 and the drawn detector 10995 um2 of one way.
 
 ![Output power and drain efficiency over the band](doc/plot_band.png)
 
@@ -285,43 +286,40 @@ settings that were tried and not kept). Runs also stop at the end of their
 last reading window, except `band`, which keeps a quarter cycle for the
 1.2 GHz carrier.
 
-Each bench's CPU on one thread, from standalone `signoff sim` runs with the
-drawn core extracted on this 8-core machine (commit 5e438ab, with up to
-three other simulations running, and the present design where a line says
-so):
+Each bench's CPU on one thread, from standalone runs (`bench/band_point.tcl`,
+`bench/testpin.tcl`, `bench/loading.tcl`) with the drawn core extracted on
+this 8-core machine, three at a time, on commit a3e1b31. The benches not
+measured again give the figures of an earlier session on another machine,
+on which a `band` run took about twice as long.
 
 | Bench | Run | CPU-seconds |
 |---|---|---|
-| `band` | tt, 1.6 GHz, 40 cycles | 116 (145 before the tolerance change); 113 at ss_hot, 2.0 GHz on the present design |
-| `testpin` | tt, code 16 and code 63 | 299 and 351 (354 and 509 before); code 63 takes 419 on the present design |
-| `loading` | tt, three chips | 374 (450 before); 430 on the present design |
-| `agreement` | tt: block runs at 1.6 GHz and two whole-chip runs | 241 (279 before) |
-| `model` | one corner: knee run, way, drain and combiner runs at three frequencies, three Icarus sweeps | 74 to 111 (not measured again; its decks have no XSPICE device) |
-| `ref_startup` | tt, three supply orders | 5 |
-| `ref_loop` | tt | 2 |
+| `band` | tt, 1.6 GHz, 40 cycles | 59 |
+| `testpin` | tt, code 16 and code 63 | 183 and 200 |
+| `loading` | tt, three chips at 1.2, 1.6 and 2.0 GHz | 237, 228 and 231 |
+| `agreement` | tt: block runs at 1.6 GHz and two whole-chip runs | 241 (not measured again) |
+| `model` | one corner: knee run, way, drain and combiner runs at three frequencies, three Icarus sweeps | 74 to 111 (not measured again) |
+| `ref_startup` | tt, three supply orders | 5 (not measured again) |
+| `ref_loop` | tt | 2 (not measured again) |
 | `flow` | the sequencer through the stock flow and STA at both library corners | 100 (not measured again) |
 | `seqbench` | the bench around the model in Icarus | under 1 (not measured again) |
 
-One `band` run is still over its 90 CPU-second line and one `testpin` run over
-its 300, and both are listed in `signoff/pending`.
+A `band` run is inside its 90 CPU-second line and a `testpin` run inside its
+300. With eight runs at once, as in CI, the same runs take 1.2 to 1.4 times
+as much CPU.
 
 A whole `make check` makes, for `signoff/hustel.toml`, 23 `band` runs (3
 frequencies at tt and ss_hot, 5 at ff_cold, 3 mismatch samples at 2.0 GHz at
-each corner, and 3 for a planted fault), 12 `testpin` runs, 3 `loading` runs
-of three chips each, 3 `model` runs and 3 more for a planted fault, 3
+each corner, and 3 for a planted fault), 24 `testpin` runs (codes 16 and 63
+at each corner and codes 16, 40 and 63 at the two crossings, each with two
+mismatch samples), 9 `loading` runs of three chips each (1.2, 1.6 and
+2.0 GHz at each corner), 3 `model` runs and 3 more for a planted fault, 3
 `agreement` runs, 9 `ref_startup` runs (three supply orders at each corner),
 3 `ref_loop` runs, 2 `seqbench` runs and one `flow` run; 3 `band` runs for
 `signoff/hustel_array.toml`; and 3 `loading` runs for
 `signoff/hustel_detector.toml`. The quiet fresh-clone `.ci/run` on commit
-fc659f0, with nothing else running, used 12580 CPU-seconds in `make check`
-(210 CPU-minutes, over the 180 budgeted) and took 2380 s on this 8-core
-machine, and a second one on commit 930b146, after the review mends, used
-12510 CPU-seconds in 2309 s with every figure the same; on 2 cores that work needs about 105 minutes, inside the 120-minute
-limit of a CI run. The earlier quiet run on commit 8d2c030 used 13385
-CPU-seconds. The tolerance change took about a sixth out of each whole-chip
-run standalone, but the run as a whole fell by 6% only. The reference's own
-benches add under 20 CPU-seconds, and a `band` run costs what it did, but
-`testpin` and `loading`, the two benches that run test mode, take 19% and 15%
-more CPU on the present design than on the one before the reference and the
-centred combiner (standalone runs on commit 6ceb247, three at a time); the
-cause has not been traced.
+a3e1b31, with nothing else running, used 12603 CPU-seconds in `make check`
+(210 CPU-minutes, over the 180 budgeted) and took 2137 s on this 8-core
+machine; on 2 cores that work needs about 105 minutes, inside the 120-minute
+limit of a CI run. The 24 `testpin` runs and the 12 `loading` runs of three
+chips each carry most of it, and the CPU line stays in `signoff/pending`.
