@@ -320,6 +320,7 @@ mismatch samples), 9 `loading` runs of three chips each (1.2, 1.6 and
 `signoff/hustel_detector.toml`. The quiet fresh-clone `.ci/run` on commit
 a3e1b31, with nothing else running, used 12603 CPU-seconds in `make check`
 (210 CPU-minutes, over the 180 budgeted) and took 2137 s on this 8-core
-machine; on 2 cores that work needs about 105 minutes, inside the 120-minute
+machine, and a second one on commit bfebf78, after the records and documents,
+used 12172 CPU-seconds in 2099 s with every figure the same; on 2 cores that work needs about 105 minutes, inside the 120-minute
 limit of a CI run. The 24 `testpin` runs and the 12 `loading` runs of three
 chips each carry most of it, and the CPU line stays in `signoff/pending`.
