@@ -102,8 +102,9 @@ XCIN3 DP3 DN3 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ 9 fF
 * ff_cold (extracted array and detector, make combiner-drains, with the feed
 * and tap wiring below), where it would move only way 2's C_in, by 6 fF. The
 * midpoint MIMs are 5% under the typical centring (1.036 pF):
-* any less raises the 3f impedance across the primary at cap low over its
-* bound (71.9 ohm), so the windings, not these, move the centre.
+* any less raises the 3f impedance across the primary at cap low above the
+* typical centring's (73.84 ohm on these drains, 73.85 here), so the windings,
+* not these, move the centre.
 * Each midpoint MIM is drawn as two in series, and the detector taps their
 * junction (TPk, TNk), which carries 0.4 of the drain's swing about the
 * midpoint whatever the MIM corner. The junction node is 4.1 pF, so the

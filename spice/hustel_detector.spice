@@ -27,7 +27,7 @@ xrbn TAPN VDB VSS sky130_fd_pr__res_high_po w=0.35 l=4
 * At the end of DISCH the followers' drains rise and their channels empty,
 * which lifts each 4.1 pF junction by about 7 mV for its 20 ns. DISCHL falls at
 * the same moment and returns that charge through 16 fF. The 12.5 kohm keeps
-* the MIM largely off the carrier and passes the step within 0.3 ns.
+* the MIM largely off the carrier and passes the step in about 0.3 ns.
 * 16 fF
 xckp TAPP KP sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
 * 16 fF, matches the P side

@@ -24,7 +24,7 @@ xrbot VDB VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
 * 0.85 kohm, 1.2 mA: the sinks' drains kick NB at the end of every DISCH, and
 * the lower impedance brings the peak sinks back within a few cycles
 xrnb VDD NB VSS sky130_fd_pr__res_high_po w=2.85 l=6.2
-* 216 um at 1.2 mA, the peak sinks' density
+* 216 um at 1.2 mA (0.96 mA at ss_hot, 1.52 mA at ff_cold), the sinks mirror it
 xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=216 l=1 nf=24 ad=31.32 as=33.93 pd=114.96 ps=124.54
 
 * reference decoupling
